@@ -1,0 +1,103 @@
+"""Lay out a cell: width vector, lclayout, klayout.db finishing, LEF."""
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import ROOT, netlist, views
+from .cells import TOPOLOGIES
+
+TECH = ROOT / "tech" / "sg13g2_lclayout.py"
+LCLAYOUT_KEYS = ("pythonhashseed", "placer", "signal_router", "route_max_iter", "place_max_candidates")
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def lclayout_command(cell, spice, out_dir, settings, placement=None):
+    missing = [k for k in LCLAYOUT_KEYS if k not in settings]
+    if missing:
+        raise LayoutError(f"{cell}: sizes.toml [layout] lacks {missing}")
+    program = Path(sys.executable).parent / "lclayout"
+    if not program.is_file():
+        raise LayoutError(f"{program}: lclayout is not installed beside this Python")
+    return [str(program), "--cell", cell, "--netlist", str(spice), "--tech", str(TECH),
+            "--output-dir", str(out_dir), "--placer", settings["placer"],
+            "--signal-router", settings["signal_router"],
+            "--route-max-iter", str(settings["route_max_iter"]),
+            "--place-max-candidates", str(settings["place_max_candidates"])] + (
+                ["--placement-file", str(placement)] if placement else [])
+
+
+def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=False):
+    """Rebuild one cell into build/; returns the step times in seconds."""
+    sizes_path = Path(sizes_path or ROOT / "cells" / cell / "sizes.toml")
+    build = Path(build or ROOT / "build")
+    name = name or cell
+    work = build / "cells" / name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    for folder in ("gds", "lef"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    times = {}
+
+    start = time.perf_counter()
+    sizes = netlist.load_sizes(sizes_path)
+    cdl, spice = netlist.build(cell, sizes_path, work)
+    times["netlist"] = time.perf_counter() - start
+
+    settings = sizes.get("layout", {})
+    placement = None
+    if record_placement:
+        placement = work / "placement.json"
+    elif "placement" in settings:
+        committed = sizes_path.parent / settings["placement"]
+        if not committed.is_file():
+            raise LayoutError(f"{cell}: placement file {committed} is missing")
+        placement = work / "placement.json"
+        shutil.copyfile(committed, placement)
+    command = lclayout_command(cell, spice, work, settings, placement)
+    env = dict(os.environ, PYTHONHASHSEED=str(settings["pythonhashseed"]))
+    start = time.perf_counter()
+    with open(work / "lclayout.log", "w") as log:
+        result = subprocess.run(command, env=env, stdout=log, stderr=subprocess.STDOUT, cwd=work)
+    times["lclayout"] = time.perf_counter() - start
+    raw = work / f"{cell}.gds"
+    if result.returncode != 0 or not raw.is_file():
+        raise LayoutError(f"{cell}: lclayout failed (exit {result.returncode}), see {work / 'lclayout.log'}")
+
+    sys.path.insert(0, str(ROOT / "tech"))
+    import finish
+
+    start = time.perf_counter()
+    topology = TOPOLOGIES[cell]
+    signals = [p for p in topology.ports if p not in ("VDD", "VSS")]
+    gds = build / "gds" / f"{name}.gds"
+    finish.finish(raw, cell, gds, signals)
+    lef = build / "lef" / f"{name}.lef"
+    views.write_lef(gds, cell, lef)
+    views.write_verilog(cell, work / f"{cell}.v")
+    times["finish"] = time.perf_counter() - start
+    (work / "times.json").write_text(json.dumps(times, indent=1) + "\n")
+    return times
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rebuild cells from their sizes.toml")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    cells = args.cells or sorted(p.parent.name for p in (ROOT / "cells").glob("*/sizes.toml"))
+    for cell in cells:
+        times = build_cell(cell)
+        print(f"{cell}: " + ", ".join(f"{k} {v:.1f} s" for k, v in times.items()))
+
+
+if __name__ == "__main__":
+    main()
