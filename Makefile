@@ -1,0 +1,55 @@
+# nimble-swing build and sign-off
+PYTHON312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
+CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
+
+.PHONY: all venv cells views test signoff pending check clean
+
+all: cells
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# every cell with a sizes.toml, rebuilt into build/
+cells: venv
+	$(PYTHON) -m nimbleswing.layout $(CELLS)
+
+# copy rebuilt views over the committed ones after a deliberate change
+views: cells
+	for cell in $(CELLS); do \
+	  cp build/lef/$$cell.lef lef/ && \
+	  cp build/cells/$$cell/$$cell.cdl build/cells/$$cell/$$cell.sp build/cells/$$cell/$$cell.v cells/$$cell/; \
+	done
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+# both configurations run whole; the target fails if either ends in SIGNOFF FAIL
+signoff:
+	@mkdir -p build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff-$$name.txt 2>&1 || status=1; \
+	  cat build/signoff-$$name.txt; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# the README's test command: signoff/pending is printed whatever the verdict
+check: test cells
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build
