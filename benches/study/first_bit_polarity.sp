@@ -44,12 +44,20 @@ Xa in_a bench
 Vin_b in_b 0 pwl(0 'vdd' 10n 'vdd' 10.05n 0 40n 0 40.05n 'vdd' 50n 'vdd' 50.05n 0)
 Xb in_b bench
 
-* case (a) again without a nodeset
+* case (a) with a free latch
 Xf in_a bench
 
-* receiver latch state for the operating point
-* Without a nodeset the operating point of an idle-high receiver settles with its latch at mid-rail.
-.nodeset v(xa.xrx.xb)=0 v(xb.xrx.xb)='vdd'
+* receiver trip points, ideal triangle at the input
+Vdd_ramp vdd_ramp 0 'vdd'
+Vramp ramp 0 pwl(0 0 35n 'vdd' 70n 0)
+Xrx_ramp ramp x_ramp vdd_ramp 0 lsrx_slc_1
+Xload_ramp out_ramp x_ramp vdd_ramp 0 sg13g2_inv_1
+Cload_ramp out_ramp 0 20f
+
+* receiver latch state
+* The idle-high operating point is not unique, so the latch is held in the state that matches
+* the input while the operating point is solved. A .nodeset is lost once ngspice falls back to gmin stepping.
+.ic v(xa.xrx.xb)=0 v(xb.xrx.xb)='vdd'
 
 .control
 set num_threads=1
@@ -61,29 +69,31 @@ meas tran a_far_dc find v(xa.far) at=0
 meas tran a_x_dc find v(xa.x) at=0
 meas tran a_far_edge find v(xa.far) when v(xa.a)=$&half fall=1
 meas tran a_delay trig v(xa.a) val=$&half fall=1 targ v(xa.x) val=$&half fall=1
-meas tran a_far_at_x find v(xa.far) when v(xa.x)=$&half fall=1
 meas tran a_far_min min v(xa.far) from=10n to=22n
 meas tran a_x_min min v(xa.x) from=10n to=22n
 
 * case (b)
 meas tran b_far_dc find v(xb.far) at=0
 meas tran b_x_dc find v(xb.x) at=0
+meas tran b_x_max max v(xb.x) from=10n to=40n
+meas tran b_far_max max v(xb.far) from=10n to=40n
 meas tran b_far_edge find v(xb.far) when v(xb.a)=$&half fall=1
 meas tran b_delay trig v(xb.a) val=$&half fall=1 targ v(xb.x) val=$&half fall=1
-meas tran b_far_at_x find v(xb.far) when v(xb.x)=$&half fall=1
 meas tran b_far_min min v(xb.far) from=40n to=52n
 meas tran b_x_min min v(xb.x) from=40n to=52n
 
-* case (a) without a nodeset
+* free latch
 meas tran f_far_dc find v(xf.far) at=0
 meas tran f_x_dc find v(xf.x) at=0
 meas tran f_xb_dc find v(xf.xrx.xb) at=0
-meas tran f_far_edge find v(xf.far) when v(xf.a)=$&half fall=1
 meas tran f_delay trig v(xf.a) val=$&half fall=1 targ v(xf.x) val=$&half fall=1
-meas tran f_x_min min v(xf.x) from=10n to=22n
 meas tran f_x_end find v(xf.x) at=70n
 
-wrdata first_bit_polarity.txt v(xa.a) v(xa.far) v(xa.x) v(xb.a) v(xb.far) v(xb.x) v(xf.far) v(xf.x)
+* trip points
+meas tran r_rise find v(ramp) when v(x_ramp)=$&half rise=1
+meas tran r_fall find v(ramp) when v(x_ramp)=$&half fall=1
+
+wrdata first_bit_polarity.txt v(xa.a) v(xa.far) v(xa.x) v(xb.a) v(xb.far) v(xb.x) v(xf.far) v(xf.x) v(ramp) v(x_ramp)
 .endc
 
 .end

@@ -1,0 +1,152 @@
+import klayout.db as db
+import pytest
+
+import finish
+
+KEEP_NONE = db.Region()
+
+
+def region(*boxes):
+    result = db.Region()
+    for box in boxes:
+        result.insert(db.Box(*box))
+    return result.merged()
+
+
+def test_fits_at_the_spacing_and_just_below():
+    metal = region((0, 0, 160, 1000))
+    assert finish.fits(metal, db.Box(340, 0, 500, 1000), 180, KEEP_NONE)
+    assert not finish.fits(metal, db.Box(339, 0, 500, 1000), 180, KEEP_NONE)
+
+
+def test_fits_measures_corners_euclidean():
+    metal = region((0, 0, 160, 160))
+    # 128 and 128 apart on the diagonal is 181 nm, 127 and 127 is 179.6 nm
+    assert finish.fits(metal, db.Box(288, 288, 448, 448), 180, KEEP_NONE)
+    assert not finish.fits(metal, db.Box(287, 287, 447, 447), 180, KEEP_NONE)
+
+
+def test_fits_refuses_the_keepout():
+    keep = region((1000, -1000, 2000, 2000))
+    assert finish.fits(KEEP_NONE, db.Box(0, 0, 999, 100), 180, keep)
+    assert not finish.fits(KEEP_NONE, db.Box(0, 0, 1001, 100), 180, keep)
+
+
+def test_endcaps_vertical_when_there_is_room():
+    cut = region((0, 0, 160, 160))
+    metal = finish.add_endcaps(cut.dup(), [(cut, 50)], 180, KEEP_NONE, 160)
+    assert metal.bbox() == db.Box(0, -50, 160, 210)
+
+
+def test_endcaps_horizontal_when_vertical_is_blocked():
+    cut = region((0, 0, 160, 160))
+    metal = cut + region((0, 370, 160, 600))
+    # 210 + 180 would reach 390: above is blocked, so the pad grows sideways
+    result = finish.add_endcaps(metal, [(cut, 50)], 180, KEEP_NONE, 160)
+    assert not (result & region((-50, 0, 0, 160))).is_empty()
+    assert (result & region((0, 160, 160, 370))).is_empty()
+
+
+def test_endcaps_fail_without_room():
+    cut = region((0, 0, 160, 160))
+    metal = cut + region((0, 370, 160, 600)) + region((350, 0, 600, 160))
+    with pytest.raises(finish.FinishError):
+        finish.add_endcaps(metal, [(cut, 50)], 180, KEEP_NONE, 160)
+
+
+def test_endcaps_searched_together():
+    # the left cut can go either way, the right one only sideways to its right,
+    # which needs the left one vertical
+    left = region((0, 0, 160, 160))
+    right = region((400, 0, 560, 160))
+    block = region((400, 370, 560, 600))
+    metal = left + right + block
+    result = finish.add_endcaps(metal, [(left + right, 50)], 180, KEEP_NONE, 160)
+    assert not (result & region((0, 160, 160, 210))).is_empty()
+    assert not (result & region((560, 0, 610, 160))).is_empty()
+
+
+def test_endcap_as_wide_as_the_metal():
+    via = region((0, 0, 190, 190))
+    metal = finish.add_endcaps(region((-5, -5, 195, 195)), [(via, 50)], 210, KEEP_NONE, 200)
+    assert metal.width_check(200).is_empty()
+
+
+def test_area_growth_just_reaches_the_rule():
+    metal = finish.fix_area(region((0, 0, 160, 160)), 90000, 180, KEEP_NONE)
+    assert metal.area() >= 90000
+    assert metal.area() < 90000 + 160 * 5 * 2
+
+
+def test_area_growth_blocked_fails():
+    metal = region((0, 0, 160, 160), (0, 340, 160, 600), (0, -440, 160, -180), (340, 0, 600, 160),
+                   (-440, 0, -180, 160))
+    with pytest.raises(finish.FinishError):
+        finish.fix_area(metal, 90000, 180, KEEP_NONE)
+
+
+def test_contact_bar_becomes_one_square():
+    bar = region((0, 0, 160, 160), (0, 120, 160, 280))
+    metal = region((-50, -50, 210, 330))
+    squares = finish.square_contacts(bar, metal)
+    assert [p.bbox() for p in squares.each()] == [db.Box(0, 0, 160, 160)]
+
+
+def test_crowded_contacts_on_one_metal_keep_one():
+    cont = region((0, 0, 160, 160), (0, 300, 160, 460))
+    metal = region((-50, -50, 210, 510))
+    assert finish.square_contacts(cont, metal).count() == 1
+    spaced = region((0, 0, 160, 160), (0, 340, 160, 500))
+    assert finish.square_contacts(spaced, region((-50, -50, 210, 550))).count() == 2
+
+
+def test_crowded_contacts_on_two_metals_fail():
+    cont = region((0, 0, 160, 160), (0, 300, 160, 460))
+    metal = region((-50, -50, 210, 200), (-50, 260, 210, 510))
+    with pytest.raises(finish.FinishError):
+        finish.square_contacts(cont, metal)
+
+
+def test_same_net_gap_is_bridged():
+    metal = region((0, 0, 260, 260), (0, 430, 260, 690))
+    result = finish.bridge_same_net(metal, 180, KEEP_NONE, lambda a, b: True)
+    assert result.count() == 1
+
+
+def test_gap_between_two_nets_fails():
+    metal = region((0, 0, 260, 260), (0, 430, 260, 690))
+    with pytest.raises(finish.FinishError):
+        finish.bridge_same_net(metal, 180, KEEP_NONE, lambda a, b: False)
+    spaced = region((0, 0, 260, 260), (0, 440, 260, 700))
+    assert finish.bridge_same_net(spaced, 180, KEEP_NONE, lambda a, b: False).count() == 2
+
+
+def test_nets_follow_cuts():
+    activ = region((0, 0, 1000, 300))
+    poly = region((450, -200, 580, 500))
+    cont = region((70, 70, 230, 230), (770, 70, 930, 230))
+    metal1 = region((20, 20, 280, 280), (720, 20, 980, 280), (720, 600, 980, 900))
+    nets = finish.Nets(activ, poly, cont, metal1, db.Region(), db.Region())
+    left = nets.net("metal1", db.Box(20, 20, 280, 280))
+    right = nets.net("metal1", db.Box(720, 20, 980, 280))
+    loose = nets.net("metal1", db.Box(720, 600, 980, 900))
+    assert left != right and right != loose
+    with pytest.raises(finish.FinishError):
+        nets.net("metal1", db.Box(5000, 5000, 5100, 5100))
+
+
+def test_stray_contact_goes_and_its_label_moves():
+    activ = region((0, 0, 400, 1000))
+    cont = region((120, 100, 280, 260), (120, 700, 280, 860))
+    metal1 = region((120, 100, 280, 260), (70, 650, 330, 1500))
+    metal, kept, moved = finish.drop_stray_contacts(metal1, cont, activ, db.Region(), db.Region())
+    assert kept.count() == 1 and metal.count() == 1
+    assert moved and moved[0][0] == db.Box(120, 100, 280, 260)
+
+
+def test_lone_contact_stays():
+    activ = region((0, 0, 400, 400))
+    cont = region((120, 100, 280, 260))
+    metal1 = region((120, 100, 280, 260))
+    metal, kept, moved = finish.drop_stray_contacts(metal1, cont, activ, db.Region(), db.Region())
+    assert kept.count() == 1 and not moved

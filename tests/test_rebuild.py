@@ -1,0 +1,61 @@
+import subprocess
+import sys
+
+import pytest
+
+from nimbleswing import ROOT, layout, views
+
+CELLS = ["lsdrv_ssd_2", "lsrx_slc_1"]
+
+
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    first = tmp_path_factory.mktemp("first")
+    second = tmp_path_factory.mktemp("second")
+    for cell in CELLS:
+        layout.build_cell(cell, build=first)
+        layout.build_cell(cell, build=second)
+    return first, second
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_two_rebuilds_are_identical(builds, cell):
+    first, second = builds
+    for kind in ("gds", "lef"):
+        a = (first / kind / f"{cell}.{kind}").read_bytes()
+        b = (second / kind / f"{cell}.{kind}").read_bytes()
+        assert a == b, f"{cell}.{kind} differs between two rebuilds"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_views_equal_the_rebuilt(builds, cell):
+    first, _ = builds
+    assert (first / "lef" / f"{cell}.lef").read_text() == (ROOT / "lef" / f"{cell}.lef").read_text()
+    for suffix in ("cdl", "sp", "v"):
+        built = first / "cells" / cell / f"{cell}.{suffix}"
+        assert built.read_text() == (ROOT / "cells" / cell / f"{cell}.{suffix}").read_text()
+
+
+def test_lef_refuses_a_label_off_its_pin(builds, tmp_path):
+    import klayout.db as db
+
+    first, _ = builds
+    layout_db = db.Layout()
+    layout_db.read(str(first / "gds" / "lsdrv_ssd_2.gds"))
+    cell = layout_db.cell("lsdrv_ssd_2")
+    cell.shapes(layout_db.layer(8, 25)).insert(db.Text("A", db.Trans(db.Vector(-5000, -5000))))
+    broken = tmp_path / "lsdrv_ssd_2.gds"
+    layout_db.write(str(broken))
+    with pytest.raises(views.ViewError):
+        views.write_lef(broken, "lsdrv_ssd_2", tmp_path / "out.lef")
+
+
+def test_missing_sizes_file_stops_the_build(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        layout.build_cell("lsdrv_ssd_2", sizes_path=tmp_path / "sizes.toml", build=tmp_path)
+
+
+def test_template_matches_the_kit():
+    result = subprocess.run([sys.executable, str(ROOT / "tech" / "measure_kit.py"), "--check"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
