@@ -1,5 +1,5 @@
 # nimble-swing build and sign-off
-PYTHON312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff

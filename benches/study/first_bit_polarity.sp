@@ -68,6 +68,7 @@ let half = 0.5*v(xa.vdd_drv)[0]
 meas tran a_far_dc find v(xa.far) at=0
 meas tran a_x_dc find v(xa.x) at=0
 meas tran a_far_edge find v(xa.far) when v(xa.a)=$&half fall=1
+meas tran a_x_edge find v(xa.x) when v(xa.a)=$&half fall=1
 meas tran a_delay trig v(xa.a) val=$&half fall=1 targ v(xa.x) val=$&half fall=1
 meas tran a_far_min min v(xa.far) from=10n to=22n
 meas tran a_x_min min v(xa.x) from=10n to=22n
@@ -78,6 +79,7 @@ meas tran b_x_dc find v(xb.x) at=0
 meas tran b_x_max max v(xb.x) from=10n to=40n
 meas tran b_far_max max v(xb.far) from=10n to=40n
 meas tran b_far_edge find v(xb.far) when v(xb.a)=$&half fall=1
+meas tran b_x_edge find v(xb.x) when v(xb.a)=$&half fall=1
 meas tran b_delay trig v(xb.a) val=$&half fall=1 targ v(xb.x) val=$&half fall=1
 meas tran b_far_min min v(xb.far) from=40n to=52n
 meas tran b_x_min min v(xb.x) from=40n to=52n
@@ -86,8 +88,10 @@ meas tran b_x_min min v(xb.x) from=40n to=52n
 meas tran f_far_dc find v(xf.far) at=0
 meas tran f_x_dc find v(xf.x) at=0
 meas tran f_xb_dc find v(xf.xrx.xb) at=0
+meas tran f_far_edge find v(xf.far) when v(xf.a)=$&half fall=1
+meas tran f_x_edge find v(xf.x) when v(xf.a)=$&half fall=1
 meas tran f_delay trig v(xf.a) val=$&half fall=1 targ v(xf.x) val=$&half fall=1
-meas tran f_x_end find v(xf.x) at=70n
+meas tran f_x_end find v(xf.x) at=69n
 
 * trip points
 meas tran r_rise find v(ramp) when v(x_ramp)=$&half rise=1

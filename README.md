@@ -1,0 +1,52 @@
+# nimble-swing
+
+Reduced-swing bus drivers and receivers for IHP SG13G2 at 1.2 V. A bus
+built from these cells swings its long wire by a few hundred millivolts, so
+it puts far less charge into the supplies and the substrate than a
+full-swing `sg13g2_buf` line. The cells sit in the 3.78 um rows of
+`sg13g2_stdcell` and abut its cells.
+
+Each cell is generated from a width vector: `nimbleswing.netlist` writes the
+CDL schematic and the lclayout netlist, lclayout 0.0.18 places and routes
+the transistors with `tech/sg13g2_lclayout.py`, and `tech/finish.py` adds
+the row template with klayout.db. The LEF is written from the finished GDS.
+
+## Cells
+
+| cell | circuit | ports | state |
+|---|---|---|---|
+| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks |
+| lsrx_slc_1 | symmetric level converter, X follows A | A, X | drawn, clean in the drawn checks |
+
+Every other cell of the plan stands in `signoff/pending` until it is built.
+
+## Set-up
+
+The project needs the chip tools of this machine (KLayout, Magic, Netgen,
+ngspice 45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.12 and the
+sign-off command `signoff`. On a fresh machine:
+
+    make cells     # builds the Python environment in .venv and every cell into build/
+    make check     # the test command: pytest, make cells, make signoff, then signoff/pending
+
+`bash .ci/run` runs the same test command after installing what it needs.
+
+## Sign-off
+
+`signoff` judges the library: `make signoff` runs `signoff run` on
+`signoff/lowswing.toml` (VDDL = REF = 0.30 V) and `signoff/lowswing_clc.toml`
+(VDDL = 0.80 V). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, with its
+reason, and `make check` prints that list at the end of every run.
+
+## Layout
+
+| path | holds |
+|---|---|
+| nimbleswing/ | netlist writer, layout driver, LEF and Verilog writers, kit rule comparison |
+| tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py |
+| cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog |
+| lef/ | committed LEF, equal to the rebuilt one |
+| signoff/ | configurations, locked limits files, pending list |
+| doc/ | design review table, finishing fixes, layout notes |
+| runs/ | short reports with the commands that made them |
