@@ -90,6 +90,7 @@ meas tran f_x_dc find v(xf.x) at=0
 meas tran f_xb_dc find v(xf.xrx.xb) at=0
 meas tran f_far_edge find v(xf.far) when v(xf.a)=$&half fall=1
 meas tran f_x_edge find v(xf.x) when v(xf.a)=$&half fall=1
+meas tran f_far_min min v(xf.far) from=10n to=22n
 meas tran f_delay trig v(xf.a) val=$&half fall=1 targ v(xf.x) val=$&half fall=1
 meas tran f_x_end find v(xf.x) at=69n
 

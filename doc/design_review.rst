@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was read by three reviewers before any design work, and a second
+review added four cases later. This table keeps each finding in our words,
+with the test or run that covers it. A finding marked "not yet" names the
+step of the plan's order of work that will cover it, and its open item stands
+in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 22 14
+
+   * - #
+     - finding
+     - severity
+     - failing case and fix
+     - covered by
+     - state
+   * - 1
+     - The source-follower driver has no settled level.
+     - high
+     - Followers keep conducting below threshold, so an idle wire creeps to
+       0.146 V and 0.999 V at ss (3 pF). A lone 10 ns bit at 1 pF gave a 69 mV
+       eye at ss, and the first edge after idle took 29 ns. Swing and energy
+       are taken in the periodic part at a stated bit time, the lone bit
+       after idle is a case of its own, the SSDLC pair is rated only where
+       the study shows a working eye at ss, and Liberty starts from the DC
+       state. A clamp or keeper goes through review first.
+     - schematic study of the lone bit from both idle levels
+       (``runs/review2/first_bit.md``); the bench rows come later
+     - not yet, step 3
+   * - 2
+     - The energy agreement could not pass as defined.
+     - high
+     - The loop counted both cells of a pair, the hand figure one, and the
+       extracted netlist carries only wiring capacitance. Each cell gets its
+       own supply sources, and Ctot of a net is found by ramping that net
+       alone on the extracted netlist.
+     - \-
+     - not yet, step 3
+   * - 3
+     - A fixed clock offset makes the PDIFF pair's delay a constant.
+     - high
+     - With a 10 ns offset every candidate read 10.4 ns to 11.1 ns, and an
+       offset tuned at 1 pF captured the previous bit at 3 pF. The clock edge
+       is placed by bisection at the earliest offset that captures both
+       polarities.
+     - \-
+     - not yet, step 3
+   * - 4
+     - One configuration judged the lv driver only at VDDL = 0.30 V.
+     - medium
+     - At 0.80 V the far end is about twice as slow. There are two
+       configurations and two Liberty sets.
+     - ``signoff/lowswing.toml`` and ``signoff/lowswing_clc.toml`` exist and
+       pass signoff's lock check; their lv cells are pending
+     - in part
+   * - 5
+     - Vin of the clocked receiver cannot come from a DC sweep.
+     - medium
+     - A DC sweep of D gives a flat Q. A clocked bisection of D from a fresh
+       precharge per step, plus mismatch samples with fixed seeds.
+     - \-
+     - not yet, step 7
+   * - 6
+     - The pre-layout fault could slip through the loop's resume.
+     - medium
+     - A folder left complete by the clean build would be reused by the
+       patched loop. The fault's build starts from an empty loop folder, and
+       a folder is reused only while a digest of the loop's code and inputs
+       matches.
+     - \-
+     - not yet, step 4
+   * - 7
+     - The Liberty tables stopped short of the cells' range.
+     - medium
+     - The receiver's input slew reaches 10.8 ns at 3 pF against the kit's
+       2.5 ns index. Load index to 3.2 pF for drivers, transition index to
+       12 ns for receivers, with bend points.
+     - \-
+     - not yet, step 5
+   * - 8
+     - Characterisation alone broke the CI budget.
+     - high
+     - 7 by 7 constraint tables with 10 steps came to 274 to 366 core-minutes.
+       4 by 4 tables, 6 steps from the neighbouring point, one ngspice process
+       per arc, and the budget counted in core-minutes.
+     - budget split in ``runs/ci_time.md``
+     - not yet, step 5
+   * - 9
+     - Two energy targets could not be met.
+     - high
+     - sg13g2_buf_4 drew 1.480 pJ at tt and 1.197 pJ at ss on the 1 pF line,
+       and the CLC wire alone needs 0.64 pJ. Targets at 1.0 pF and tt are
+       1/6, 0.6 and 1/3 of buf_4 for the three pairs, with ss ratios reported
+       only.
+     - \-
+     - not yet, step 3
+   * - 10
+     - A loop candidate costs about twice the budget.
+     - medium
+     - Six loads at two corners took 49 s to 128 s. A screen at 1.0 pF and tt
+       first, one ngspice process per corner, and throughput restated from a
+       timed candidate.
+     - lclayout and run_drc.py times per cell in ``runs/ci_time.md``
+     - not yet, step 4
+   * - 11
+     - Parallel workers would overwrite each other's extraction.
+     - medium
+     - ``signoff extract`` writes one file per cell name. Each candidate gets
+       the name CELL__ID, its own configuration and its own folder.
+       ``nimbleswing.layout.build_cell`` already takes a separate build
+       folder and cell name for this.
+     - \-
+     - not yet, step 4
+
+Second review
+-------------
+
+These cases came from reading the plan, with no simulation behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40 26
+
+   * - #
+     - case
+     - what we did
+     - state
+   * - 1
+     - Nothing gates mismatch in lsrx_pdiff_*, and the loop favours the
+       smallest input devices. A 25 mV offset on a 12 ns edge needs about
+       1 ns more setup than Liberty states.
+     - The rule goes with the cell: a stated-sigma offset limit from the
+       fixed-seed mismatch samples is a condition of selection and a gated
+       row, and the setup and hold tables grow by that offset over D's slope.
+       Row ``nimble:pdiff:offset_gate`` in ``signoff/pending``.
+     - not built yet
+   * - 2
+     - The first-bit row starts from one DC point, so the lone bit of the
+       other polarity follows only a few bit times of the opposite level.
+     - The first-bit rows will run the pattern twice, from a DC point with
+       the input low and from one with it high, each taking the lone bit
+       right after its own DC point. Row ``nimble:bench:first_bit``. A
+       schematic run of the SSDLC pair is in ``runs/review2/first_bit.md``.
+     - not built yet
+   * - 3
+     - Follower drivers and their receivers share no timing threshold in
+       Liberty, since the follower wire has no single swing.
+     - Each follower family gets one delay threshold and two slew voltages
+       per corner inside the rated eye, used for the driver's output and the
+       receiver's input alike. Row ``nimble:liberty:thresholds``.
+     - not built yet
+   * - 4
+     - The plan's CI budget allows 120 minutes on 2 cores where the limit is
+       60, and its two budget figures disagree.
+     - Our budget is 60 minutes on the smallest CI machine (2 cores), so
+       under 120 core-minutes, divided among the steps in
+       ``runs/ci_time.md`` and checked against a timed run.
+     - fixed
