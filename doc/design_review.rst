@@ -145,8 +145,12 @@ These cases came from reading the plan, with no simulation behind them.
        other polarity follows only a few bit times of the opposite level.
      - The first-bit rows will run the pattern twice, from a DC point with
        the input low and from one with it high, each taking the lone bit
-       right after its own DC point. Row ``nimble:bench:first_bit``. A
-       schematic run of the SSDLC pair is in ``runs/review2/first_bit.md``.
+       right after its own DC point, with the receiver's latch set to match
+       the idle input, since its idle-high operating point is not unique.
+       Row ``nimble:bench:first_bit``. A schematic run of the SSDLC pair
+       (``runs/review2/first_bit.md``) showed the case at ss and tt, and more:
+       the first bit of either polarity is lost, because the wire stays
+       inside the receiver's hysteresis. Row ``nimble:bench:ssdlc_function``.
      - not built yet
    * - 3
      - Follower drivers and their receivers share no timing threshold in

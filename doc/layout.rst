@@ -1,0 +1,51 @@
+Layout generation
+=================
+
+A cell is rebuilt from ``cells/CELL/sizes.toml`` by ``make cells``. The
+``[devices]`` table gives each transistor's total width and length, and
+``nimbleswing.netlist`` folds a device wider than its row into equal
+parallel fingers on the 5 nm grid. The widest finger is 0.96 um for NMOS and
+1.24 um for PMOS, set by the transistor offset and the NWell edge in the
+technology file. The same fingers go into the CDL schematic and into
+lclayout's netlist, so neither is read back from the layout.
+
+lclayout 0.0.18 then places and routes the fingers, and ``tech/finish.py``
+adds the row template and repairs what lclayout cannot express
+(``doc/klayout_fixes.rst``). The LEF and the Verilog model are written from
+the finished GDS.
+
+Repeatable output
+-----------------
+
+lclayout's output changes from run to run unless all of the following are
+fixed, and ``tests/test_rebuild.py`` builds each cell twice and compares the
+GDS and LEF byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - where
+     - why
+   * - Python 3.12
+     - ``pyproject.toml``, ``.ci/run``
+     - Python 3.11 hashes ``None`` by address, and lclayout's router keeps
+       such keys in sets, so the routing changed between identical runs
+   * - ``pythonhashseed``
+     - ``[layout]`` of sizes.toml
+     - string hashing orders lclayout's sets and dictionaries
+   * - ``placement.json``
+     - ``cells/CELL/``
+     - the placers choose among equal candidates in an order that changes
+       between runs, so the chosen transistor order is committed
+   * - placer, signal router, iteration limits
+     - ``[layout]`` of sizes.toml
+     - passed to lclayout as they are
+   * - package versions
+     - ``constraints.txt``
+     - networkx, numpy, scipy and z3 take part in placement and routing
+
+A seed and placement are kept only when lclayout routes the cell and the
+finished layout is clean in the kit's DRC. For the two first cells several
+seeds failed to route (the pathfinder gave up or a net was blocked by other
+nets' terminals) before the committed ones were found.
