@@ -29,8 +29,9 @@ GDS and LEF byte for byte.
      - why
    * - Python 3.12
      - ``pyproject.toml``, ``.ci/run``
-     - Python 3.11 hashes ``None`` by address, and lclayout's router keeps
-       such keys in sets, so the routing changed between identical runs
+     - under Python 3.11 the routing changed between identical runs with the
+       same seed and placement, and under 3.12, where ``hash(None)`` no
+       longer depends on the object's address, it did not
    * - ``pythonhashseed``
      - ``[layout]`` of sizes.toml
      - string hashing orders lclayout's sets and dictionaries

@@ -150,3 +150,47 @@ def test_lone_contact_stays():
     metal1 = region((120, 100, 280, 260))
     metal, kept, moved = finish.drop_stray_contacts(metal1, cont, activ, db.Region(), db.Region())
     assert kept.count() == 1 and not moved
+
+
+def _raw_cell(tmp_path, extra=None, label="A"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("raw")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(400, 1000, 660, 2000))
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, -220, 960, 220))
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 3560, 960, 4000))
+    if label:
+        cell.shapes(layout.layer(8, 25)).insert(db.Text(label, db.Trans(db.Vector(530, 1500))))
+    if extra:
+        cell.shapes(layout.layer(*extra)).insert(db.Box(100, 600, 400, 900))
+    path = tmp_path / "raw.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_finish_draws_the_template(tmp_path):
+    out = tmp_path / "out.gds"
+    width = finish.finish(_raw_cell(tmp_path), "raw", out, ["A"])
+    assert width == 960
+    layout = db.Layout()
+    layout.read(str(out))
+    cell = layout.cell("raw")
+    boundary = db.Region(cell.shapes(layout.find_layer(189, 4)))
+    assert boundary.bbox() == db.Box(0, 0, 960, 3780)
+    assert not db.Region(cell.shapes(layout.find_layer(31, 0))).is_empty()
+    assert db.Region(cell.shapes(layout.find_layer(6, 0))).count() == 4
+
+
+def test_finish_refuses_lclayout_taps(tmp_path):
+    with pytest.raises(finish.FinishError, match="well taps"):
+        finish.finish(_raw_cell(tmp_path, extra=(255, 1)), "raw", tmp_path / "out.gds", ["A"])
+
+
+def test_finish_needs_every_port_label(tmp_path):
+    with pytest.raises(finish.FinishError, match="port A"):
+        finish.finish(_raw_cell(tmp_path, label=None), "raw", tmp_path / "out.gds", ["A"])
+
+
+def test_finish_refuses_a_missing_cell(tmp_path):
+    with pytest.raises(finish.FinishError):
+        finish.finish(_raw_cell(tmp_path), "nokit_cell", tmp_path / "out.gds", ["A"])
