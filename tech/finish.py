@@ -287,12 +287,11 @@ def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
     # pin label positions from lclayout, then every text goes
     labels = {}
     for index in layout.layer_indexes():
-        for shape in cell.shapes(index).each():
-            if shape.is_text() and layout.get_info(index).layer == METAL1_LABEL[0] \
-                    and layout.get_info(index).datatype == METAL1_LABEL[1]:
-                labels.setdefault(shape.text_string, shape.text.trans.disp)
-        texts = [s for s in cell.shapes(index).each() if s.is_text()]
+        info = layout.get_info(index)
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
         for shape in texts:
+            if (info.layer, info.datatype) == METAL1_LABEL:
+                labels.setdefault(shape.text_string, shape.text.trans.disp)
             cell.shapes(index).erase(shape)
 
     height = template["height"]

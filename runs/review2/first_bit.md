@@ -18,7 +18,7 @@ The receiver holds its state in a latch (MP1, MN1), and the idle-high operating 
 
 ```
 mkdir -p /tmp/firstbit
-cd /work/main
+cd "$(git rev-parse --show-toplevel)"
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit /tmp/firstbit/
 python3 benches/study/cdl_to_ngspice.py cells/lsdrv_ssd_2/lsdrv_ssd_2.cdl cells/lsrx_slc_1/lsrx_slc_1.cdl > /tmp/firstbit/cells.spice
 cp benches/study/first_bit_polarity.sp benches/study/first_bit_polarity_tt.sp /tmp/firstbit/
