@@ -113,8 +113,8 @@ First review
      - medium
      - ``signoff extract`` writes one file per cell name. Each candidate gets
        the name CELL__ID, its own configuration and its own folder.
-       ``nimbleswing.layout.build_cell`` already takes a separate build
-       folder and cell name for this.
+       ``nimbleswing.layout.build_cell`` already writes into a build folder
+       of the caller's choice, and the loop will add the renamed cell.
      - \-
      - not yet, step 4
 
