@@ -20,14 +20,14 @@ class LayoutError(RuntimeError):
     pass
 
 
-def lclayout_command(cell, spice, out_dir, settings, placement=None):
+def lclayout_command(cell, spice, out_dir, settings, placement=None, tech=TECH):
     missing = [k for k in LCLAYOUT_KEYS if k not in settings]
     if missing:
         raise LayoutError(f"{cell}: sizes.toml [layout] lacks {missing}")
     program = Path(sys.executable).parent / "lclayout"
     if not program.is_file():
         raise LayoutError(f"{program}: lclayout is not installed beside this Python")
-    return [str(program), "--cell", cell, "--netlist", str(spice), "--tech", str(TECH),
+    return [str(program), "--cell", cell, "--netlist", str(spice), "--tech", str(tech),
             "--output-dir", str(out_dir), "--placer", settings["placer"],
             "--signal-router", settings["signal_router"],
             "--route-max-iter", str(settings["route_max_iter"]),
@@ -35,7 +35,7 @@ def lclayout_command(cell, spice, out_dir, settings, placement=None):
                 ["--placement-file", str(placement)] if placement else [])
 
 
-def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=False):
+def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=False, tech=TECH):
     """Rebuild one cell into build/; returns the step times in seconds."""
     sizes_path = Path(sizes_path or ROOT / "cells" / cell / "sizes.toml")
     build = Path(build or ROOT / "build")
@@ -63,7 +63,7 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
             raise LayoutError(f"{cell}: placement file {committed} is missing")
         placement = work / "placement.json"
         shutil.copyfile(committed, placement)
-    command = lclayout_command(cell, spice, work, settings, placement)
+    command = lclayout_command(cell, spice, work, settings, placement, tech)
     env = dict(os.environ, PYTHONHASHSEED=str(settings["pythonhashseed"]))
     start = time.perf_counter()
     with open(work / "lclayout.log", "w") as log:
