@@ -18,8 +18,9 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 	touch $@
 
 # every cell with a sizes.toml, rebuilt into build/
+JOBS ?= 2
 cells: venv
-	$(PYTHON) -m nimbleswing.layout $(CELLS)
+	$(PYTHON) -m nimbleswing.layout --jobs $(JOBS) $(CELLS)
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: cells

@@ -32,6 +32,10 @@ is copied.
    * - Draw NWell from 1.75 um to 4.17 um and pSD from 1.76 um to 3.60 um and
        under the VSS tie, past the side edges as the kit's cells do
      - NW.c, NW.d, pSD.c, pSD.d, and abutment with the kit's cells
+   * - Take the PMOS pSD further past a side edge where a PMOS diffusion stands
+       closer to that edge than 0.18 um less the kit's 0.065 um overhang (the
+       first diffusion of a 0.51 um pitch starts 0.105 um in)
+     - pSD.c; the kit's own cells reach up to 0.16 um past their edges
    * - Draw prBoundary on 189/4 over the cell
      - boundary as the kit's cells draw it
    * - Put pin shapes on 8/2 and labels on 8/25, dropping every text that
@@ -64,18 +68,36 @@ Repairs of lclayout's wiring
        direction
      - M1.d and Mn.d (lclayout's own SMT clean-up reports the constraints as
        unsatisfiable for these cells)
+   * - Where two devices of unequal width share a diffusion, cut the step of
+       the wider diffusion back to 0.07 um from the narrower gate's poly. A
+       diffusion contact that the cut would leave without Cnt.c stops the
+       build, and the cell needs another placement or seed
+     - Gat.d (lclayout draws each diffusion one pitch plus 0.30 um wide, so
+       the step stands 0.04 um from the poly at a 0.51 um pitch)
+   * - Keep one of two Via1 cuts closer than V1.b that join the same Metal1 and
+       Metal2 shapes
+     - V1.b (the router does not space the cuts of one net, and puts a second
+       Via1 on a diagonal neighbour)
+   * - Where two pads of one Metal1 or Metal2 shape meet only at a corner,
+       add a block across the sliver, as wide as the metal's minimum width,
+       where it keeps the spacing to every other shape
+     - M1.a and Mn.a (the same diagonal neighbours)
 
 Settings forced by lclayout
 ---------------------------
 
-Three settings of the technology file exist because of how lclayout routes,
-and cost area.
+These settings of the technology file exist because of how lclayout draws
+and routes.
 
-* The gate pitch is 0.96 um. The router spaces nodes by the distance
-  between grid points and by wire width, so square contact and via pads on
-  diagonal neighbours came out 0.135 um to 0.175 um apart at a 0.72 um and
-  a 0.74 um pitch (M1.b, Gat.b). On a 0.48 um grid no diagonal neighbour is
-  close enough to matter.
+* The gate pitch is the kit's contacted pitch, 0.51 um: a 0.13 um gate,
+  Cnt.f on each side and a 0.16 um contact. ``tech/measure_kit.py`` measures
+  it between the NMOS gates of sg13g2_inv_4 and sg13g2_buf_8 and keeps it in
+  ``tech/template.toml``, and a test holds the technology file to it.
+* lclayout widens the diffusion of a gate longer than 0.13 um past the pitch,
+  into its neighbours' gates. ``nimbleswing.netlist`` therefore splits a
+  longer gate into a series stack of 0.13 um segments, rounded up to whole
+  segments, and the CDL holds the stack. lsrx_slc_1's 0.52 um keepers are four
+  segments each.
 * Metal1 wires are 0.26 um wide, the width of a contact with its M1.c1
   endcaps, so that the router spaces a pad from a wire on the next track as
   it spaces two pads.
@@ -83,5 +105,87 @@ and cost area.
   gates keep pSD.j (0.30 um) from the tie's pSD and the PFET gates keep pSD.i
   inside the PMOS pSD.
 
-The cells are therefore wider than the plan's budget (``signoff/pending``,
-``nimble:area`` rows).
+Gate pitch search
+-----------------
+
+The first cells were drawn at a 0.96 um pitch. ``tech/pitch_search.py``
+builds each cell at a trial pitch, with the x routing grid at half the pitch
+and the y grid unchanged at 0.42 um, and runs the kit's ``run_drc.py`` on it
+without the density rules. The first search (run A) kept the 0.96 um
+placements and the finishing of that time. The second (run B) came after the
+series segments and the pSD, Gat.d, Via1 and corner-pad repairs above, with a
+fresh placement from lclayout's SMT placer at each pitch.
+
+Run A is commit 32ee4dc, ``.venv/bin/python tech/pitch_search.py --pitch
+510 540 570 600 630 660 720 --jobs 7``. Run B ran the code of the commit that
+brought the 0.51 um pitch, ``.venv/bin/python tech/pitch_search.py --pitch
+510 540 570 600 660 720 --placement placer --jobs 6``. Widths are those of the finished
+cell, a whole number of sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - pitch (um)
+     - lsdrv_ssd_2
+     - lsrx_slc_1
+   * - A
+     - 0.51
+     - 3.36 um, Gat.d (2), pSD.c (1)
+     - not routed in 1000 iterations
+   * - A
+     - 0.54
+     - 3.36 um, Gat.d (2)
+     - not routed in 1000 iterations
+   * - A
+     - 0.57
+     - 3.84 um, clean
+     - not routed in 1000 iterations
+   * - A
+     - 0.60, 0.63
+     - 3.84 um, M1.a (1), V1.b (1)
+     - not routed in 1000 iterations
+   * - A
+     - 0.66
+     - 4.32 um, M1.a (1), V1.b (1)
+     - not routed in 1000 iterations
+   * - A
+     - 0.72
+     - 4.32 um, clean
+     - not routed in 1000 iterations
+   * - B
+     - 0.51
+     - 3.36 um, clean
+     - 5.28 um, clean
+   * - B
+     - 0.54
+     - 3.36 um, clean
+     - 5.76 um, clean
+   * - B
+     - 0.57, 0.60
+     - 3.84 um, clean
+     - routed, but lclayout's own LVS found the layout unlike its netlist
+   * - B
+     - 0.66
+     - the router stopped on an assertion (a net with no reachable
+       terminal)
+     - not routed in 1000 iterations
+   * - B
+     - 0.72
+     - 4.32 um, clean
+     - not routed in 1000 iterations
+
+In run A, lsrx_slc_1 still had its single 0.50 um keeper gates. lclayout
+draws their diffusions 1.18 um wide, and below a 0.94 um pitch the
+neighbour's diffusion comes within Gat.d of such a gate or runs under it, so
+the router found no legal wiring. The Gat.d faults of lsdrv_ssd_2 are the
+diffusion steps that finish.py now cuts back, pSD.c is the first PMOS
+diffusion at 0.105 um from the edge, and M1.a and V1.b are the diagonal
+Via1 pairs of one net. Above 0.54 um, run B's series segments are longer
+than 0.13 um (three of 0.175 um at 0.57 and 0.60 um, two of 0.26 um above),
+and lsrx_slc_1 did not come out clean at any of those pitches.
+
+At 0.51 um both cells are clean and within their area budgets, so the
+technology file uses the kit's pitch. lsdrv_ssd_2 went from 5.76 um to
+3.36 um and lsrx_slc_1 from 6.72 um to 5.28 um (``signoff run
+signoff/lowswing.toml``, drc, lvs and abutment clean).

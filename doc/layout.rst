@@ -6,7 +6,9 @@ A cell is rebuilt from ``cells/CELL/sizes.toml`` by ``make cells``. The
 ``nimbleswing.netlist`` folds a device wider than its row into equal
 parallel fingers on the 5 nm grid. The widest finger is 0.96 um for NMOS and
 1.24 um for PMOS, set by the transistor offset and the NWell edge in the
-technology file. The same fingers go into the CDL schematic and into
+technology file. A gate longer than one column holds (0.13 um at the 0.51 um
+gate pitch) becomes a series stack of equal segments in every finger, with
+internal nets named after the device (``mn1_1``, ``mn1_2``). The same fingers go into the CDL schematic and into
 lclayout's netlist, so neither is read back from the layout.
 
 lclayout 0.0.18 then places and routes the fingers, and ``tech/finish.py``

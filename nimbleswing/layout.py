@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT, netlist, views
@@ -50,7 +51,7 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
 
     start = time.perf_counter()
     sizes = netlist.load_sizes(sizes_path)
-    cdl, spice = netlist.build(cell, sizes_path, work)
+    cdl, spice = netlist.build(cell, sizes_path, work, tech)
     times["netlist"] = time.perf_counter() - start
 
     settings = sizes.get("layout", {})
@@ -92,11 +93,13 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rebuild cells from their sizes.toml")
     parser.add_argument("cells", nargs="*")
+    parser.add_argument("--jobs", type=int, default=1, help="cells built at once")
     args = parser.parse_args(argv)
     cells = args.cells or sorted(p.parent.name for p in (ROOT / "cells").glob("*/sizes.toml"))
-    for cell in cells:
-        times = build_cell(cell)
-        print(f"{cell}: " + ", ".join(f"{k} {v:.1f} s" for k, v in times.items()))
+    # lclayout runs as a subprocess, so threads are enough to fill the cores
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for cell, times in zip(cells, pool.map(build_cell, cells)):
+            print(f"{cell}: " + ", ".join(f"{k} {v:.1f} s" for k, v in times.items()))
 
 
 if __name__ == "__main__":

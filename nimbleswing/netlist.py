@@ -44,6 +44,12 @@ def finger_limits(tech=None):
     return {kind: nm / 1000 for kind, nm in tech.max_finger_width.items()}
 
 
+def length_limits(tech=None):
+    """Shortest and longest gate segment in um that one placement column holds."""
+    tech = tech or load_tech()
+    return tech.RULES["Gat.a"] / 1000, tech.max_gate_length / 1000
+
+
 def load_sizes(path):
     path = Path(path)
     if not path.is_file():
@@ -64,12 +70,28 @@ def _on_grid(value):
     return round(round(value / GRID_UM) * GRID_UM, 3)
 
 
-def fold(cell, sizes, limits=None):
-    """Split each device of the cell into equal parallel fingers that fit the row."""
+def _split(total, limit, least=0.0):
+    """Equal parts on the grid, each at most limit and at least least, adding up to total or more."""
+    count = max(1, math.ceil(round(total / limit, 9)))
+    each = max(_on_grid(total / count), least)
+    if each * count < total - 1e-9 and _on_grid(each + GRID_UM) <= limit:
+        each = _on_grid(each + GRID_UM)
+    return count, each
+
+
+def fold(cell, sizes, limits=None, lengths=None):
+    """Split each device of the cell into parallel fingers that fit the row.
+
+    A gate longer than one column holds becomes a series stack of equal
+    segments in every finger, each segment at least the kit's shortest gate.
+    """
     topology = TOPOLOGIES.get(cell)
     if topology is None:
         raise SizeError(f"{cell}: no such cell in the library")
     limits = limits or finger_limits()
+    shortest, longest = lengths or length_limits()
+    if longest < shortest - 1e-9:
+        raise SizeError(f"{cell}: a column holds gates up to {longest:g} um, below the kit's {shortest:g} um")
     table = sizes.get("devices")
     if not isinstance(table, dict):
         raise SizeError(f"{cell}: sizes file has no [devices] table")
@@ -84,14 +106,18 @@ def fold(cell, sizes, limits=None):
             raise SizeError(f"{cell}: device {device.name} has no size")
         w = _number(cell, device.name, "w", entry.get("w"))
         l = _number(cell, device.name, "l", entry.get("l"))
-        count = max(1, math.ceil(round(w / limits[device.kind], 9)))
-        each = _on_grid(w / count)
-        if each * count < w - 1e-9 and _on_grid(each + GRID_UM) <= limits[device.kind]:
-            each = _on_grid(each + GRID_UM)
+        if l < shortest - 1e-9:
+            raise SizeError(f"{cell}: device {device.name}: l = {l:g} is below the kit's {shortest:g} um")
+        count, each = _split(w, limits[device.kind])
+        segments, length = _split(l, longest, shortest)
         for index in range(count):
             name = device.name if count == 1 else f"{device.name}_{index + 1}"
-            fingers.append(Finger(name, device.kind, device.drain, device.gate,
-                                  device.source, device.bulk, each, l))
+            for step in range(segments):
+                part = name if segments == 1 else f"{name}_s{step + 1}"
+                drain = device.drain if step == 0 else f"{name.lower()}_{step}"
+                source = device.source if step == segments - 1 else f"{name.lower()}_{step + 1}"
+                fingers.append(Finger(part, device.kind, drain, device.gate,
+                                      source, device.bulk, each, length))
     return fingers
 
 
@@ -128,10 +154,11 @@ def write_lclayout(cell, fingers, source):
     return "\n".join(lines)
 
 
-def build(cell, sizes_path, out_dir):
+def build(cell, sizes_path, out_dir, tech_path=None):
     """Write CELL.cdl and CELL.sp for one cell, returning both paths."""
     sizes = load_sizes(sizes_path)
-    fingers = fold(cell, sizes)
+    tech = load_tech(tech_path)
+    fingers = fold(cell, sizes, finger_limits(tech), length_limits(tech))
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     try:

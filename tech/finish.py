@@ -32,6 +32,9 @@ TAP_MARKERS = ((255, 1), (255, 2))
 
 CONT_SIZE = RULES["Cnt.a"]
 CONT_SPACE = RULES["Cnt.b"]
+GATE_SPACE = RULES["Gat.d"]
+DIFF_ENCLOSURE = RULES["Cnt.c"]
+PSD_ENCLOSURE = RULES["pSD.c"]
 M1_WIDTH = RULES["M1.a"]
 M1_SPACE = RULES["M1.b"]
 M1_ENDCAP = RULES["M1.c1"]
@@ -39,12 +42,23 @@ M1_AREA = RULES["M1.d"]
 M2_WIDTH = RULES["Mn.a"]
 M2_SPACE = RULES["Mn.b"]
 M2_AREA = RULES["Mn.d"]
+V1_SPACE = RULES["V1.b"]
 V1_M1_ENDCAP = RULES["V1.c1"]
 V1_M2_ENDCAP = RULES["M2.c1"]
 
 
+# drawing grid of the kit, in nm
+GRID = 5
+
+
 class FinishError(RuntimeError):
     pass
+
+
+def _snap_out(box):
+    """The smallest box on the drawing grid that holds box."""
+    return db.Box(box.left // GRID * GRID, box.bottom // GRID * GRID,
+                  -(-box.right // GRID) * GRID, -(-box.top // GRID) * GRID)
 
 
 def load_template(path=HERE / "template.toml"):
@@ -164,6 +178,55 @@ def square_contacts(cont, metal1):
     return result
 
 
+def drop_double_vias(via1, metal1, metal2, space=V1_SPACE):
+    """Keep one of two Via1 cuts closer than V1.b that join the same two metal shapes.
+
+    The router does not space cuts of one net, and it can drop a second Via1
+    on the diagonal neighbour of the first. The lower left one stays.
+    """
+    metal1 = metal1.merged()
+    metal2 = metal2.merged()
+    kept = db.Region()
+    for polygon in sorted(via1.merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        cut = db.Region(polygon)
+        crowded = kept.interacting(cut.sized(space - 1))
+        if crowded.is_empty():
+            kept += cut
+            continue
+        for metal in (metal1, metal2):
+            if (metal.interacting(crowded) ^ metal.interacting(cut)).count() != 0:
+                raise FinishError(f"Via1 {polygon.bbox()} crowds a Via1 on another metal shape")
+    return kept
+
+
+def join_corner_pads(metal, width, space, keepout):
+    """Widen a neck where two pads of one shape meet only at a corner.
+
+    Two pads on diagonal grid neighbours overlap in a sliver narrower than the
+    metal's minimum width. A block across the sliver, as wide as that minimum
+    in one direction or both, joins them when it keeps the spacing to
+    everything else.
+    """
+    metal = metal.merged()
+    for _ in range(metal.count() * 4):
+        errors = metal.width_check(width, False, db.Metrics.Euclidian)
+        if errors.is_empty():
+            return metal
+        neck = _snap_out(next(errors.each()).bbox())
+        for dx, dy in ((width, 0), (0, width), (width, width)):
+            block = db.Region(neck.enlarged(dx, dy))
+            owner = metal.interacting(block)
+            if owner.count() != 1 or not fits(metal - owner, block + owner, space, keepout):
+                continue
+            joined = (metal + block).merged()
+            if joined.width_check(width, False, db.Metrics.Euclidian).interacting(block).is_empty():
+                metal = joined
+                break
+        else:
+            raise FinishError(f"no room to widen the neck at {neck}")
+    raise FinishError("necks remain after widening each shape four times")
+
+
 def drop_stray_contacts(metal1, cont, activ, gatpoly, keep):
     """Remove diffusion contacts whose Metal1 reaches nothing.
 
@@ -190,6 +253,38 @@ def drop_stray_contacts(metal1, cont, activ, gatpoly, keep):
         dropped += piece
         moved.append((polygon.bbox(), target))
     return metal1 - dropped, cont - dropped, moved
+
+
+def clear_poly_steps(activ, gatpoly, cont, space=GATE_SPACE, enclosure=DIFF_ENCLOSURE):
+    """Cut a diffusion step back to Gat.d from the poly beside it.
+
+    Where two devices of unequal width share a diffusion, lclayout leaves the
+    step of the wider one less than Gat.d from the narrower gate's poly at
+    pitches under 0.57 um. The step is moved away from the poly. A diffusion
+    contact that would lose its Cnt.c enclosure stops the build.
+    """
+    activ = activ.merged()
+    gates = gatpoly & activ
+    cut = db.Region()
+    # whole edges, so that the step moves as one and leaves no sliver
+    for pair in activ.separation_check(gatpoly, space, True, db.Metrics.Euclidian).each():
+        edge = pair.first
+        # the diffusion lies to the right of its edges, so a negative shift moves inwards
+        inner = edge.shifted(-(space - round(pair.distance())))
+        cut.insert(db.Polygon([edge.p1, edge.p2, inner.p2, inner.p1]))
+    if cut.is_empty():
+        return activ
+    if not (cut & gates).is_empty():
+        raise FinishError(f"a Gat.d cut at {cut.bbox()} would narrow a gate")
+    result = (activ - cut).merged()
+    contacts = cont.interacting(activ)
+    short = contacts.sized(enclosure) - result
+    if not short.is_empty():
+        raise FinishError(f"a Gat.d cut at {cut.bbox()} leaves a contact without Cnt.c at {short.bbox()}")
+    left = result.separation_check(gatpoly, space, False, db.Metrics.Euclidian)
+    if not left.is_empty():
+        raise FinishError(f"Gat.d still fails at {left.bbox()} after the cut")
+    return result
 
 
 def add_endcaps(metal, cut_sets, space, keepout, width):
@@ -325,7 +420,14 @@ def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
     nwell = db.Region(db.Box(-overhang, template["nwell"][0], width + overhang, template["nwell"][1]))
     overhang = template["psd_overhang"]
     psd = db.Region(db.Box(-overhang, template["psd_tie"][0], width + overhang, template["psd_tie"][1]))
-    psd += db.Region(db.Box(-overhang, template["psd_pmos"][0], width + overhang, template["psd_pmos"][1]))
+    activ = clear_poly_steps(activ, _region(cell, layout, GATPOLY), cont)
+    pmos = activ & db.Region(db.Box(0, template["psd_pmos"][0], width, template["psd_pmos"][1]))
+    left, right = -overhang, width + overhang
+    if not pmos.is_empty():
+        # pSD.c: a PMOS diffusion near a side edge takes the pSD further out
+        left = min(left, pmos.bbox().left - PSD_ENCLOSURE)
+        right = max(right, pmos.bbox().right + PSD_ENCLOSURE)
+    psd += db.Region(db.Box(left, template["psd_pmos"][0], right, template["psd_pmos"][1]))
 
     # half a spacing inside the boundary stays free for the neighbour
     keep1 = _outside(width, height, M1_SPACE // 2)
@@ -337,20 +439,22 @@ def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
             if square.contains(at):
                 labels[port] = db.Vector(target.x, target.y)
     cont = square_contacts(cont, metal1)
-    via1 = _region(cell, layout, VIA1)
-    nets = Nets(activ, _region(cell, layout, GATPOLY), cont, metal1, via1, _region(cell, layout, METAL2))
+    metal2 = _region(cell, layout, METAL2)
+    via1 = drop_double_vias(_region(cell, layout, VIA1), metal1, metal2)
+    nets = Nets(activ, _region(cell, layout, GATPOLY), cont, metal1, via1, metal2)
     metal1 = bridge_same_net(metal1, M1_SPACE, keep1,
                              lambda a, b: nets.net("metal1", a) == nets.net("metal1", b))
+    metal1 = join_corner_pads(metal1, M1_WIDTH, M1_SPACE, keep1)
     metal1 = add_endcaps(metal1, [(cont, M1_ENDCAP), (via1, V1_M1_ENDCAP)], M1_SPACE, keep1, M1_WIDTH)
     metal1 = fix_area(metal1, M1_AREA, M1_SPACE, keep1)
 
-    metal2 = _region(cell, layout, METAL2)
     keep2 = _outside(width, height, M2_SPACE // 2)
     if not metal2.is_empty():
+        metal2 = join_corner_pads(metal2, M2_WIDTH, M2_SPACE, keep2)
         metal2 = add_endcaps(metal2, [(via1, V1_M2_ENDCAP)], M2_SPACE, keep2, M2_WIDTH)
         metal2 = fix_area(metal2, M2_AREA, M2_SPACE, keep2)
 
-    for spec, region in ((ACTIV, activ), (CONT, cont), (METAL1, metal1), (METAL2, metal2),
+    for spec, region in ((ACTIV, activ), (CONT, cont), (METAL1, metal1), (VIA1, via1), (METAL2, metal2),
                          (NWELL, nwell), (PSD, psd)):
         _replace(cell, layout, spec, region)
     for spec in (METAL1_PIN, METAL2_PIN):

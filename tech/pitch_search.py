@@ -26,12 +26,16 @@ class SearchError(RuntimeError):
     pass
 
 
-def variant_tech(pitch, folder):
-    """A copy of the technology file with unit_cell_width set to pitch (nm)."""
-    text = (HERE / "sg13g2_lclayout.py").read_text()
-    text, count = re.subn(r"^unit_cell_width = \d+$", f"unit_cell_width = {pitch}", text, flags=re.M)
+def _setting(text, name, value):
+    text, count = re.subn(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M)
     if count != 1:
-        raise SearchError("sg13g2_lclayout.py has no single 'unit_cell_width = N' line")
+        raise SearchError(f"sg13g2_lclayout.py has no single '{name} = ...' line")
+    return text
+
+
+def variant_tech(pitch, folder):
+    """A copy of the technology file at another gate pitch, in nm."""
+    text = _setting((HERE / "sg13g2_lclayout.py").read_text(), "unit_cell_width", pitch)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sg13g2_lclayout.py").write_text(text)
     shutil.copyfile(HERE / "sg13g2_rules.py", folder / "sg13g2_rules.py")

@@ -94,8 +94,19 @@ connectable_layers = {l_nwell}
 
 # Row numbers measured from the kit's cells (tech/template.toml)
 unit_cell_height = 3780
-unit_cell_width = 960
 power_rail_width = 440
+
+# Gate pitch: the kit's contacted pitch of a gate, a contact and Cnt.f on
+# each side (0.51 um, as measured in tech/template.toml). lclayout draws
+# every diffusion one pitch plus Cnt.a and two Cnt.c wide, so where two
+# devices of unequal width share a diffusion, the wider one's step comes
+# 0.04 um from the narrower gate's poly, and finish.py cuts it back to Gat.d.
+unit_cell_width = RULES["Gat.a"] + RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
+
+# Longest gate of one column. lclayout widens the diffusion of a longer gate
+# past the pitch into its neighbours, so nimbleswing.netlist splits it into
+# series segments.
+max_gate_length = unit_cell_width - RULES["Cnt.a"] - 2 * RULES["Cnt.f"]
 
 gate_extension = RULES["Gat.c"]
 # pSD.j keeps the NFET gates 0.30 um from the substrate tie's pSD (top at

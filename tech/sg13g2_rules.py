@@ -32,4 +32,5 @@ RULES = {
     "NW.b": 620,       # NWell space
     "NW.c": 310,       # NWell enclosure of P+Activ
     "NW.d": 310,       # NWell space to N+Activ
+    "pSD.c": 180,      # pSD enclosure of P+Activ in NWell
 }

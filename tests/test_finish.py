@@ -152,6 +152,84 @@ def test_lone_contact_stays():
     assert kept.count() == 1 and not moved
 
 
+def test_double_via_on_one_net_keeps_one():
+    vias = region((1690, 975, 1880, 1165), (1435, 1165, 1625, 1355))
+    metal1 = region((1640, 925, 1930, 1215), (1385, 1115, 1675, 1405))
+    metal2 = region((1385, 925, 1885, 1360))
+    kept = finish.drop_double_vias(vias, metal1, metal2)
+    assert [p.bbox() for p in kept.each()] == [db.Box(1690, 975, 1880, 1165)]
+
+
+def test_vias_at_the_spacing_both_stay():
+    vias = region((0, 0, 190, 190), (410, 0, 600, 190))
+    metal = region((-50, -50, 650, 240))
+    assert finish.drop_double_vias(vias, metal, metal).count() == 2
+    closer = region((0, 0, 190, 190), (409, 0, 599, 190))
+    assert finish.drop_double_vias(closer, metal, metal).count() == 1
+
+
+def test_crowded_vias_on_two_nets_fail():
+    vias = region((0, 0, 190, 190), (300, 0, 490, 190))
+    metal1 = region((-50, -50, 240, 240), (250, -50, 540, 240))
+    metal2 = region((-50, -50, 540, 240))
+    with pytest.raises(finish.FinishError):
+        finish.drop_double_vias(vias, metal1, metal2)
+
+
+def test_corner_pads_are_joined():
+    metal = region((1640, 925, 1930, 1215), (1385, 1115, 1675, 1405))
+    joined = finish.join_corner_pads(metal, 160, 180, KEEP_NONE)
+    assert joined.count() == 1
+    assert joined.width_check(160, False, db.Metrics.Euclidian).is_empty()
+    for box in joined.each():
+        assert all(v % 5 == 0 for p in box.each_point_hull() for v in (p.x, p.y))
+
+
+def test_corner_pads_with_no_room_fail():
+    metal = region((1640, 925, 1930, 1215), (1385, 1115, 1675, 1405))
+    # another net in the free corner, at the spacing from both pads
+    other = region((1200, 700, 1460, 935))
+    with pytest.raises(finish.FinishError, match="neck"):
+        finish.join_corner_pads(metal + other, 160, 180, KEEP_NONE)
+    farther = region((1200, 700, 1300, 800)).sized(80)
+    assert finish.join_corner_pads(metal + farther, 160, 180, KEEP_NONE).count() == 2
+
+
+def test_wide_enough_metal_is_left_alone():
+    metal = region((0, 0, 160, 1000), (0, 840, 1000, 1000))
+    assert (finish.join_corner_pads(metal, 160, 180, KEEP_NONE) ^ metal).is_empty()
+
+
+def _shared_step(gap):
+    """A narrow device at x = 445..575 and a wider one whose step stands gap nm to its right."""
+    narrow = region((105, 2560, 915, 3300))
+    wide = region((575 + gap, 2180, 1425, 3300))
+    poly = region((445, 2380, 575, 3480), (955, 2000, 1085, 3480))
+    return narrow + wide, poly
+
+
+def test_poly_step_at_the_rule_is_left_alone():
+    activ, poly = _shared_step(70)
+    assert (finish.clear_poly_steps(activ, poly, db.Region()) ^ activ).is_empty()
+
+
+def test_poly_step_just_inside_the_rule_is_cut_back():
+    activ, poly = _shared_step(69)
+    result = finish.clear_poly_steps(activ, poly, db.Region())
+    assert result.separation_check(poly, 70, False, db.Metrics.Euclidian).is_empty()
+    assert (activ - result).area() == 1 * (2560 - 2180)
+    assert ((result & poly) ^ (activ & poly)).is_empty()
+
+
+def test_poly_step_cut_that_reaches_a_contact_fails():
+    activ, poly = _shared_step(40)
+    contact = region((685, 2300, 845, 2460))
+    with pytest.raises(finish.FinishError, match="Cnt.c"):
+        finish.clear_poly_steps(activ, poly, contact)
+    above = region((685, 2700, 845, 2860))
+    assert not finish.clear_poly_steps(activ, poly, above).is_empty()
+
+
 def _raw_cell(tmp_path, extra=None, label="A"):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -179,6 +257,23 @@ def test_finish_draws_the_template(tmp_path):
     assert boundary.bbox() == db.Box(0, 0, 960, 3780)
     assert not db.Region(cell.shapes(layout.find_layer(31, 0))).is_empty()
     assert db.Region(cell.shapes(layout.find_layer(6, 0))).count() == 4
+
+
+def test_psd_reaches_past_a_pmos_diffusion_near_the_edge(tmp_path):
+    layout = db.Layout()
+    layout.read(str(_raw_cell(tmp_path)))
+    cell = layout.cell("raw")
+    cell.shapes(layout.layer(1, 0)).insert(db.Box(105, 2560, 400, 3300))
+    raw = tmp_path / "pmos.gds"
+    layout.write(str(raw))
+    out = tmp_path / "out.gds"
+    finish.finish(raw, "raw", out, ["A"])
+    finished = db.Layout()
+    finished.read(str(out))
+    psd = db.Region(finished.cell("raw").shapes(finished.find_layer(14, 0)))
+    band = psd & db.Region(db.Box(-1000, 2000, 2000, 3500))
+    assert band.bbox().left == 105 - 180
+    assert band.bbox().right == 960 + 65
 
 
 def test_finish_refuses_lclayout_taps(tmp_path):

@@ -78,3 +78,10 @@ def test_technology_file_takes_its_values_from_the_rules():
     assert tech.min_spacing[(l_metal1, l_metal1)] == RULES["M1.b"]
     assert tech.min_spacing[(l_poly, l_poly)] == RULES["Gat.b"]
     assert tech.wire_width[l_metal1] == RULES["Cnt.a"] + 2 * RULES["M1.c1"]
+
+
+def test_gate_pitch_is_the_kits_measured_one():
+    import finish
+    from nimbleswing.netlist import load_tech
+
+    assert load_tech().unit_cell_width == finish.load_template()["gate_pitch"]

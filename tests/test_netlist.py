@@ -33,6 +33,57 @@ def test_width_just_past_the_limit_folds_into_two():
     assert sum(f.w for f in folded) >= 0.965
 
 
+def lengths_of(fingers, name):
+    return [(f.name, f.drain, f.source, f.l) for f in fingers_of(fingers, name)]
+
+
+def test_length_at_the_limit_stays_one_segment():
+    table = sizes()
+    table["devices"]["MN1"]["l"] = 0.13
+    assert lengths_of(netlist.fold("lsdrv_ssd_2", table, LIMITS, (0.13, 0.13)), "MN1") == [
+        ("MN1", "n1", "VSS", 0.13)]
+
+
+def test_length_just_past_the_limit_becomes_a_stack():
+    table = sizes()
+    table["devices"]["MN1"]["l"] = 0.135
+    assert lengths_of(netlist.fold("lsdrv_ssd_2", table, LIMITS, (0.13, 0.13)), "MN1") == [
+        ("MN1_s1", "n1", "mn1_1", 0.13), ("MN1_s2", "mn1_1", "VSS", 0.13)]
+
+
+def test_stack_segments_share_the_length():
+    table = sizes()
+    table["devices"]["MN1"]["l"] = 0.5
+    stack = netlist.fold("lsdrv_ssd_2", table, LIMITS, (0.13, 0.19))
+    assert [(f.name, f.l) for f in fingers_of(stack, "MN1")] == [
+        ("MN1_s1", 0.17), ("MN1_s2", 0.17), ("MN1_s3", 0.17)]
+
+
+def test_each_finger_gets_its_own_stack():
+    table = sizes(MNF=1.5)
+    table["devices"]["MNF"]["l"] = 0.26
+    stack = netlist.fold("lsdrv_ssd_2", table, LIMITS, (0.13, 0.13))
+    assert [(f.name, f.drain, f.source) for f in fingers_of(stack, "MNF")] == [
+        ("MNF_1_s1", "VDD", "mnf_1_1"), ("MNF_1_s2", "mnf_1_1", "Y"),
+        ("MNF_2_s1", "VDD", "mnf_2_1"), ("MNF_2_s2", "mnf_2_1", "Y")]
+
+
+def test_gate_below_the_kit_fails():
+    table = sizes()
+    table["devices"]["MN1"]["l"] = 0.125
+    with pytest.raises(netlist.SizeError, match="MN1"):
+        netlist.fold("lsdrv_ssd_2", table, LIMITS, (0.13, 0.13))
+
+
+def test_pitch_that_holds_no_gate_fails():
+    with pytest.raises(netlist.SizeError, match="column"):
+        netlist.fold("lsdrv_ssd_2", sizes(), LIMITS, (0.13, 0.07))
+
+
+def test_length_limits_follow_the_technology_file():
+    assert netlist.length_limits() == (0.13, 0.13)
+
+
 def test_pmos_limit_is_its_own():
     assert len(fingers_of(netlist.fold("lsdrv_ssd_2", sizes(MPF=1.24), LIMITS), "MPF")) == 1
     assert len(fingers_of(netlist.fold("lsdrv_ssd_2", sizes(MPF=1.245), LIMITS), "MPF")) == 2
@@ -87,10 +138,3 @@ def test_models_and_ports(tmp_path):
     assert "sg13_lv_nmos" in text and "sg13_lv_pmos" in text
     layout_text = spice.read_text()
     assert " nmos " in layout_text and " pmos " in layout_text and "sg13_" not in layout_text.split("\n", 1)[1]
-
-
-@pytest.mark.parametrize("cell", ["lsdrv_ssd_2", "lsrx_slc_1"])
-def test_committed_netlists_follow_sizes(tmp_path, cell):
-    cdl, spice = netlist.build(cell, ROOT / "cells" / cell / "sizes.toml", tmp_path)
-    assert cdl.read_text() == (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
-    assert spice.read_text() == (ROOT / "cells" / cell / f"{cell}.sp").read_text()

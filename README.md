@@ -8,8 +8,9 @@ full-swing `sg13g2_buf` line. The cells sit in the 3.78 um rows of
 
 Each cell is generated from a width vector: `nimbleswing.netlist` writes the
 CDL schematic and the lclayout netlist, lclayout 0.0.18 places and routes
-the transistors with `tech/sg13g2_lclayout.py`, and `tech/finish.py` adds
-the row template with klayout.db. The LEF is written from the finished GDS.
+the transistors at the kit's 0.51 um gate pitch with `tech/sg13g2_lclayout.py`,
+and `tech/finish.py` adds the row template with klayout.db. The LEF is
+written from the finished GDS.
 
 ## Cells
 
@@ -44,7 +45,7 @@ reason, and `make check` prints that list at the end of every run.
 | path | holds |
 |---|---|
 | nimbleswing/ | netlist writer, layout driver, LEF and Verilog writers, kit rule comparison |
-| tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py |
+| tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py, gate pitch search |
 | cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog |
 | lef/ | committed LEF, equal to the rebuilt one |
 | signoff/ | configurations, locked limits files, pending list |
