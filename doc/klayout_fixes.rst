@@ -117,10 +117,10 @@ series segments and the pSD, Gat.d, Via1 and corner-pad repairs above, with a
 fresh placement from lclayout's SMT placer at each pitch.
 
 Run A is commit 32ee4dc, ``.venv/bin/python tech/pitch_search.py --pitch
-510 540 570 600 630 660 720 --jobs 7``. Run B ran the code of the commit that
-brought the 0.51 um pitch, ``.venv/bin/python tech/pitch_search.py --pitch
-510 540 570 600 660 720 --placement placer --jobs 6``. Widths are those of the finished
-cell, a whole number of sites.
+510 540 570 600 630 660 720 --jobs 7``. Run B ran the code of commit
+ac76040, which brought the 0.51 um pitch, ``.venv/bin/python
+tech/pitch_search.py --pitch 510 540 570 600 660 720 --placement placer
+--jobs 6``. Widths are those of the finished cell, a whole number of sites.
 
 .. list-table::
    :header-rows: 1
@@ -187,5 +187,10 @@ and lsrx_slc_1 did not come out clean at any of those pitches.
 
 At 0.51 um both cells are clean and within their area budgets, so the
 technology file uses the kit's pitch. lsdrv_ssd_2 went from 5.76 um to
-3.36 um and lsrx_slc_1 from 6.72 um to 5.28 um (``signoff run
-signoff/lowswing.toml``, drc, lvs and abutment clean).
+3.36 um and lsrx_slc_1 from 6.72 um to 5.28 um. In the CI run of
+``runs/ci_time.md``, ``signoff run signoff/lowswing.toml`` passed drc, lvs,
+pex, lef, original, logic and rebuilt for both cells, and the abutment rows.
+
+The Gat.d cut is the repair most likely to stop a future cell: it fails
+wherever lclayout puts a contact of the wider device beside the narrower
+gate's poly, and such a cell needs another placement or seed.
