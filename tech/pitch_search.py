@@ -19,7 +19,6 @@ sys.path.insert(0, str(ROOT))
 
 OUT = ROOT / "build" / "pitch_search"
 CELLS = ["lsdrv_ssd_2", "lsrx_slc_1"]
-SITE = 480
 
 
 class SearchError(RuntimeError):
@@ -76,7 +75,7 @@ def run_drc(gds, cell, folder):
 
 
 def trial(pitch, cell, placement):
-    """One cell at one pitch: (routed, width in um, DRC counts or failure text)."""
+    """One cell at one pitch: its width in um and DRC counts, or why it failed."""
     from nimbleswing import layout
 
     folder = OUT / str(pitch)
@@ -88,8 +87,8 @@ def trial(pitch, cell, placement):
                           record_placement=placement == "placer")
     except Exception as error:  # every failure is a row of the table
         first = str(error).splitlines()[0]
-        return {"pitch": pitch, "cell": cell, "placement": placement, "routed": "lclayout" not in first,
-                "width": None, "result": f"{type(error).__name__}: {first}"}
+        return {"pitch": pitch, "cell": cell, "placement": placement, "width": None,
+                "result": f"{type(error).__name__}: {first}"}
     gds = build / "gds" / f"{cell}.gds"
     import klayout.db as db
 
@@ -98,16 +97,15 @@ def trial(pitch, cell, placement):
     width = shapes.top_cell().bbox_per_layer(shapes.layer(189, 4)).width() / 1000
     counts = run_drc(gds, cell, build / f"drc_{cell}")
     result = "clean" if not counts else ", ".join(f"{k} {v}" for k, v in sorted(counts.items()))
-    return {"pitch": pitch, "cell": cell, "placement": placement, "routed": True,
-            "width": width, "result": result}
+    return {"pitch": pitch, "cell": cell, "placement": placement, "width": width, "result": result}
 
 
 def safe_trial(args):
     try:
         return trial(*args)
     except Exception:
-        return {"pitch": args[0], "cell": args[1], "placement": args[2], "routed": None,
-                "width": None, "result": "crash: " + traceback.format_exc().splitlines()[-1]}
+        return {"pitch": args[0], "cell": args[1], "placement": args[2], "width": None,
+                "result": "crash: " + traceback.format_exc().splitlines()[-1]}
 
 
 def main(argv=None):
