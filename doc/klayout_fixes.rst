@@ -41,6 +41,18 @@ is copied.
    * - Put pin shapes on 8/2 and labels on 8/25, dropping every text that
        lclayout writes on other layers
      - the kit's pin and label purposes
+   * - Draw each extra supply (VDDL of lsdrv_lv_2, REF of lsrx_pdiff_1) as a
+       vertical Metal2 pin, 0.20 um wide, on a track at a whole number of
+       0.48 um from the origin. The pin runs along the track as far as the
+       cell's other Metal2 leaves free, between a Metal2 space above the VSS
+       rail and one below the VDD rail. A Via1 with a 0.29 by 0.21 um Metal1
+       pad joins it to the supply's Metal1, through a stub along the via's
+       row where the pad does not reach. The longest pin wins, then the one
+       that adds the least Metal1. Pin and label go on 10/2 and 10/25, and
+       the supply's Metal1 carries no pin
+     - the row template (a vertical Metal2 pin on a Metal2 routing track of
+       the kit's technology LEF, clear of the rails); Mn.b, Mn.d, V1.b, V1.c,
+       V1.c1 and M2.c1 for the pin and its via
 
 Repairs of lclayout's wiring
 ----------------------------
@@ -104,6 +116,17 @@ and routes.
 * Both transistor rows start 0.48 um from the cell edge, so that the NFET
   gates keep pSD.j (0.30 um) from the tie's pSD and the PFET gates keep pSD.i
   inside the PMOS pSD.
+* Metal2 stays 0.105 um, half of Mn.b, inside every cell edge. lclayout
+  surrounds the cell with a ring on each layer, half that layer's largest
+  spacing outside the boundary, but checks a wire only against the rings of
+  other layers. The technology file therefore gives Metal2 a spacing of Mn.b
+  to lclayout's border layer (``neighbour_cells_vertical``), whose ring then
+  keeps Metal2 wires inside. Without it the router ran Metal2 along the rail
+  rows, 0.10 um past the top and bottom edges, and signoff's abutment check
+  found an M2.b fault where a mirrored row above met lsdrv_lv_2 and
+  lsrx_slc_1. lsdrv_ssd_2 and lsdrv_lv_2 routed again with their committed
+  placements. lsrx_slc_1 did not route within 1000 iterations with its old
+  placement, so it has a placement written by hand (``doc/layout.rst``).
 
 Gate pitch search
 -----------------

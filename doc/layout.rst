@@ -52,3 +52,24 @@ A seed and placement are kept only when lclayout routes the cell and the
 finished layout is clean in the kit's DRC. For the two first cells several
 seeds failed to route (the pathfinder gave up or a net was blocked by other
 nets' terminals) before the committed ones were found.
+
+Placements written by hand
+--------------------------
+
+lclayout reads a placement file in place of running its placer, so a
+placement can be written by hand in the same format: each transistor's
+column and row (0 for NMOS, 1 for PMOS) and its nets from left to right.
+Neighbours in a row must share the net between them, and any other change
+of net needs an empty column. lsrx_slc_1 has such a placement, because no
+placement from the SMT placer routed once Metal2 had to stay inside the
+cell. Two rules came out of the attempts:
+
+* A gate tied to the opposite rail (MN3 to VDD, MP3 to VSS) needs the
+  column above or below it empty. With MN3 and MP3 in one column, lclayout
+  stopped at once, with a net cut off by other nets' reserved terminals.
+* Devices that share a gate net (the keeper stacks and the output
+  inverter) go in the same column of both rows, and the two ends of a net
+  that crosses between the rows (A, between MN3 and MP3) on one vertical
+  line.
+
+The committed placement routes in about 45 s.

@@ -23,6 +23,9 @@ class Topology:
     inputs: tuple
     outputs: tuple
     devices: tuple
+    # extra supplies, each drawn as a vertical Metal2 pin
+    supplies: tuple = ()
+    clock: str = ""
 
 
 def _n(name, d, g, s):
@@ -67,9 +70,75 @@ SLC = Topology(
     ),
 )
 
+# push-pull driver on a low supply: the NMOS-only stage of the review's Fig. 7
+# (MNU, MND) with the PMOS pull-up MPU from VDDL beside MNU, because MNU alone
+# stops near VDD - Vtn, below 0.80 V at ss, and MPU alone is off at 0.30 V
+LV = Topology(
+    ports=("A", "Y", "VDDL", "VDD", "VSS"),
+    inputs=("A",),
+    outputs=("Y",),
+    supplies=("VDDL",),
+    devices=(
+        _n("MN1", "ab", "A", "VSS"),
+        _p("MP1", "ab", "A", "VDD"),
+        _n("MN2", "at", "ab", "VSS"),
+        _p("MP2", "at", "ab", "VDD"),
+        _n("MNU", "VDDL", "at", "Y"),
+        _p("MPU", "Y", "ab", "VDDL"),
+        _n("MND", "Y", "ab", "VSS"),
+    ),
+)
+
+# pseudodifferential receiver (review Fig. 10): a PMOS-input sense amplifier
+# that weighs 2 I(D) on side a against I(REF) + I(0) on side b, its outputs
+# oa and ob held low while CLK is low, then a NOR SR latch. D low makes oa
+# rise and resets the latch, D high makes ob rise and sets it.
+PDIFF = Topology(
+    ports=("CLK", "D", "Q", "REF", "VDD", "VSS"),
+    inputs=("CLK", "D"),
+    outputs=("Q",),
+    supplies=("REF",),
+    clock="CLK",
+    devices=(
+        # clock inverter and tail
+        _n("MNC", "clkb", "CLK", "VSS"),
+        _p("MPC", "clkb", "CLK", "VDD"),
+        _p("MPT", "tail", "clkb", "VDD"),
+        # double input pairs
+        _p("MP1", "sa", "D", "tail"),
+        _p("MP3", "sa", "D", "tail"),
+        _p("MP2", "sb", "REF", "tail"),
+        _p("MP4", "sb", "VSS", "tail"),
+        # cross-coupled inverters
+        _p("MP6", "oa", "ob", "sa"),
+        _p("MP7", "ob", "oa", "sb"),
+        _n("MN1", "oa", "ob", "VSS"),
+        _n("MN2", "ob", "oa", "VSS"),
+        # precharge low
+        _n("MNR1", "oa", "clkb", "VSS"),
+        _n("MNR2", "ob", "clkb", "VSS"),
+        _n("MNR3", "sa", "clkb", "VSS"),
+        _n("MNR4", "sb", "clkb", "VSS"),
+        # NOR SR latch: lq = NOR(oa, lqb), lqb = NOR(ob, lq)
+        _p("MPL1", "l1", "oa", "VDD"),
+        _p("MPL2", "lq", "lqb", "l1"),
+        _n("MNL1", "lq", "oa", "VSS"),
+        _n("MNL2", "lq", "lqb", "VSS"),
+        _p("MPL3", "l2", "ob", "VDD"),
+        _p("MPL4", "lqb", "lq", "l2"),
+        _n("MNL3", "lqb", "ob", "VSS"),
+        _n("MNL4", "lqb", "lq", "VSS"),
+        # output inverter
+        _n("MNQ", "Q", "lqb", "VSS"),
+        _p("MPQ", "Q", "lqb", "VDD"),
+    ),
+)
+
 TOPOLOGIES = {
     "lsdrv_ssd_2": SSD,
     "lsrx_slc_1": SLC,
+    "lsdrv_lv_2": LV,
+    "lsrx_pdiff_1": PDIFF,
 }
 
 # Every cell of the plan, built or not, with the configurations that judge it

@@ -79,9 +79,9 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
 
     start = time.perf_counter()
     topology = TOPOLOGIES[cell]
-    signals = [p for p in topology.ports if p not in ("VDD", "VSS")]
+    signals = [p for p in topology.ports if p not in ("VDD", "VSS") + topology.supplies]
     gds = build / "gds" / f"{name}.gds"
-    finish.finish(raw, cell, gds, signals)
+    finish.finish(raw, cell, gds, signals, supply_pins=topology.supplies)
     lef = build / "lef" / f"{name}.lef"
     views.write_lef(gds, cell, lef)
     views.write_verilog(cell, work / f"{cell}.v")

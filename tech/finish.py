@@ -45,6 +45,8 @@ M2_AREA = RULES["Mn.d"]
 V1_SPACE = RULES["V1.b"]
 V1_M1_ENDCAP = RULES["V1.c1"]
 V1_M2_ENDCAP = RULES["M2.c1"]
+V1_SIZE = RULES["V1.a"]
+V1_M1_ENCLOSURE = RULES["V1.c"]
 
 
 # drawing grid of the kit, in nm
@@ -359,14 +361,75 @@ def fix_area(metal, min_area, space, keepout, step=5):
     return metal
 
 
+def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
+    """Join a supply's Metal1 shape to a vertical Metal2 pin on a routing track.
+
+    net is the supply's Metal1 shape. The pin lies on a track x = k * pitch
+    inside span (bottom, top) and runs as far along it as the cell's other
+    Metal2 leaves free. A Via1 with a horizontal Metal1 pad joins it to net,
+    through a stub along the via's row where the pad does not reach. The
+    longest pin wins, then the least added Metal1, the lowest track and the
+    lowest row. Returns the new Metal1, Via1 and Metal2 and the pin's box.
+    """
+    half = V1_SIZE // 2
+    pad_x = half + V1_M1_ENDCAP
+    pad_y = half + V1_M1_ENCLOSURE
+    shortest = -(-M2_AREA // M2_WIDTH)
+    others1 = metal1 - net
+    blocked = metal2.sized(M2_SPACE)
+    # rows on the net's own wires first, then every 105 nm
+    low, high = span[0] + V1_M2_ENDCAP + half, span[1] - V1_M2_ENDCAP - half
+    rows = set(range(-(-low // 105) * 105, high + 1, 105))
+    for polygon in net.each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            rows |= {box.center().y // GRID * GRID, box.bottom + pad_y, box.top - pad_y}
+    rows = sorted(y for y in rows if low <= y <= high)
+    best = None
+    for k in range(1, width // pitch + 1):
+        x = k * pitch
+        track = db.Region(db.Box(x - M2_WIDTH // 2, span[0], x + M2_WIDTH // 2, span[1]))
+        if not (track & keep2).is_empty():
+            continue
+        free = [p.bbox() for p in (track - blocked).each()]
+        for y in rows:
+            via = db.Box(x - half, y - half, x + half, y + half)
+            ends = via.enlarged(0, V1_M2_ENDCAP)
+            strip = next((b for b in free if b.contains(ends.p1) and b.contains(ends.p2)
+                          and b.left <= via.left - 5 and b.right >= via.right + 5), None)
+            if strip is None or strip.height() < shortest:
+                continue
+            if not via1.interacting(db.Region(via.enlarged(V1_SPACE - 1, V1_SPACE - 1))).is_empty():
+                continue
+            pad = db.Box(x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+            band = net & db.Region(db.Box(0, pad.bottom, width, pad.top))
+            for piece in band.each():
+                reach = piece.bbox()
+                stub = db.Box(min(pad.left, reach.center().x), pad.bottom,
+                              max(pad.right, reach.center().x), pad.top)
+                addition = db.Region(pad) + db.Region(stub)
+                if not others1.interacting(addition).is_empty() or not fits(metal1, addition, M1_SPACE, keep1):
+                    continue
+                joined = (net + addition).merged()
+                if not joined.width_check(M1_WIDTH, False, db.Metrics.Euclidian).interacting(addition).is_empty():
+                    continue
+                cost = (-strip.height(), (addition - net).area(), k, y)
+                if best is None or cost < best[0]:
+                    best = (cost, addition, via, strip)
+    if best is None:
+        raise FinishError(f"no Metal2 track of the {width} nm cell reaches the supply's Metal1 at {net.bbox()}")
+    _, addition, via, strip = best
+    return (metal1 + addition).merged(), via1 + db.Region(via), (metal2 + db.Region(strip)).merged(), strip
+
+
 def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
     """Add the row template to an lclayout cell and write the finished GDS.
 
-    ports lists the cell's signal ports. supply_pins maps an extra supply
-    port (VDDL, REF, VREFL) to its Metal2 track index.
+    ports lists the cell's signal ports, supply_pins its extra supplies
+    (VDDL, REF, VREFL), each of which gets a vertical Metal2 pin.
     """
     template = template or load_template()
-    supply_pins = supply_pins or {}
+    supply_pins = tuple(supply_pins or ())
     layout = db.Layout()
     layout.read(str(gds_in))
     if round(layout.dbu * 1000) != 1:
@@ -454,6 +517,20 @@ def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
         metal2 = add_endcaps(metal2, [(via1, V1_M2_ENDCAP)], M2_SPACE, keep2, M2_WIDTH)
         metal2 = fix_area(metal2, M2_AREA, M2_SPACE, keep2)
 
+    # extra supplies on Metal2 tracks, clear of the rails by a Metal2 space
+    span = (template["rail_vss_bottom"] + template["rail_width"] + M2_SPACE,
+            template["rail_vdd_top"] - template["rail_vdd_width"] - M2_SPACE)
+    supply_boxes = {}
+    for port in supply_pins:
+        if port not in labels:
+            raise FinishError(f"{cell_name}: lclayout left no label for supply {port}")
+        at = labels[port]
+        net = metal1.interacting(db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1)))
+        if net.count() != 1:
+            raise FinishError(f"{cell_name}: supply {port} label at {at} is on {net.count()} Metal1 shapes")
+        metal1, via1, metal2, supply_boxes[port] = supply_pin(
+            net, metal1, via1, metal2, width, span, keep1, keep2, site)
+
     for spec, region in ((ACTIV, activ), (CONT, cont), (METAL1, metal1), (VIA1, via1), (METAL2, metal2),
                          (NWELL, nwell), (PSD, psd)):
         _replace(cell, layout, spec, region)
@@ -478,8 +555,11 @@ def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
         pin1.insert(shapes)
         text1.insert(db.Text(port, db.Trans(at)))
 
-    if supply_pins:
-        raise FinishError(f"{cell_name}: Metal2 supply pins are not drawn yet")
+    pin2 = cell.shapes(layout.layer(*METAL2_PIN))
+    text2 = cell.shapes(layout.layer(*METAL2_LABEL))
+    for port, box in supply_boxes.items():
+        pin2.insert(box)
+        text2.insert(db.Text(port, db.Trans(box.center())))
 
     cell.shapes(layout.layer(*BOUNDARY)).insert(db.Box(0, 0, width, height))
 

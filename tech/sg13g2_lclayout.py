@@ -86,6 +86,10 @@ min_spacing = {
     (l_metal1, l_metal1): RULES["M1.b"],
     (l_via1, l_via1): RULES["V1.b"],
     (l_metal2, l_metal2): RULES["Mn.b"],
+    # lclayout keeps a wire this far from its ring around the cell, which
+    # starts half this value outside the boundary, so every Metal2 edge stays
+    # half of Mn.b inside and the row above or below can mirror the cell
+    (l_metal2, l_border_vertical): RULES["Mn.b"],
 }
 
 pin_layer = l_metal1

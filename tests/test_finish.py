@@ -289,3 +289,97 @@ def test_finish_needs_every_port_label(tmp_path):
 def test_finish_refuses_a_missing_cell(tmp_path):
     with pytest.raises(finish.FinishError):
         finish.finish(_raw_cell(tmp_path), "nokit_cell", tmp_path / "out.gds", ["A"])
+
+
+# supply pins: a 1920 nm cell, Metal2 span 430 to 3350 as in the template
+SPAN = (430, 3350)
+WIRE = (300, 1130, 1500, 1390)
+
+
+def pin(net, metal1=None, via1=None, metal2=None, width=1920):
+    metal1 = (metal1 or db.Region()) + net
+    keep1 = finish._outside(width, 3780, 90)
+    keep2 = finish._outside(width, 3780, 105)
+    return finish.supply_pin(net, metal1.merged(), via1 or db.Region(), metal2 or db.Region(),
+                             width, SPAN, keep1, keep2, 480)
+
+
+def test_supply_pin_on_the_first_track_inside_the_wire():
+    metal1, via1, metal2, strip = pin(region(WIRE))
+    assert strip == db.Box(380, 430, 580, 3350)
+    assert via1.bbox() == db.Box(385, 1140, 575, 1330)
+    assert (metal1 ^ region(WIRE)).is_empty()
+
+
+def test_supply_pin_at_the_metal2_spacing_and_just_below():
+    # a wire 210 nm right of the first track's pin leaves that track free
+    other = region((790, 430, 990, 3350))
+    assert pin(region(WIRE), metal2=other)[3].left == 380
+    # 1 nm closer blocks it, and the pin moves past the other wire
+    other = region((789, 430, 989, 3350))
+    assert pin(region(WIRE), metal2=other)[3].left == 1340
+
+
+def test_supply_pin_takes_the_longest_free_run():
+    # the first track is free only above 1800, the second one whole
+    other = region((300, 1380, 700, 1590))
+    strip = pin(region(WIRE), metal2=other)[3]
+    assert strip == db.Box(860, 430, 1060, 3350)
+
+
+def test_supply_pin_shorter_than_the_area_rule_is_refused():
+    # 720 nm of 200 nm wide Metal2 meets Mn.d, 715 nm does not
+    net = region((300, 1130, 700, 1390))
+    block = region((0, 1985, 1920, 2185)) + region((0, 430, 1920, 635))
+    # the pin runs from 845 to a Metal2 space below the middle block
+    assert pin(net, metal2=block + region((0, 1775, 1920, 1985)))[3].height() == 720
+    with pytest.raises(finish.FinishError, match="no Metal2 track"):
+        pin(net, metal2=block + region((0, 1770, 1920, 1985)))
+
+
+def test_supply_pin_keeps_clear_of_another_net():
+    # another net's Metal1 between the supply and every track but the last
+    net = region((1300, 1130, 1500, 1390))
+    wall = region((900, 600, 1100, 3000))
+    metal1, _, _, strip = pin(net, metal1=wall)
+    assert strip.left == 1340
+    assert ((metal1 & wall) ^ wall).is_empty()
+
+
+def test_supply_pin_without_room_fails():
+    with pytest.raises(finish.FinishError, match="no Metal2 track"):
+        pin(region(WIRE), metal2=region((0, 430, 1920, 3350)))
+
+
+def test_supply_pin_keeps_the_via_spacing():
+    # an existing Via1 220 nm above the pin's via, then 219 nm, which
+    # moves the pin to the next track, where no Metal1 has to be added
+    far = region((385, 1550, 575, 1740))
+    assert (pin(region(WIRE), via1=far)[1] - far).bbox() == db.Box(385, 1140, 575, 1330)
+    near = region((385, 1549, 575, 1739))
+    assert (pin(region(WIRE), via1=near)[1] - near).bbox() == db.Box(865, 1140, 1055, 1330)
+
+
+def test_finish_draws_a_metal2_supply_pin(tmp_path):
+    layout = db.Layout()
+    layout.read(str(_raw_cell(tmp_path)))
+    cell = layout.cell("raw")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(130, 2300, 900, 2560))
+    cell.shapes(layout.layer(8, 25)).insert(db.Text("VDDL", db.Trans(db.Vector(800, 2430))))
+    raw = tmp_path / "supply.gds"
+    layout.write(str(raw))
+    out = tmp_path / "out.gds"
+    finish.finish(raw, "raw", out, ["A"], supply_pins=("VDDL",))
+    finished = db.Layout()
+    finished.read(str(out))
+    top = finished.cell("raw")
+    pins = db.Region(top.shapes(finished.find_layer(10, 2)))
+    assert pins.bbox() == db.Box(380, 430, 580, 3350)
+    labels = [s.text_string for s in top.shapes(finished.find_layer(10, 25)).each() if s.is_text()]
+    assert labels == ["VDDL"]
+    assert db.Region(top.shapes(finished.find_layer(19, 0))).count() == 1
+
+
+def test_finish_needs_the_supply_label(tmp_path):
+    with pytest.raises(finish.FinishError, match="supply VDDL"):
+        finish.finish(_raw_cell(tmp_path), "raw", tmp_path / "out.gds", ["A"], supply_pins=("VDDL",))

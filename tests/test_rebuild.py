@@ -6,7 +6,7 @@ import pytest
 
 from nimbleswing import ROOT, layout, views
 
-CELLS = ["lsdrv_ssd_2", "lsrx_slc_1"]
+CELLS = ["lsdrv_ssd_2", "lsrx_slc_1", "lsdrv_lv_2"]
 
 
 @pytest.fixture(scope="module")
@@ -42,6 +42,33 @@ def test_lef_refuses_a_label_off_its_pin(builds, tmp_path):
     layout_db.write(str(broken))
     with pytest.raises(views.ViewError):
         views.write_lef(broken, "lsdrv_ssd_2", tmp_path / "out.lef")
+
+
+def _metal(gds, cell_name, spec):
+    import klayout.db as db
+    layout_db = db.Layout()
+    layout_db.read(str(gds))
+    index = layout_db.find_layer(*spec)
+    return db.Region(layout_db.cell(cell_name).shapes(index)) if index is not None else db.Region()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_metal2_stays_inside_for_the_mirrored_row(builds, cell):
+    # half of Mn.b inside every edge, so that a mirrored neighbour above or
+    # below keeps the full spacing
+    import klayout.db as db
+    first, _ = builds
+    metal2 = _metal(first / "gds" / f"{cell}.gds", cell, (10, 0))
+    boundary = _metal(first / "gds" / f"{cell}.gds", cell, (189, 4)).bbox()
+    assert (metal2 - db.Region(boundary.enlarged(-105, -105))).is_empty()
+
+
+def test_supply_enters_on_a_metal2_pin(builds):
+    first, _ = builds
+    lef = (first / "lef" / "lsdrv_lv_2.lef").read_text()
+    pin = lef[lef.index("  PIN VDDL"):lef.index("  END VDDL")]
+    assert "LAYER Metal2 ;" in pin and "LAYER Metal1 ;" not in pin
+    assert "USE POWER ;" in pin
 
 
 def test_missing_sizes_file_stops_the_build(tmp_path):

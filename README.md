@@ -18,6 +18,7 @@ written from the finished GDS.
 |---|---|---|---|
 | lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks |
 | lsrx_slc_1 | symmetric level converter, X follows A | A, X | drawn, clean in the drawn checks |
+| lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V |
 
 Every other cell of the plan stands in `signoff/pending` until it is built.
 
