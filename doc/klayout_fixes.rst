@@ -53,6 +53,10 @@ is copied.
      - the row template (a vertical Metal2 pin on a Metal2 routing track of
        the kit's technology LEF, clear of the rails); Mn.b, Mn.d, V1.b, V1.c,
        V1.c1 and M2.c1 for the pin and its via
+   * - Where no Metal1 stub reaches a track, put the Via1 on the supply's own
+       Metal1 and run a 0.20 um Metal2 jog along its row to the pin
+       (lsrx_pdiff_1's REF, whose Metal1 is a short pad between other nets)
+     - the same rules
 
 Repairs of lclayout's wiring
 ----------------------------
@@ -127,6 +131,13 @@ and routes.
   lsrx_slc_1. lsdrv_ssd_2 and lsdrv_lv_2 routed again with their committed
   placements. lsrx_slc_1 did not route within 1000 iterations with its old
   placement, so it has a placement written by hand (``doc/layout.rst``).
+* lsrx_pdiff_1 is placed in two groups, amplifier and latch, by
+  ``tech/place_in_parts.py``, with spare empty columns, and lclayout routes
+  the joined placement as one cell (``doc/layout.rst``). The issue that
+  asked for it named sub-cells joined by finish.py instead. Such a join was
+  written and tried on two copies of the routed latch, and it found no free
+  Metal2 path from either copy's pins, which lclayout's own Metal2 encloses.
+  The amplifier did not route on its own either, so the join was dropped.
 
 Gate pitch search
 -----------------

@@ -73,3 +73,35 @@ cell. Two rules came out of the attempts:
   line.
 
 The committed placement routes in about 45 s.
+
+Placement in groups
+-------------------
+
+lsrx_pdiff_1 has 26 fingers, and lclayout did not lay it out whole. Its SMT
+placer ran for 39 minutes on all 26 without a result, and its hierarchical
+placer had none after 15 minutes. Of the whole-cell placements written by
+hand, one failed after 300 routing iterations and two were stopped unrouted
+after about 290 and 600. The amplifier alone, 16 fingers as the SMT placer
+put them, was stopped unrouted after 270 iterations. Routing came once the
+placement had spare empty columns, each of which adds a free Metal1 and
+Metal2 track across the rows.
+
+``tech/place_in_parts.py`` therefore places the cell in two groups, the
+amplifier with its clock inverter and the latch with the output inverter
+(the ``parts`` of the topology in ``nimbleswing/cells.py``). Each group goes
+through lclayout's SMT placer on its own, with the cell's seed and one
+routing iteration, because lclayout writes the placement file before it
+routes. The script then inserts spare columns into the amplifier before its
+columns 1, 5 and 10, sets the latch two empty columns to its right and
+writes the cell's ``placement.json``. lclayout routes that placement whole
+in about a minute, and the cell is 12.00 um wide, within the 13.92 um of
+sg13g2_dfrbp_1. The script takes about 70 s:
+
+    .venv/bin/python tech/place_in_parts.py lsrx_pdiff_1
+
+Of the other spare-column choices tried with the same group placements,
+columns 1 and 5 with a gap of two (one column narrower) also routed, in
+3 minutes 40 s, and columns 1, 3, 5 and 8 with a gap of two (one column
+wider) in 1 minute 50 s. Columns 1 and 5 with a gap of one or three were
+stopped unrouted after 87 and 75 iterations.
+

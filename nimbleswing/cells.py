@@ -26,6 +26,8 @@ class Topology:
     # extra supplies, each drawn as a vertical Metal2 pin
     supplies: tuple = ()
     clock: str = ""
+    # groups placed apart by tech/place_in_parts.py: (name, device names)
+    parts: tuple = ()
 
 
 def _n(name, d, g, s):
@@ -131,6 +133,13 @@ PDIFF = Topology(
         # output inverter
         _n("MNQ", "Q", "lqb", "VSS"),
         _p("MPQ", "Q", "lqb", "VDD"),
+    ),
+    # lclayout's placers found no placement of all 26 fingers that routes,
+    # so the amplifier and the latch are placed apart
+    parts=(
+        ("sa", ("MNC", "MPC", "MPT", "MP1", "MP3", "MP2", "MP4", "MP6", "MP7", "MN1", "MN2",
+                "MNR1", "MNR2", "MNR3", "MNR4")),
+        ("latch", ("MPL1", "MPL2", "MNL1", "MNL2", "MPL3", "MPL4", "MNL3", "MNL4", "MNQ", "MPQ")),
     ),
 )
 

@@ -28,6 +28,7 @@ class Finger:
     bulk: str
     w: float
     l: float
+    device: str = ""
 
 
 def load_tech(path=None):
@@ -117,7 +118,7 @@ def fold(cell, sizes, limits=None, lengths=None):
                 drain = device.drain if step == 0 else f"{name.lower()}_{step}"
                 source = device.source if step == segments - 1 else f"{name.lower()}_{step + 1}"
                 fingers.append(Finger(part, device.kind, drain, device.gate,
-                                      source, device.bulk, each, length))
+                                      source, device.bulk, each, length, device.name))
     return fingers
 
 

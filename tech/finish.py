@@ -367,9 +367,11 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
     net is the supply's Metal1 shape. The pin lies on a track x = k * pitch
     inside span (bottom, top) and runs as far along it as the cell's other
     Metal2 leaves free. A Via1 with a horizontal Metal1 pad joins it to net,
-    through a stub along the via's row where the pad does not reach. The
-    longest pin wins, then the least added Metal1, the lowest track and the
-    lowest row. Returns the new Metal1, Via1 and Metal2 and the pin's box.
+    either on the track, through a Metal1 stub along the via's row where the
+    pad does not reach, or on net itself, through a Metal2 jog along the
+    via's row to the track. The longest pin wins, then the least added
+    metal, the lowest track and the lowest row. Returns the new Metal1, Via1
+    and Metal2 and the pin's box.
     """
     half = V1_SIZE // 2
     pad_x = half + V1_M1_ENDCAP
@@ -415,11 +417,61 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
                     continue
                 cost = (-strip.height(), (addition - net).area(), k, y)
                 if best is None or cost < best[0]:
-                    best = (cost, addition, via, strip)
+                    best = (cost, addition, via, db.Region(strip), strip)
+
+    # or a Via1 on the net itself and a Metal2 jog along its row to the track
+    for added, via, pad in _via_sites(net, metal1, via1, keep1):
+        y = via.center().y
+        for k in range(1, width // pitch + 1):
+            x = k * pitch
+            if x == via.center().x:
+                continue
+            track = db.Region(db.Box(x - M2_WIDTH // 2, span[0], x + M2_WIDTH // 2, span[1]))
+            jog = db.Region(via.enlarged(V1_M2_ENDCAP, M2_WIDTH // 2 - half))
+            jog.insert(db.Box(min(x, via.center().x), y - M2_WIDTH // 2, max(x, via.center().x), y + M2_WIDTH // 2))
+            if not (track & keep2).is_empty() or not (jog & keep2).is_empty() or \
+                    not (blocked & jog).is_empty():
+                continue
+            free = [b.bbox() for b in (track - blocked).each()]
+            strip = next((b for b in free if b.bottom <= y - M2_WIDTH // 2 and b.top >= y + M2_WIDTH // 2), None)
+            if strip is None or strip.height() < shortest:
+                continue
+            shape = (jog + db.Region(strip)).merged()
+            if shape.space_check(M2_SPACE, False, db.Metrics.Euclidian).count():
+                continue
+            cost = (-strip.height(), added + (jog - db.Region(strip)).area(), k, y)
+            if best is None or cost < best[0]:
+                best = (cost, pad, via, shape, strip)
     if best is None:
         raise FinishError(f"no Metal2 track of the {width} nm cell reaches the supply's Metal1 at {net.bbox()}")
-    _, addition, via, strip = best
-    return (metal1 + addition).merged(), via1 + db.Region(via), (metal2 + db.Region(strip)).merged(), strip
+    _, addition, via, shape, strip = best
+    return (metal1 + addition).merged(), via1 + db.Region(via), (metal2 + shape).merged(), strip
+
+
+def _via_sites(net, metal1, via1, keep1):
+    """Via1 positions on net with a legal Metal1 pad, each with the pad it needs."""
+    half = V1_SIZE // 2
+    others1 = metal1 - net
+    sites = []
+    for polygon in net.each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            xs = {box.center().x // GRID * GRID} | set(range(-(-box.left // 255) * 255, box.right + 1, 255))
+            ys = {box.center().y // GRID * GRID} | set(range(-(-box.bottom // 210) * 210, box.top + 1, 210))
+            for x in sorted(xs):
+                for y in sorted(ys):
+                    via = db.Box(x - half, y - half, x + half, y + half)
+                    if not via1.interacting(db.Region(via.enlarged(V1_SPACE - 1, V1_SPACE - 1))).is_empty():
+                        continue
+                    for dx, dy in ((V1_M1_ENDCAP, V1_M1_ENCLOSURE), (V1_M1_ENCLOSURE, V1_M1_ENDCAP)):
+                        pad = db.Region(via.enlarged(dx, dy))
+                        if not others1.interacting(pad).is_empty() or not fits(metal1, pad, M1_SPACE, keep1):
+                            continue
+                        joined = (net + pad).merged()
+                        if joined.width_check(M1_WIDTH, False, db.Metrics.Euclidian).interacting(pad).is_empty():
+                            sites.append(((pad - net).area(), via, pad))
+                            break
+    return sites
 
 
 def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):

@@ -383,3 +383,27 @@ def test_finish_draws_a_metal2_supply_pin(tmp_path):
 def test_finish_needs_the_supply_label(tmp_path):
     with pytest.raises(finish.FinishError, match="supply VDDL"):
         finish.finish(_raw_cell(tmp_path), "raw", tmp_path / "out.gds", ["A"], supply_pins=("VDDL",))
+
+
+def test_supply_pin_jogs_on_metal2_when_no_pad_reaches_a_track():
+    # a square supply pad ringed by another net 180 nm away: no Metal1 pad
+    # can leave the square, so the via sits on it and Metal2 runs to a track
+    net = region((985, 1110, 1285, 1410))
+    ring = region((625, 750, 1645, 1770)) - region((805, 930, 1465, 1590))
+    metal1, via1, metal2, strip = pin(net, metal1=ring)
+    assert via1.bbox() == db.Box(1040, 1165, 1230, 1355)
+    assert strip == db.Box(860, 430, 1060, 3350)
+    assert not (metal2 & region((1060, 1160, 1185, 1360))).is_empty()
+    assert ((metal1 - ring) ^ net).is_empty()
+
+
+def test_supply_pin_jog_keeps_the_metal2_spacing():
+    # the same square with another net's Metal2 210 nm above the via's
+    # Metal2, then 209 nm, which leaves no way out
+    net = region((985, 1110, 1285, 1410))
+    ring = region((625, 750, 1645, 1770)) - region((805, 930, 1465, 1590))
+    clear = region((900, 1570, 1200, 1770))
+    assert pin(net, metal1=ring, metal2=clear)[1].bbox() == db.Box(1040, 1165, 1230, 1355)
+    close = region((900, 1569, 1200, 1769))
+    with pytest.raises(finish.FinishError, match="no Metal2 track"):
+        pin(net, metal1=ring, metal2=close)

@@ -6,7 +6,7 @@ import pytest
 
 from nimbleswing import ROOT, layout, views
 
-CELLS = ["lsdrv_ssd_2", "lsrx_slc_1", "lsdrv_lv_2"]
+CELLS = ["lsdrv_ssd_2", "lsrx_slc_1", "lsdrv_lv_2", "lsrx_pdiff_1"]
 
 
 @pytest.fixture(scope="module")

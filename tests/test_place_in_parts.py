@@ -1,0 +1,42 @@
+import pytest
+
+import place_in_parts as pip
+from nimbleswing import ROOT, netlist
+
+
+def placement(**columns):
+    return {"transistor_locations": {name: [x, row] for name, (x, row) in columns.items()},
+            "transistor_nets": {name: ["A", "G", "B"] for name in columns}}
+
+
+def test_spare_column_goes_in_before_its_column():
+    moved = pip.spread({"N1": [0, 0], "N2": [1, 0], "P1": [1, 1]}, [1])
+    assert moved == {"N1": [0, 0], "N2": [2, 0], "P1": [2, 1]}
+
+
+def test_spare_columns_add_up():
+    assert pip.spread({"N1": [3, 0]}, [1, 3, 4]) == {"N1": [5, 0]}
+
+
+def test_groups_sit_side_by_side_with_the_gap():
+    locations, _ = pip.join([(placement(N1=(0, 0), P1=(1, 1)), []), (placement(N2=(0, 0)), [])], 2)
+    # the first group is two columns wide, then two empty ones
+    assert locations["N2"] == [4, 0]
+
+
+def test_spare_columns_widen_the_group_before_the_next():
+    locations, _ = pip.join([(placement(N1=(0, 0), P1=(1, 1)), [1]), (placement(N2=(0, 0)), [])], 0)
+    assert locations["P1"] == [2, 1] and locations["N2"] == [3, 0]
+
+
+def test_a_transistor_in_two_groups_fails():
+    with pytest.raises(pip.PlacementError):
+        pip.join([(placement(N1=(0, 0)), []), (placement(N1=(0, 0)), [])], 1)
+
+
+def test_group_ports_are_the_shared_nets():
+    sizes = netlist.load_sizes(ROOT / "cells" / "lsrx_pdiff_1" / "sizes.toml")
+    fingers = netlist.fold("lsrx_pdiff_1", sizes)
+    latch = [f for f in fingers if f.device.startswith(("MPL", "MNL", "MNQ", "MPQ"))]
+    text = pip.group_netlist("lsrx_pdiff_1", "latch", latch, fingers)
+    assert ".subckt lsrx_pdiff_1_latch OA OB Q VDD VSS" in text

@@ -19,6 +19,7 @@ written from the finished GDS.
 | lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks |
 | lsrx_slc_1 | symmetric level converter, X follows A | A, X | drawn, clean in the drawn checks |
 | lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V |
+| lsrx_pdiff_1 | pseudodifferential sense amplifier and SR latch, Q takes D on the rising edge of CLK | CLK, D, Q, REF (Metal2) | drawn, clean in the drawn checks |
 
 Every other cell of the plan stands in `signoff/pending` until it is built.
 
@@ -46,7 +47,7 @@ reason, and `make check` prints that list at the end of every run.
 | path | holds |
 |---|---|
 | nimbleswing/ | netlist writer, layout driver, LEF and Verilog writers, kit rule comparison |
-| tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py, gate pitch search |
+| tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py, gate pitch search, placement in groups |
 | cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog |
 | lef/ | committed LEF, equal to the rebuilt one |
 | signoff/ | configurations, locked limits files, pending list |
