@@ -9,13 +9,13 @@ timed run when its step lands.
 
 | step | share (core-minutes) | measured on 2 cores (wall) |
 |---|---|---|
-| Python environment (pip into .venv) | 5 | about 79 s, what the other steps leave of the run below |
-| pytest | 5 | 69 s |
-| cell rebuild (`make cells`, two cells at once) | 5 | 54 s (lclayout 53 s for lsrx_slc_1) |
+| Python environment (pip into .venv) | 5 | not timed apart: with `signoff run` it takes the 147 s that the other steps leave of the run below |
+| pytest | 5 | 183 s, which is over its share: it builds each of the four cells twice, two at a time |
+| cell rebuild (`make cells`, two cells at once) | 5 | about 89 s, the longer of its two threads: lclayout 30 s for lsdrv_lv_2 then 58 s for lsrx_pdiff_1, against 11 s and 43 s for lsdrv_ssd_2 and lsrx_slc_1 |
 | benches on extracted netlists | 10 | not built |
 | characterisation, both configurations | 55 | not built |
 | routed bus block | 15 | not built |
-| `signoff run`, both configurations | 20 | about 40 s (abutment, the slowest check, 37 s) |
+| `signoff run`, both configurations | 20 | not timed apart (see the Python environment); its slowest checks took 39 s (logic, lowswing) and 28 s (abutment, lowswing_clc) |
 | margin | 5 | |
 
 The plan's own estimate for characterisation is about 70 core-minutes, more
@@ -24,25 +24,45 @@ margin and part of another share when it is timed.
 
 ## Whole run on 2 cores
 
-Commit 01aa745 was cloned afresh and run with an empty HOME, CI=true and
+Commit acb31d1 was cloned afresh and run with an empty HOME, CI=true and
 the process held to two cores:
 
     HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null
 
 | figure | value |
 |---|---|
-| wall time | 242 s (4.0 minutes) |
-| CPU time | user 340 s, sys 10 s: 5.8 core-minutes |
-| largest resident set | 0.40 GB |
+| wall time | 419 s (7.0 minutes) |
+| CPU time | user 703 s, sys 15 s: 12.0 core-minutes |
+| largest resident set | 0.42 GB |
 | exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
 
 The step times come from the same run: pytest's own summary, the step
 times that `nimbleswing.layout` prints and the check times that `signoff
-run` prints. The Python environment, which prints none, is the wall time
-left over, and it includes downloading every package. No other heavy job
-ran on the machine meanwhile.
+run` prints. The Python environment and `signoff run` together are the
+wall time left over, and that includes downloading every package. The cell build and
+DRC timing below ran on another core at the same time.
 
-That is 6.7% of the 60-minute limit, and 4.8% of the 120 core-minutes. Since
-lsrx_slc_1 moved to the 0.51 um pitch with its keeper gates in four series
-segments, its lclayout run takes about 53 s instead of 8.5 s, and pytest
-builds each cell twice for its determinism test, two at a time.
+That is 11.6% of the 60-minute limit, and 10% of the 120 core-minutes. The
+earlier run of commit 01aa745, with two cells, took 242 s and 5.8
+core-minutes. pytest's share of 5 core-minutes no longer holds, and it is
+the first share to restate when the benches land.
+
+## Build and DRC of lsdrv_lv_2 and lsrx_pdiff_1
+
+Commit acb31d1, each cell alone on one core, from the project's root:
+
+    taskset -c 5 .venv/bin/python -m nimbleswing.layout lsdrv_lv_2 --jobs 1
+    taskset -c 5 .venv/bin/python -m nimbleswing.layout lsrx_pdiff_1 --jobs 1
+    taskset -c 5 $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+        --path=build/gds/CELL.gds --topcell=CELL --no_density --run_dir=/tmp/drct/CELL
+
+| cell | lclayout | finish | run_drc.py (wall) | DRC result |
+|---|---|---|---|---|
+| lsdrv_lv_2 | 47.1 s | 0.2 s | 22.9 s | clean |
+| lsrx_pdiff_1 | 73.6 s | 0.5 s | 23.2 s | clean |
+
+lclayout's time moves with the load on the machine: the same cells took
+30 s and 58 s in the CI run above, and 27 s and 50 s on an idle machine
+before the commit. All of it is routing, since the placements are read
+from the committed files. The placement of lsrx_pdiff_1 itself
+(`tech/place_in_parts.py`, about 70 s) is not part of CI.
