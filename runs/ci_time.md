@@ -9,9 +9,9 @@ timed run when its step lands.
 
 | step | share (core-minutes) | measured on 2 cores (wall) |
 |---|---|---|
-| Python environment (pip into .venv) | 5 | not timed apart: with `signoff run` it takes the 147 s that the other steps leave of the run below |
+| Python environment (pip into .venv) | 5 | not timed apart: with `signoff run` it takes the 163 s that the other steps leave of the run below |
 | pytest | 5 | 183 s, which is over its share: it builds each of the four cells twice, two at a time |
-| cell rebuild (`make cells`, two cells at once) | 5 | about 89 s, the longer of its two threads: lclayout 30 s for lsdrv_lv_2 then 58 s for lsrx_pdiff_1, against 11 s and 43 s for lsdrv_ssd_2 and lsrx_slc_1 |
+| cell rebuild (`make cells`, two cells at once) | 5 | about 73 s, the longer of its two threads: lclayout 30 s for lsdrv_lv_2, then 43 s for lsrx_slc_1, while the other thread took 11 s for lsdrv_ssd_2, then 58 s for lsrx_pdiff_1 |
 | benches on extracted netlists | 10 | not built |
 | characterisation, both configurations | 55 | not built |
 | routed bus block | 15 | not built |
