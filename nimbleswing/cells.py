@@ -72,9 +72,10 @@ SLC = Topology(
     ),
 )
 
-# push-pull driver on a low supply: the NMOS-only stage of the review's Fig. 7
-# (MNU, MND) with the PMOS pull-up MPU from VDDL beside MNU, because MNU alone
-# stops near VDD - Vtn, below 0.80 V at ss, and MPU alone is off at 0.30 V
+# push-pull driver on a low supply: the NMOS-only stage of the review's
+# section IV.B (MNU, MND) with the PMOS pull-up MPU from VDDL beside MNU,
+# because MNU alone stops near VDD - Vtn, below 0.80 V at ss, and MPU alone
+# is off at 0.30 V
 LV = Topology(
     ports=("A", "Y", "VDDL", "VDD", "VSS"),
     inputs=("A",),
@@ -91,10 +92,10 @@ LV = Topology(
     ),
 )
 
-# pseudodifferential receiver (review Fig. 10): a PMOS-input sense amplifier
-# that weighs 2 I(D) on side a against I(REF) + I(0) on side b, its outputs
-# oa and ob held low while CLK is low, then a NOR SR latch. D low makes oa
-# rise and resets the latch, D high makes ob rise and sets it.
+# pseudodifferential receiver (review section IV.B.4): a PMOS-input sense
+# amplifier that weighs 2 I(D) on side a against I(REF) + I(0) on side b,
+# its outputs oa and ob held low while CLK is low, then a NOR SR latch. D
+# low makes oa rise and resets the latch, D high makes ob rise and sets it.
 PDIFF = Topology(
     ports=("CLK", "D", "Q", "REF", "VDD", "VSS"),
     inputs=("CLK", "D"),
@@ -134,8 +135,8 @@ PDIFF = Topology(
         _n("MNQ", "Q", "lqb", "VSS"),
         _p("MPQ", "Q", "lqb", "VDD"),
     ),
-    # lclayout's placers found no placement of all 26 fingers that routes,
-    # so the amplifier and the latch are placed apart
+    # lclayout did not place and route all 26 fingers at once, so the
+    # amplifier and the latch are placed apart
     parts=(
         ("sa", ("MNC", "MPC", "MPT", "MP1", "MP3", "MP2", "MP4", "MP6", "MP7", "MN1", "MN2",
                 "MNR1", "MNR2", "MNR3", "MNR4")),

@@ -456,6 +456,7 @@ def _via_sites(net, metal1, via1, keep1):
     for polygon in net.each():
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = part.bbox()
+            # the box's centre, lclayout's x grid at half the gate pitch and every 210 nm up
             xs = {box.center().x // GRID * GRID} | set(range(-(-box.left // 255) * 255, box.right + 1, 255))
             ys = {box.center().y // GRID * GRID} | set(range(-(-box.bottom // 210) * 210, box.top + 1, 210))
             for x in sorted(xs):
