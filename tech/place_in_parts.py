@@ -1,12 +1,4 @@
-"""Place a cell's transistor groups apart with lclayout's SMT placer and join them.
-
-lclayout could not route lsrx_pdiff_1 from any placement of all its fingers
-that we tried, and its SMT placer took more than an hour without finishing.
-Each group is placed on its own here, spare columns are inserted where the
-router needs room, and the groups are set side by side with empty columns
-between them. The result is the cell's placement.json, which lclayout then
-routes whole.
-"""
+"""Place a cell's transistor groups apart with lclayout's SMT placer and join them (doc/layout.rst)."""
 
 import argparse
 import json
