@@ -407,3 +407,15 @@ def test_supply_pin_jog_keeps_the_metal2_spacing():
     close = region((900, 1569, 1200, 1769))
     with pytest.raises(finish.FinishError, match="no Metal2 track"):
         pin(net, metal1=ring, metal2=close)
+
+
+def test_supply_pin_prefers_a_longer_pin_to_less_metal():
+    # the wire covers only the second track; the first needs a stub but has
+    # the longer free run, because Metal2 cuts the second one at 1800
+    net = region((815, 1130, 1105, 1390))
+    other = region((860, 2010, 1060, 2300))
+    metal1, _, _, strip = pin(net, metal2=other)
+    assert strip.left == 380
+    assert not ((metal1 - net) & region((580, 1130, 815, 1390))).is_empty()
+    # with the second track free again, it wins on the metal it saves
+    assert pin(net)[3].left == 860

@@ -40,3 +40,15 @@ def test_group_ports_are_the_shared_nets():
     latch = [f for f in fingers if f.device.startswith(("MPL", "MNL", "MNQ", "MPQ"))]
     text = pip.group_netlist("lsrx_pdiff_1", "latch", latch, fingers)
     assert ".subckt lsrx_pdiff_1_latch OA OB Q VDD VSS" in text
+
+
+def test_a_group_lclayout_cannot_place_fails(tmp_path):
+    settings = {"pythonhashseed": 0, "placer": "smt", "signal_router": "dijkstra",
+                "route_max_iter": 1, "place_max_candidates": 1}
+    with pytest.raises(pip.PlacementError, match="no placement"):
+        pip.place_group("lsrx_pdiff_1", "latch", "* no devices\n.subckt x A\n.ends\n", settings, tmp_path)
+
+
+def test_an_unknown_cell_is_refused():
+    with pytest.raises(SystemExit):
+        pip.main(["nokit_cell"])
