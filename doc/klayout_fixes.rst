@@ -130,7 +130,7 @@ and routes.
   found an M2.b fault where a mirrored row above met lsdrv_lv_2 and
   lsrx_slc_1. lsdrv_ssd_2 and lsdrv_lv_2 routed again with their committed
   placements. lsrx_slc_1 did not route within 1000 iterations with its old
-  placement, so it has a placement written by hand (``doc/layout.rst``).
+  placement, so it has a placement set column by column (``doc/layout.rst``).
 * lsrx_pdiff_1 is placed in two groups, amplifier and latch, by
   ``tech/place_in_parts.py``, with spare empty columns, and lclayout routes
   the joined placement as one cell (``doc/layout.rst``). The issue that

@@ -53,16 +53,18 @@ finished layout is clean in the kit's DRC. For the two first cells several
 seeds failed to route (the pathfinder gave up or a net was blocked by other
 nets' terminals) before the committed ones were found.
 
-Placements written by hand
---------------------------
+Placements without a placer
+---------------------------
 
 lclayout reads a placement file in place of running its placer, so a
-placement can be written by hand in the same format: each transistor's
+placement can also be set directly in that format: each transistor's
 column and row (0 for NMOS, 1 for PMOS) and its nets from left to right.
 Neighbours in a row must share the net between them, and any other change
-of net needs an empty column. lsrx_slc_1 has such a placement, because no
-placement from the SMT placer routed once Metal2 had to stay inside the
-cell. Two rules came out of the attempts:
+of net needs an empty column. lsrx_slc_1 has such a placement. Once Metal2
+had to stay inside the cell, its old placement from the SMT placer did not
+route within 1000 iterations, and a fresh SMT placement had not routed
+after 350 iterations when it was stopped. Two rules came out of the
+attempts:
 
 * A gate tied to the opposite rail (MN3 to VDD, MP3 to VSS) needs the
   column above or below it empty. With MN3 and MP3 in one column, lclayout
@@ -77,14 +79,14 @@ The committed placement routes in about 45 s.
 Placement in groups
 -------------------
 
-lsrx_pdiff_1 has 26 fingers, and lclayout did not lay it out whole. Its SMT
-placer ran for 39 minutes on all 26 without a result, and its hierarchical
-placer had none after 15 minutes. Of the whole-cell placements written by
-hand, one failed after 300 routing iterations and two were stopped unrouted
-after about 290 and 600. The amplifier alone, 16 fingers as the SMT placer
-put them, was stopped unrouted after 270 iterations. Routing came once the
-placement had spare empty columns, each of which adds a free Metal1 and
-Metal2 track across the rows.
+lsrx_pdiff_1 has 26 fingers, and lclayout's placers did not place it
+whole. The SMT placer ran for 39 minutes on all 26 without a result, and
+the hierarchical placer had none after 15 minutes. Of the whole-cell
+placements set column by column, one failed after 300 routing iterations
+and two were stopped unrouted after about 290 and 600. The amplifier alone,
+16 fingers as the SMT placer put them, was stopped unrouted after 270
+iterations. Routing came once the placement had spare empty columns, each
+of which adds a free Metal1 and Metal2 track across the rows.
 
 ``tech/place_in_parts.py`` therefore places the cell in two groups, the
 amplifier with its clock inverter and the latch with the output inverter
