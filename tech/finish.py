@@ -361,6 +361,14 @@ def fix_area(metal, min_area, space, keepout, step=5):
     return metal
 
 
+def _joins_cleanly(net, addition, metal1, keep1):
+    """True when Metal1 added to net touches no other net and leaves no space or width error."""
+    if not (metal1 - net).interacting(addition).is_empty() or not fits(metal1, addition, M1_SPACE, keep1):
+        return False
+    joined = (net + addition).merged()
+    return joined.width_check(M1_WIDTH, False, db.Metrics.Euclidian).interacting(addition).is_empty()
+
+
 def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
     """Join a supply's Metal1 shape to a vertical Metal2 pin on a routing track.
 
@@ -377,7 +385,6 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
     pad_x = half + V1_M1_ENDCAP
     pad_y = half + V1_M1_ENCLOSURE
     shortest = -(-M2_AREA // M2_WIDTH)
-    others1 = metal1 - net
     blocked = metal2.sized(M2_SPACE)
     # rows on the net's own wires first, then every 105 nm
     low, high = span[0] + V1_M2_ENDCAP + half, span[1] - V1_M2_ENDCAP - half
@@ -410,10 +417,7 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
                 stub = db.Box(min(pad.left, reach.center().x), pad.bottom,
                               max(pad.right, reach.center().x), pad.top)
                 addition = db.Region(pad) + db.Region(stub)
-                if not others1.interacting(addition).is_empty() or not fits(metal1, addition, M1_SPACE, keep1):
-                    continue
-                joined = (net + addition).merged()
-                if not joined.width_check(M1_WIDTH, False, db.Metrics.Euclidian).interacting(addition).is_empty():
+                if not _joins_cleanly(net, addition, metal1, keep1):
                     continue
                 cost = (-strip.height(), (addition - net).area(), k, y)
                 if best is None or cost < best[0]:
@@ -451,7 +455,6 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
 def _via_sites(net, metal1, via1, keep1):
     """Via1 positions on net with a legal Metal1 pad, each with the pad it needs."""
     half = V1_SIZE // 2
-    others1 = metal1 - net
     sites = []
     for polygon in net.each():
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
@@ -466,10 +469,7 @@ def _via_sites(net, metal1, via1, keep1):
                         continue
                     for dx, dy in ((V1_M1_ENDCAP, V1_M1_ENCLOSURE), (V1_M1_ENCLOSURE, V1_M1_ENDCAP)):
                         pad = db.Region(via.enlarged(dx, dy))
-                        if not others1.interacting(pad).is_empty() or not fits(metal1, pad, M1_SPACE, keep1):
-                            continue
-                        joined = (net + pad).merged()
-                        if joined.width_check(M1_WIDTH, False, db.Metrics.Euclidian).interacting(pad).is_empty():
+                        if _joins_cleanly(net, pad, metal1, keep1):
                             sites.append(((pad - net).area(), via, pad))
                             break
     return sites
