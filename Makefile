@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv cells views test signoff pending check clean
+.PHONY: all venv cells decks views bench test signoff pending check clean
 
 all: cells
 
@@ -19,8 +19,16 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 
 # every cell with a sizes.toml, rebuilt into build/
 JOBS ?= 2
-cells: venv
+cells: venv decks
 	$(PYTHON) -m nimbleswing.layout --jobs $(JOBS) $(CELLS)
+
+# the benchmark decks that signoff's [[bench]] entries run, from their generator
+decks: venv
+	$(PYTHON) -m nimbleswing.bench decks --out build/benches
+
+# the review's benchmark on extracted netlists at tt, ss and ss_cold into runs/bench
+bench: cells
+	$(PYTHON) -m nimbleswing.bench run --jobs $(JOBS)
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: cells
@@ -28,6 +36,7 @@ views: cells
 	  cp build/lef/$$cell.lef lef/ && \
 	  cp build/cells/$$cell/$$cell.cdl build/cells/$$cell/$$cell.sp build/cells/$$cell/$$cell.v cells/$$cell/; \
 	done
+	cp build/benches/bench_*.sp benches/
 
 test: venv
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,556 @@
+"""The review's benchmark line (its Fig. 1) as ngspice decks, run by `make bench`."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT
+
+# the review's wire
+OHM_PER_MM = 300.0
+FARAD_PER_MM = 0.23e-12
+LOADS_PF = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
+LOAD_FF = 20e-15
+SHORTEST_BIT = 5e-9
+
+# pattern slots: idle, lone bit, two idle slots, four periods of 1010, a tail
+LONE = 1
+PERIODIC = 4
+PERIODS = 4
+SLOTS = PERIODIC + 2 * PERIODS + 1
+# both DC starts: the driver's input idles low in copy l and high in copy h
+COPIES = {"l": 0, "h": 1}
+
+EDGE = 100e-12
+BISECT_STEPS = 7
+STEPS_PER_BIT = 100
+
+REFERENCE = "sg13g2_buf_4"
+INVERTER = "sg13g2_inv_1"
+KIT_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KIT_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+MODELS = Path("ihp-sg13g2/libs.tech/ngspice")
+SUPPLY_PARAMS = {"VDD": "vdd", "VDDL": "vddl", "REF": "vref", "VREFL": "vrefl"}
+# The receivers' state nets and their level while the driver's input idles
+# high. Their DC solution is not unique with the wire between levels, so the
+# DC start holds them at the state that matches the idle input.
+HOLD = {"lsrx_slc_1": {"xb": 0}, "lsrx_pdiff_1": {"lq": 1, "lqb": 0}}
+
+# the study corner beside the two of the locked limits file
+STUDY_CORNERS = ({"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40,
+                  "params": {"vddl": 0.3, "vref": 0.3, "vrefl": 0.2}},)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pair:
+    name: str
+    driver: str
+    receiver: str = ""
+
+    @property
+    def clocked(self):
+        return self.receiver.startswith("lsrx_pdiff")
+
+    @property
+    def cells(self):
+        return tuple(cell for cell in (self.driver, self.receiver) if cell)
+
+
+PAIRS = {
+    "ssdlc": Pair("ssdlc", "lsdrv_ssd_2", "lsrx_slc_1"),
+    "pdiff": Pair("pdiff", "lsdrv_lv_2", "lsrx_pdiff_1"),
+}
+# sg13g2_buf_4 alone on the same line between the same inverters
+BUF4 = Pair("buf4", REFERENCE)
+DECKS = (*PAIRS.values(), BUF4)
+
+
+def wire(cap):
+    """Length in mm and resistance in ohm of the review's wire of capacitance CAP (F)."""
+    length = cap / FARAD_PER_MM
+    return length, OHM_PER_MM * length
+
+
+def bit_time(cap):
+    return max(SHORTEST_BIT, 3 * wire(cap)[1] * cap)
+
+
+def load_tag(load_pf):
+    return f"{load_pf:.1f}".replace(".", "p")
+
+
+def pattern(idle):
+    """The driver's input, one value per slot, for a copy that idles at IDLE."""
+    bits = [idle] * SLOTS
+    bits[LONE] = 1 - idle
+    for slot in range(PERIODIC, PERIODIC + 2 * PERIODS):
+        bits[slot] = 1 - idle if (slot - PERIODIC) % 2 == 0 else idle
+    return bits
+
+
+def clock_edges(clocked=True):
+    """(slot, offset parameter or fixed fraction of a bit, high time in bits) of each CLK rise."""
+    if not clocked:
+        return []
+    # slot 0 sets the latch to the idle level, and the slot before the periodic
+    # part has no edge, so that the two offsets never bring edges closer than a bit
+    edges = [(0, 0.125, 0.125)]
+    edges += [(slot, "toff_l", 0.5) for slot in range(LONE, PERIODIC - 1)]
+    edges += [(slot, "toff_p", 0.5) for slot in range(PERIODIC, PERIODIC + 2 * PERIODS)]
+    return edges
+
+
+def checks():
+    """(name, copy, slot, region) of each bit that the clock bisection tests."""
+    regions = [("l", LONE), ("l", LONE + 1)]
+    regions += [("p", slot) for slot in range(PERIODIC, PERIODIC + 2 * PERIODS)]
+    return [(f"c{copy}{slot}", copy, slot, region) for copy in COPIES for region, slot in regions]
+
+
+# ports
+
+def subckt_ports(text, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise BenchError(f"no .subckt {name}")
+    return match.group(1).split()
+
+
+def ports(cell, pdk_root=None):
+    if cell.startswith("sg13g2_"):
+        return subckt_ports(kit_file(KIT_SPICE, pdk_root).read_text(), cell)
+    return subckt_ports((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
+
+
+def inner_nets(cell, pdk_root=None):
+    """Nets of a cell's schematic that are not ports, in their order of appearance."""
+    if cell.startswith("sg13g2_"):
+        text = subckt_text(kit_file(KIT_SPICE, pdk_root).read_text(), cell)
+    else:
+        text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    own = {port.upper() for port in ports(cell, pdk_root)}
+    nets = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "MmXx" and not line.lower().startswith(".subckt"):
+            for net in fields[1:4]:
+                if net.upper() not in own and net not in nets:
+                    nets.append(net)
+    return nets
+
+
+def subckt_text(text, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"no .subckt {name}")
+    return match.group(0) + "\n"
+
+
+def kit_file(relative, pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    return path
+
+
+# deck
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{{{time}}} {value}" for time, value in points) + ")"
+
+
+def _data_pwl(idle):
+    # the bench inverter inverts, so its input is the complement of the driver's
+    bits = pattern(idle)
+    level = {0: "{vdd}", 1: "0"}
+    points = [("0", level[bits[0]])]
+    for slot in range(1, SLOTS):
+        if bits[slot] != bits[slot - 1]:
+            points.append((f"{slot}*tbit-{EDGE / 2:g}", level[bits[slot - 1]]))
+            points.append((f"{slot}*tbit+{EDGE / 2:g}", level[bits[slot]]))
+    return _pwl(points)
+
+
+def _clock_pwl():
+    # CLK comes through a bench inverter as well, so its input is inverted
+    points = [("0", "{vdd}")]
+    for slot, offset, high in clock_edges():
+        start = f"{slot}*tbit+{offset}" if isinstance(offset, str) else f"{slot + offset}*tbit"
+        points += [(f"{start}-{EDGE / 2:g}", "{vdd}"), (f"{start}+{EDGE / 2:g}", "0"),
+                   (f"{start}+{high}*tbit-{EDGE / 2:g}", "0"),
+                   (f"{start}+{high}*tbit+{EDGE / 2:g}", "{vdd}")]
+    return _pwl(points)
+
+
+def _cell_line(instance, cell, nets, pdk_root):
+    try:
+        return f"x{instance} " + " ".join(nets[port.upper()] for port in ports(cell, pdk_root)) + f" {cell}"
+    except KeyError as missing:
+        raise BenchError(f"{cell}: the bench has no net for port {missing}") from None
+
+
+def _supply(prefix, role, param):
+    return f"v{prefix}_{role} {prefix}_{role} 0 {{{param}}}"
+
+
+def line(prefix, idle, driver, receiver, pdk_root=None):
+    """One bench line: input inverter, driver, π3 wire, receiver (if any), load inverter."""
+    rows = [f"* line {prefix}: {driver}" + (f" to {receiver}" if receiver else "")
+            + f", input idles {'high' if idle else 'low'}"]
+    rows.append(f"v{prefix}_src {prefix}_in 0 {_data_pwl(idle)}")
+    rows.append(_supply(prefix, "vin", "vdd"))
+    rows.append(_cell_line(f"{prefix}_in", INVERTER, {"Y": f"{prefix}_a", "A": f"{prefix}_in",
+                                                      "VDD": f"{prefix}_vin", "VSS": "0"}, pdk_root))
+
+    nets = {"A": f"{prefix}_a", "Y": f"{prefix}_y", "X": f"{prefix}_y", "VSS": "0"}
+    for port in ports(driver, pdk_root):
+        if port.upper() in SUPPLY_PARAMS:
+            role = f"d{port.lower()}"
+            rows.append(_supply(prefix, role, SUPPLY_PARAMS[port.upper()]))
+            nets[port.upper()] = f"{prefix}_{role}"
+    rows.append(_cell_line(f"{prefix}_drv", driver, nets, pdk_root))
+
+    rows += [f"c{prefix}_w0 {prefix}_y 0 {{cw/6}}",
+             f"r{prefix}_w1 {prefix}_y {prefix}_w1 {{rw/3}}",
+             f"c{prefix}_w1 {prefix}_w1 0 {{cw/3}}",
+             f"r{prefix}_w2 {prefix}_w1 {prefix}_w2 {{rw/3}}",
+             f"c{prefix}_w2 {prefix}_w2 0 {{cw/3}}",
+             f"r{prefix}_w3 {prefix}_w2 {prefix}_far {{rw/3}}",
+             f"c{prefix}_w3 {prefix}_far 0 {{cw/6}}"]
+
+    far = f"{prefix}_far"
+    if receiver:
+        nets = {"A": far, "D": far, "X": f"{prefix}_x", "Q": f"{prefix}_x", "VSS": "0",
+                "CLK": f"{prefix}_clk"}
+        for port in ports(receiver, pdk_root):
+            if port.upper() in SUPPLY_PARAMS:
+                role = f"r{port.lower()}"
+                rows.append(_supply(prefix, role, SUPPLY_PARAMS[port.upper()]))
+                nets[port.upper()] = f"{prefix}_{role}"
+            if port.upper() == "CLK":
+                rows.append(f"v{prefix}_ck {prefix}_ckin 0 {_clock_pwl()}")
+                rows.append(_supply(prefix, "vck", "vdd"))
+                rows.append(_cell_line(f"{prefix}_ck", INVERTER,
+                                       {"Y": f"{prefix}_clk", "A": f"{prefix}_ckin",
+                                        "VDD": f"{prefix}_vck", "VSS": "0"}, pdk_root))
+        rows.append(_cell_line(f"{prefix}_rx", receiver, nets, pdk_root))
+        for net, level in HOLD.get(receiver, {}).items():
+            rows.append(f".ic v(x{prefix}_rx.{net})={'{vdd}' if level == idle else '0'}")
+        far = f"{prefix}_x"
+
+    rows.append(_supply(prefix, "vout", "vdd"))
+    rows.append(_cell_line(f"{prefix}_out", INVERTER, {"Y": f"{prefix}_out", "A": far,
+                                                       "VDD": f"{prefix}_vout", "VSS": "0"}, pdk_root))
+    rows.append(f"c{prefix}_load {prefix}_out 0 {LOAD_FF:g}")
+    return rows
+
+
+def saved(pair, pdk_root=None):
+    """Vectors that each load's run writes, in order."""
+    vectors = []
+    driver, receiver = pair.driver, pair.receiver
+    for prefix in COPIES:
+        nodes = ["in", "a", "y", "w1", "w2", "far", "out"] + (["x"] if receiver else [])
+        sources = [f"v{prefix}_vin", f"v{prefix}_vout"]
+        sources += [f"v{prefix}_d{port.lower()}" for port in ports(driver, pdk_root) if port.upper() in SUPPLY_PARAMS]
+        if receiver:
+            rx_ports = [port.upper() for port in ports(receiver, pdk_root)]
+            sources += [f"v{prefix}_r{port.lower()}" for port in rx_ports if port in SUPPLY_PARAMS]
+            if "CLK" in rx_ports:
+                nodes += ["ckin", "clk"]
+                sources.append(f"v{prefix}_vck")
+        vectors += [f"v({prefix}_{node})" for node in nodes]
+        vectors += [f"v({source[1:]})" for source in sources]
+        vectors += [f"i({source})" for source in sources]
+        vectors += [f"v(x{prefix}_drv.{net})" for net in inner_nets(driver, pdk_root)]
+        if receiver:
+            vectors += [f"v(x{prefix}_rx.{net})" for net in inner_nets(receiver, pdk_root)]
+    return [vector.lower() for vector in vectors]
+
+
+def _tran(tbit):
+    step = tbit / STEPS_PER_BIT
+    return f"tran {step:.6g} {(SLOTS + 0.5) * tbit:.12g} 0 {step:.6g}"
+
+
+def _bisection(tbit):
+    # the offsets move on a grid of whole steps. At the earliest capture the
+    # amplifier sees the trip point itself, and its decision there turns on
+    # the time step, so the final run adds one step of margin
+    grid = 2 ** BISECT_STEPS
+    step = f"{tbit / grid:.12g}"
+    rows = [f"set lo_l = 0", f"set hi_l = {grid}", f"set lo_p = 0", f"set hi_p = {grid}",
+            f"repeat {BISECT_STEPS}",
+            "  let mid_l = ($lo_l + $hi_l) / 2",
+            "  let mid_p = ($lo_p + $hi_p) / 2",
+            f"  let toff_l = mid_l * {step}",
+            f"  let toff_p = mid_p * {step}",
+            "  alterparam toff_l = $&toff_l",
+            "  alterparam toff_p = $&toff_p",
+            "  reset",
+            f"  {_tran(tbit)}",
+            "  let half = 0.5 * v(l_vout)[0]"]
+    caught = {"l": [], "p": []}
+    for name, copy, slot, region in checks():
+        # out follows the source, so a captured bit leaves out at the complement of A
+        expected = 1 - pattern(COPIES[copy])[slot]
+        rows.append(f"  let at_{name} = {slot + 1} * {tbit:.12g} + toff_{region} - {EDGE / 5:g}")
+        rows.append(f"  meas tran {name} find v({copy}_out) at=$&at_{name}")
+        caught[region].append(f"({name} {'gt' if expected else 'lt'} half)")
+    for region in ("l", "p"):
+        rows.append(f"  let cap_{region} = " + " * ".join(caught[region]))
+        rows += [f"  if cap_{region}", f"    set hi_{region} = $&mid_{region}", "  else",
+                 f"    set lo_{region} = $&mid_{region}", "  end"]
+    rows += ["  echo bisection lone $lo_l $hi_l periodic $lo_p $hi_p", "  destroy all", "end",
+             f"let toff_l = min($hi_l + 1, {grid}) * {step}", f"let toff_p = min($hi_p + 1, {grid}) * {step}",
+             "alterparam toff_l = $&toff_l", "alterparam toff_p = $&toff_p"]
+    return rows
+
+
+def deck(pair, loads=LOADS_PF, pdk_root=None):
+    """The benchmark deck of PAIR: every load in one ngspice process, each written to bench_LOAD.txt."""
+    rows = [f"nimble-swing benchmark of {pair.name}, generated by nimbleswing/bench.py; "
+            "edit the generator, not this deck",
+            f".param cw=1p rw=1304 tbit=5n toff_l=0 toff_p=0"]
+    for prefix, idle in COPIES.items():
+        rows += [""] + line(prefix, idle, pair.driver, pair.receiver, pdk_root)
+
+    vectors = " ".join(saved(pair, pdk_root))
+    rows += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=10", f"save {vectors}"]
+    for load in loads:
+        cap = load * 1e-12
+        tbit = bit_time(cap)
+        rows += ["", f"* {load:g} pF, {wire(cap)[0]:.2f} mm, bit time {tbit * 1e9:.2f} ns",
+                 f"alterparam cw = {cap:g}", f"alterparam rw = {wire(cap)[1]:.6g}",
+                 f"alterparam tbit = {tbit:.12g}"]
+        if pair.clocked:
+            rows += _bisection(tbit)
+        rows += ["reset", _tran(tbit), f"wrdata bench_{load_tag(load)}.txt {vectors}", "destroy all"]
+    rows += [".endc", ".end", ""]
+    return "\n".join(rows)
+
+
+# running
+
+def corners(config="lowswing"):
+    with (ROOT / "signoff" / f"{config}.limits.toml").open("rb") as handle:
+        locked = tomllib.load(handle)["corner"]
+    return {corner["name"]: corner for corner in (*locked, *STUDY_CORNERS)}
+
+
+def header(corner):
+    rows = [f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}"]
+    rows += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return rows
+
+
+def cells_spice(netlists, pdk_root=None):
+    """The bench inverter from the kit's SPICE netlist, then the extracted cells."""
+    text = [subckt_text(kit_file(KIT_SPICE, pdk_root).read_text(), INVERTER)]
+    text += [Path(path).read_text() for path in netlists]
+    return "\n".join(text)
+
+
+def run_corner(pair, corner, netlists, work, loads=LOADS_PF, pdk_root=None, timeout=3600):
+    """Run the deck of PAIR at CORNER in WORK with the extracted NETLISTS; returns WORK."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("bench_*.txt"):
+        old.unlink()
+    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
+    (work / "cells.spice").write_text(cells_spice(netlists, pdk_root))
+    body = deck(pair, loads, pdk_root).split("\n")
+    (work / "run.sp").write_text("\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]]))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if pdk_root:
+        env["PDK_ROOT"] = str(pdk_root)
+    with (work / "run.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                              env=env, timeout=timeout)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
+    return work
+
+
+def write_decks(out_dir, pdk_root=None):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for pair in DECKS:
+        (out_dir / f"bench_{pair.name}.sp").write_text(deck(pair, pdk_root=pdk_root))
+
+
+def run_all(jobs=1, corner_names=("tt", "ss", "ss_cold"), build=None, out=None, command="make bench"):
+    """Every deck at every corner, then the tables, plots, hand energies and ratings."""
+    from . import extract, measure, tables
+
+    build = Path(build or ROOT / "build" / "bench")
+    out = Path(out or ROOT / "runs" / "bench")
+    out.mkdir(parents=True, exist_ok=True)
+    cells = sorted({cell for deck_pair in DECKS for cell in deck_pair.cells})
+    netlists = extract.extract(cells, build / "extract")
+    known = corners()
+    runs = [(deck_pair, name) for deck_pair in DECKS for name in corner_names]
+
+    def one(job):
+        deck_pair, name = job
+        folder = run_corner(deck_pair, known[name], [netlists[cell] for cell in deck_pair.cells],
+                            build / deck_pair.name / name)
+        results = measure.measure_folder(folder, deck_pair)
+        # hand energy at 1.0 pF
+        waves = measure.read_wrdata(folder / f"bench_{load_tag(1.0)}.txt")
+        at_1p0 = next(result for result in results if abs(result.load_pf - 1.0) < 1e-9)
+        library = subckts((folder / "cells.spice").read_text())
+        charges = measure.hand_charges(waves, deck_pair, at_1p0, library)
+        ramps = [ramp for charge in charges for ramp in charge.ramps]
+        ramp_waves = measure.read_wrdata(run_ramps(ramps, library, known[name], folder / "ramps"))
+        return results, measure.hand_energy(charges, ramp_waves)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = dict(zip(runs, pool.map(one, runs)))
+
+    hand_rows = []
+    for name in corner_names:
+        references, reference_hand = done[(BUF4, name)]
+        at_1p0 = next(r for r in references if abs(r.load_pf - 1.0) < 1e-9)
+        for pair in PAIRS.values():
+            results, hand = done[(pair, name)]
+            (out / f"{pair.name}_{name}.md").write_text(tables.pair_table(pair, name, results, references, command))
+            tables.plot(pair, name, results, references, out / f"{pair.name}_{name}.png")
+            result = next(r for r in results if abs(r.load_pf - 1.0) < 1e-9)
+            hand_rows += [(name, pair.driver, hand["d"], result.energy["driver"]),
+                          (name, pair.receiver, hand["r"], result.energy["receiver"])]
+        hand_rows.append((name, REFERENCE, reference_hand["d"], at_1p0.energy["driver"]))
+    (out / "hand_energy.md").write_text(tables.hand_table(hand_rows, command))
+
+    ssdlc = PAIRS["ssdlc"]
+    if "ss" in corner_names:
+        text = tables.rating(ssdlc, {name: done[(ssdlc, name)][0] for name in corner_names}, command)
+        for cell in ssdlc.cells:
+            (ROOT / "cells" / cell / "rating.md").write_text(text)
+    return done
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the review's benchmark on extracted netlists")
+    sub = parser.add_subparsers(dest="command", required=True)
+    decks = sub.add_parser("decks", help="write the benchmark decks")
+    decks.add_argument("--out", default=str(ROOT / "build" / "benches"))
+    run = sub.add_parser("run", help="run every deck at every corner and write runs/bench")
+    run.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    run.add_argument("--corners", default="tt,ss,ss_cold")
+    args = parser.parse_args(argv)
+    if args.command == "decks":
+        write_decks(args.out)
+    else:
+        run_all(args.jobs, tuple(args.corners.split(",")))
+
+
+
+# charge ramps for the hand energy
+
+RAMP_START = 0.5e-9
+RAMP_TIMES = (1e-9, 2e-9)
+
+
+def subckts(text):
+    """{name: (ports, device lines)} of a flat netlist."""
+    found, name = {}, None
+    for raw in text.splitlines():
+        fields = raw.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            name = fields[1]
+            found[name] = (fields[2:], [])
+        elif head == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(fields)
+    return found
+
+
+def devices(body):
+    """(kind, nodes, rest) of each device line: four nodes for a MOSFET, two for C and R."""
+    for fields in body:
+        head = fields[0][0].lower()
+        if head in "xm" and len(fields) > 5 and fields[5].lower().startswith("sg13_"):
+            yield "mos", fields[1:5], fields[5:]
+        elif head in "cr":
+            yield head, fields[1:3], fields[3:]
+        else:
+            raise BenchError(f"cannot read device line {' '.join(fields)}")
+
+
+def flatten(cell, library, prefix):
+    """Device lines of CELL with every node renamed PREFIX_node, VSS on ground."""
+    ports, body = library[cell]
+    rows = []
+    for index, (kind, nodes, rest) in enumerate(devices(body)):
+        named = ["0" if node.upper() == "VSS" else f"{prefix}_{node.lower()}" for node in nodes]
+        rows.append(" ".join([f"{'x' if kind == 'mos' else kind}{prefix}_{index}", *named, *rest]))
+    return rows
+
+
+@dataclass(frozen=True)
+class Ramp:
+    cell: str
+    net: str
+    low: float
+    high: float
+    held: tuple
+
+
+def ramp_deck(ramps, library, corner):
+    """Every ramp twice, once over each of RAMP_TIMES, in one transient."""
+    rows = ["nimble-swing charge ramps, generated by nimbleswing/bench.py", *header(corner)]
+    vectors = []
+    for index, ramp in enumerate(ramps):
+        for which, span in enumerate(RAMP_TIMES):
+            prefix = f"r{index}t{which}"
+            rows += flatten(ramp.cell, library, prefix)
+            for node, volts in ramp.held:
+                if node.upper() != "VSS" and node.lower() != ramp.net.lower():
+                    rows.append(f"v{prefix}_h_{node.lower()} {prefix}_{node.lower()} 0 {volts:.6g}")
+            source = f"v{prefix}_ramp"
+            rows.append(f"{source} {prefix}_{ramp.net.lower()} 0 pwl(0 {ramp.low:.6g} {RAMP_START:g} {ramp.low:.6g} "
+                        f"{RAMP_START + span:g} {ramp.high:.6g})")
+            vectors.append(f"i({source})")
+    stop = RAMP_START + max(RAMP_TIMES) + 0.1e-9
+    rows += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             f"tran 2p {stop:g} 0 5p", f"wrdata ramps.txt {' '.join(vectors)}", ".endc", ".end", ""]
+    return "\n".join(rows)
+
+
+def run_ramps(ramps, library, corner, work, pdk_root=None, timeout=1200):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
+    (work / "ramps.sp").write_text(ramp_deck(ramps, library, corner))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with (work / "ramps.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "ramps.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                              env=env, timeout=timeout)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed on the charge ramps: see {work / 'ramps.log'}")
+    return work / "ramps.txt"
+
+
+if __name__ == "__main__":
+    main()
