@@ -1,24 +1,10 @@
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from conftest import CELLS
 from nimbleswing import ROOT, layout, views
-
-CELLS = ["lsdrv_ssd_2", "lsrx_slc_1", "lsdrv_lv_2", "lsrx_pdiff_1"]
-
-
-@pytest.fixture(scope="module")
-def builds(tmp_path_factory):
-    first = tmp_path_factory.mktemp("first")
-    second = tmp_path_factory.mktemp("second")
-    # lclayout runs as a subprocess, so two threads keep two cores busy
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(layout.build_cell, cell, build=build) for cell in CELLS for build in (first, second)]
-        for job in jobs:
-            job.result()
-    return first, second
 
 
 @pytest.mark.parametrize("cell", CELLS)

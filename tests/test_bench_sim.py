@@ -1,0 +1,128 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from nimbleswing import ROOT, bench, extract, measure
+
+CASES = Path(__file__).parent / "cases"
+KIT_LIB = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+TT = bench.corners()["tt"]
+
+
+@pytest.fixture(scope="module")
+def netlists(builds, tmp_path_factory):
+    first, _ = builds
+    return extract.extract(["lsdrv_lv_2", "lsrx_pdiff_1", bench.REFERENCE],
+                           tmp_path_factory.mktemp("extract"),
+                           layout=str(first / "gds" / "{cell}.gds"),
+                           schematic=str(first / "cells" / "{cell}" / "{cell}.cdl"))
+
+
+@pytest.fixture(scope="module")
+def pdiff(netlists, tmp_path_factory):
+    pair = bench.PAIRS["pdiff"]
+    folder = bench.run_corner(pair, TT, [netlists[cell] for cell in pair.cells],
+                              tmp_path_factory.mktemp("pdiff"), loads=(1.0,))
+    waves = measure.read_wrdata(folder / "bench_1p0.txt")
+    result = measure.measure_run(waves, pair, 1.0)
+    library = bench.subckts((folder / "cells.spice").read_text())
+    charges = measure.hand_charges(waves, pair, result, library)
+    ramps = [ramp for charge in charges for ramp in charge.ramps]
+    ramp_waves = measure.read_wrdata(bench.run_ramps(ramps, library, TT, folder / "ramps"))
+    hand = measure.hand_energy(charges, ramp_waves)
+    return result, charges, hand
+
+
+@pytest.fixture(scope="module")
+def buf4(netlists, tmp_path_factory):
+    folder = bench.run_corner(bench.BUF4, TT, [netlists[bench.REFERENCE]], tmp_path_factory.mktemp("buf4"),
+                              loads=(1.0,))
+    return folder, measure.measure_run(measure.read_wrdata(folder / "bench_1p0.txt"), bench.BUF4, 1.0)
+
+
+def _ngspice(folder, deck):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=env,
+                          timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.MULTILINE)}
+
+
+def test_pdiff_pair_works_at_1pf(pdiff):
+    result, _, _ = pdiff
+    assert result.received and result.first_bit
+    assert result.swing > 0.8 * TT["params"]["vddl"]
+
+
+def test_lv_vddl_energy_against_c_vddl_vs(pdiff):
+    # C·VDDL·Vs for the driver's output: the wire, the cell's own net and the
+    # receiver's input, charged from VDDL once a period
+    result, charges, _ = pdiff
+    output = next(charge for charge in charges if charge.role == "d" and charge.net == "Y")
+    far = next(charge for charge in charges if charge.role == "d" and charge.net == "far end")
+    assert output.supply == "VDDL"
+    vddl = TT["params"]["vddl"]
+    by_hand = (1.0e-12 + output.ctot + far.ctot) * vddl * output.swing
+    assert result.by_supply["driver:VDDL"] == pytest.approx(by_hand, rel=0.10)
+
+
+def test_hand_energy_of_both_cells_within_a_fifth(pdiff):
+    result, _, hand = pdiff
+    assert hand["d"] == pytest.approx(result.energy["driver"], rel=0.2)
+    assert hand["r"] == pytest.approx(result.energy["receiver"], rel=0.2)
+
+
+def _liberty_delays(cell, arc):
+    """Intercept and slope (s, s/F) of a kit cell's delay against load at the smallest input slew."""
+    text = bench.kit_file(KIT_LIB).read_text()
+    block = text[text.index(f"cell ({cell})"):]
+    table = re.search(rf"{arc} \(\w+\) \{{\s*index_1 \([^)]*\);\s*index_2 \(\"([^\"]*)\"\);\s*values \( \\\s*\"([^\"]*)\"",
+                      block)
+    loads = [float(x) * 1e-12 for x in table.group(1).split(",")]
+    delays = [float(x) * 1e-9 for x in table.group(2).split(",")]
+    slope = (delays[-1] - delays[-2]) / (loads[-1] - loads[-2])
+    return delays[0], slope
+
+
+def test_buf4_delay_against_an_elmore_estimate(buf4):
+    # buf_4 from the kit's Liberty, the pi3 line by Elmore (Rw Cw / 2), and
+    # the two bench inverters at their intrinsic delays
+    _, result = buf4
+    length, rw = bench.wire(1.0e-12)
+    wire = 0.69 * rw * 1.0e-12 / 2
+    hand = {}
+    for edge, arc, inverter_in, inverter_out in (("rise", "cell_rise", "cell_rise", "cell_fall"),
+                                                 ("fall", "cell_fall", "cell_fall", "cell_rise")):
+        start, slope = _liberty_delays("sg13g2_buf_4", arc)
+        hand[edge] = (start + slope * 1.0e-12 + wire + _liberty_delays("sg13g2_inv_1", inverter_in)[0]
+                      + _liberty_delays("sg13g2_inv_1", inverter_out)[0])
+        assert result.edge_delay("l", edge) == pytest.approx(hand[edge], rel=0.3)
+    measured = result.edge_delay("l", "rise") - result.edge_delay("l", "fall")
+    assert measured * (hand["rise"] - hand["fall"]) > 0
+
+
+def test_buf4_peak_current_against_its_on_current(buf4, tmp_path):
+    # the output stage's PMOS at full drive, from a second simulation
+    shutil.copy(bench.kit_file(bench.MODELS / ".spiceinit"), tmp_path / ".spiceinit")
+    (tmp_path / "ion.sp").write_text(
+        "on-current of sg13g2_buf_4's output PMOS\n.lib cornerMOSlv.lib mos_tt\n.temp 25\n"
+        "vs s 0 1.2\nxp 0 0 s s sg13_lv_pmos w=4.48u l=0.13u ng=4\n"
+        ".control\nop\nlet ion = -i(vs)\nprint ion\n.endc\n.end\n")
+    on_current = _ngspice(tmp_path, "ion.sp")["ion"]
+    _, result = buf4
+    assert result.peak["driver"] == pytest.approx(on_current, rel=0.2)
+
+
+def test_rise_and_fall_against_a_swapped_polarity_run(buf4):
+    folder, result = buf4
+    shutil.copy(CASES / "buf4_swapped_polarity.sp", folder / "swapped.sp")
+    second = _ngspice(folder, "swapped.sp")
+    rise, fall = result.edge_delay("l", "rise"), result.edge_delay("l", "fall")
+    # the edges differ by more than the tolerance, so a swap would show
+    assert abs(rise - fall) > 0.1 * min(rise, fall)
+    assert second["a_rise"] == pytest.approx(rise, rel=0.03)
+    assert second["a_fall"] == pytest.approx(fall, rel=0.03)
