@@ -30,9 +30,14 @@ First review
        after idle is a case of its own, the SSDLC pair is rated only where
        the study shows a working eye at ss, and Liberty starts from the DC
        state. A clamp or keeper goes through review first.
-     - schematic study of the lone bit from both idle levels
-       (``runs/review2/first_bit.md``); the bench rows come later
-     - not yet, step 3
+     - the benchmark starts each load from both DC points and takes swing,
+       delay and energy from the periodic part (``doc/bench.rst``);
+       ``tests/test_measure.py`` (``test_a_bit_is_received_only_inside_its_bit_time``,
+       ``test_swing_is_the_far_end_eye``); rows ``ssd_2_swing``,
+       ``slc_1_function`` and ``ssdlc_first_bit`` in ``signoff/lowswing.toml``;
+       the SSDLC pair's rated region in ``cells/lsrx_slc_1/rating.md``
+     - in part: the SSDLC pair receives no bit at any load, and its rows
+       stand in ``signoff/pending``
    * - 2
      - The energy agreement could not pass as defined.
      - high
@@ -40,8 +45,15 @@ First review
        extracted netlist carries only wiring capacitance. Each cell gets its
        own supply sources, and Ctot of a net is found by ramping that net
        alone on the extracted netlist.
-     - \-
-     - not yet, step 3
+     - ``runs/bench/hand_energy.md`` for the four cells and sg13g2_buf_4 at
+       1.0 pF and every corner; ``tests/test_bench_sim.py``
+       (``test_lv_vddl_energy_against_c_vddl_vs``,
+       ``test_hand_energy_of_both_cells_within_a_fifth``) and
+       ``tests/test_measure.py``
+       (``test_ramp_capacitance_drops_the_dc_current``,
+       ``test_energy_is_the_charge_less_the_static_power``)
+     - in part: lsdrv_ssd_2 and lsrx_pdiff_1 at tt differ by more than 10%,
+       row ``nimble:bench:hand_energy``
    * - 3
      - A fixed clock offset makes the PDIFF pair's delay a constant.
      - high
@@ -49,8 +61,12 @@ First review
        offset tuned at 1 pF captured the previous bit at 3 pF. The clock edge
        is placed by bisection at the earliest offset that captures both
        polarities.
-     - \-
-     - not yet, step 3
+     - the pdiff deck's bisection (``doc/bench.rst``, "Clock placement");
+       ``runs/bench/pdiff_*.md`` give the offset at every load, from 0.47 ns
+       at 0.5 pF to 6.9 ns at 3.0 pF at tt; ``tests/test_bench_sim.py``
+       (``test_pdiff_pair_works_at_1pf``) and
+       ``tests/test_bench.py`` (``test_clock_times_rise_for_every_offset``)
+     - covered
    * - 4
      - One configuration judged the lv driver only at VDDL = 0.30 V.
      - medium
@@ -98,8 +114,8 @@ First review
        and the CLC wire alone needs 0.64 pJ. Targets at 1.0 pF and tt are
        1/6, 0.6 and 1/3 of buf_4 for the three pairs, with ss ratios reported
        only.
-     - \-
-     - not yet, step 3
+     - the ratio stands under each table of ``runs/bench/``
+     - in part: the CLC pair is not built
    * - 10
      - A loop candidate costs about twice the budget.
      - medium
@@ -143,15 +159,18 @@ These cases came from reading the plan, with no simulation behind them.
    * - 2
      - The first-bit row starts from one DC point, so the lone bit of the
        other polarity follows only a few bit times of the opposite level.
-     - The first-bit rows will run the pattern twice, from a DC point with
-       the input low and from one with it high, each taking the lone bit
-       right after its own DC point, with the receiver's latch set to match
-       the idle input, since its idle-high operating point is not unique.
-       Row ``nimble:bench:first_bit``. A schematic run of the SSDLC pair
-       (``runs/review2/first_bit.md``) showed the case at ss and tt, and more:
-       the first bit of either polarity is lost, because the wire stays
-       inside the receiver's hysteresis. Row ``nimble:bench:ssdlc_function``.
-     - not built yet
+     - The benchmark runs every load twice, from a DC point with the input
+       low and from one with it high, each taking the lone bit right after
+       its own DC point, with the receiver's state nets held by ``.ic`` to
+       match the idle input, since its idle-high operating point is not
+       unique (``doc/bench.rst``). The rows ``ssdlc_first_bit`` and
+       ``pdiff_first_bit`` in ``signoff/lowswing.toml`` judge both. A
+       schematic run of the SSDLC pair (``runs/review2/first_bit.md``) had
+       shown that the first bit of either polarity is lost, because the wire
+       stays inside the receiver's hysteresis. The extracted pair receives no
+       bit at all (``runs/bench/ssdlc_*.md``), and its rows stand in
+       ``signoff/pending``.
+     - built; the SSDLC rows unmet
    * - 3
      - Follower drivers and their receivers share no timing threshold in
        Liberty, since the follower wire has no single swing.

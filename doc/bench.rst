@@ -1,0 +1,187 @@
+The benchmark
+=============
+
+Every pair is judged on the line of the review's Fig. 1. An sg13g2_inv_1
+drives the driver's input, the driver drives a π3 RC ladder (C/6, R/3, C/3,
+R/3, C/3, R/3, C/6) of 300 ohm/mm and 0.23 pF/mm, the receiver reads its far
+end, and an sg13g2_inv_1 with 20 fF reads the receiver. sg13g2_buf_4 runs on
+the same wire between the same two inverters, with no receiver, as the
+full-swing reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire (pF)
+     - length (mm)
+     - resistance (ohm)
+     - bit time (ns)
+   * - 0.5
+     - 2.17
+     - 652
+     - 5.00
+   * - 1.0
+     - 4.35
+     - 1304
+     - 5.00
+   * - 1.5
+     - 6.52
+     - 1957
+     - 8.80
+   * - 2.0
+     - 8.70
+     - 2609
+     - 15.65
+   * - 2.5
+     - 10.87
+     - 3261
+     - 24.46
+   * - 3.0
+     - 13.04
+     - 3913
+     - 35.22
+
+The bit time is max(5 ns, 3 Rw Cw).
+
+Decks and runs
+--------------
+
+``nimbleswing/bench.py`` writes one deck per pair (``benches/bench_ssdlc.sp``,
+``benches/bench_pdiff.sp``) and one for sg13g2_buf_4
+(``benches/bench_buf4.sp``). A deck holds the line twice, once starting from
+the DC operating point with the driver's input low (copy ``l``) and once
+with it high (copy ``h``). Each cell and each bench inverter has its own
+supply sources, so the energy of every cell is measured apart. The control
+section runs the six loads one after another in the same ngspice process
+(``alterparam`` and ``reset``), with one thread, and writes each load's
+waveforms with ``wrdata``. ``make decks`` regenerates the decks, and signoff's
+``[[rebuilt]]`` entry compares them with the committed ones.
+
+``make bench`` extracts the four cells and sg13g2_buf_4 with ``signoff
+extract`` into ``build/bench/extract``, runs every deck at tt, ss and ss_cold
+(``--jobs`` runs at once), and writes ``runs/bench/``: one table and one plot
+per pair and corner, the hand-energy table, and the rated region of the SSDLC
+pair into ``cells/lsdrv_ssd_2/rating.md`` and ``cells/lsrx_slc_1/rating.md``.
+Our runs take the bench inverters from the kit's SPICE netlist and
+sg13g2_buf_4 from its extraction. signoff's own runs of the same decks
+supply its extracted sg13g2_inv_1 instead.
+
+The pattern
+-----------
+
+Each copy idles for one bit, sends a lone bit of the other polarity, idles
+for two bits, then runs four periods of 1010 and a final idle bit. The
+receivers' state nets (``xb`` in lsrx_slc_1, ``lq`` and ``lqb`` in
+lsrx_pdiff_1) are held by ``.ic`` at the state that matches the idle input
+while the DC point is solved, since with the wire between levels the DC
+solution is not unique.
+
+A bit is received when the load inverter's output lies on the right side of
+VDD/2 at the end of the bit: at the next input edge for the static pairs, and
+just before the next rising CLK edge for lsrx_pdiff_1. A receiver whose delay
+is longer than one bit is therefore not working at that bit time.
+
+Clock placement for lsrx_pdiff_1
+--------------------------------
+
+CLK reaches the receiver through an sg13g2_inv_1 on its own supply. Its
+rising edge is placed by bisection, 7 steps on a grid of 1/128 of the bit
+time, at the earliest offset from the data edge at which every periodic bit
+of both copies is captured. The lone bits have an offset of their own, found
+by the same steps. Slot 0 has a short clock pulse that sets the latch to the
+idle level, and the bit before the periodic part has no clock edge, so that
+the two offsets never bring two edges closer than a bit.
+
+The final run adds one grid step to each offset. At the earliest capture the
+amplifier sees the far end right at its trip point, and there the decision
+turned on the time step: at 2.0 pF and tt, a capture that a bisection step
+had found was lost in a rerun at the same offset. The delay of the pair is
+the data-to-output delay with the clock at that offset, so it holds the
+offset and clock-to-Q.
+
+Figures
+-------
+
+``nimbleswing/measure.py`` reads the waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - delay
+     - 50% of the first inverter's input to 50% of the last inverter's
+       output, the worse of rise and fall over the last period of both copies
+   * - first-bit delay
+     - the same for the leading edge of the lone bit in both copies
+   * - every bit received, first bits received
+     - every periodic bit of both copies, and the lone bit with the bit after
+       it in both copies
+   * - swing
+     - far-end eye over the last two periods: the lowest high level minus the
+       highest low level, each level read at the end of its bit. A window's
+       extreme would pick up a neighbouring bit when the sense is wrong.
+   * - energy per transition
+     - energy from the cell's own supplies over the last period of copy
+       ``l``, less its static power over the same time
+   * - static power
+     - mean power of the cell's supplies over the last quarter of the first
+       bit, after the slot-0 clock pulse, averaged over both copies
+   * - peak VDD current
+     - the largest magnitude of the cell's VDD current over the whole pattern
+   * - hand energy
+     - see below
+
+The far-end levels of the last two periods are compared in every table, as
+the check that the periodic part repeats.
+
+Hand energy
+-----------
+
+The hand energy of a cell is the sum of Ctot·Vdd·Vs over the nets it
+charges, counted once for each time the net rises in the last period (the
+amplifier's nets rise twice, once for each clock). The supply of a net is the
+one that its transistor channels reach without passing a rail or an input.
+Ctot comes from a second ngspice run on the extracted netlist, flattened, in
+which that net alone is ramped over its swing while every other net of the
+cell is held at the DC start where the ramped net is low. Each net is ramped
+over 1 ns and over 2 ns, and the charge difference removes the DC current
+through the devices that the held nets turn on. A driver's output adds the
+four capacitors of the wire, each with the swing of its own node, and the
+receiver's input with the far end's swing (for sg13g2_buf_4, the load
+inverter's input). A receiver's output adds the load inverter's input.
+
+Checks of the figures
+---------------------
+
+Each kind of figure is compared once with a hand calculation or a second
+simulation in ``tests/test_bench_sim.py``, at 1.0 pF and tt, on cells built
+and extracted by the test itself:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared with
+     - tolerance
+   * - lsdrv_lv_2's VDDL energy
+     - (1 pF + Ctot of Y and of the receiver's input)·VDDL·Vs
+     - 10%
+   * - sg13g2_buf_4's rise and fall delays
+     - the kit's Liberty intercept and slope for buf_4 and inv_1, plus
+       0.69·Rw·Cw/2 for the line (Elmore), with the sense of rise against fall
+     - 30%
+   * - sg13g2_buf_4's peak VDD current
+     - the on-current of its output PMOS (4.48 um) from an operating point
+     - 20%
+   * - rise and fall delays
+     - a second deck with the input's polarity swapped
+       (``tests/cases/buf4_swapped_polarity.sp``), measured by ngspice's own
+       ``meas``, with rise and fall more than 10% apart so a swap shows
+     - 3%
+   * - hand energy of lsdrv_lv_2 and lsrx_pdiff_1
+     - the measured energy per transition
+     - 20%
+
+``tests/test_measure.py`` runs every measurement on synthetic waveforms:
+edges just inside and just past a bit, the worse edge in both orders, a
+crossed eye, and ngspice output that is missing or garbled, which fails.

@@ -31,6 +31,7 @@ sign-off command `signoff`. On a fresh machine:
 
     make cells     # builds the Python environment in .venv and every cell into build/
     make check     # the test command: pytest, make cells, make signoff, then signoff/pending
+    make bench     # the review's benchmark at tt, ss and ss_cold into runs/bench/ (JOBS=8 on 8 cores)
 
 `bash .ci/run` runs the same test command after installing what it needs.
 
@@ -42,14 +43,30 @@ sign-off command `signoff`. On a fresh machine:
 means that everything that failed is listed in `signoff/pending`, with its
 reason, and `make check` prints that list at the end of every run.
 
+## Benchmark
+
+`make bench` runs the review's benchmark line on the extracted cells, with
+`sg13g2_buf_4` on the same wire beside every pair, and writes one table and
+one plot per pair and corner into `runs/bench/`. `doc/bench.rst` describes the
+line, the pattern, the clock bisection of the pseudodifferential receiver and
+how every figure is taken. The same decks run in signoff as the `ssdlc` and
+`pdiff` benches of `signoff/lowswing.toml`.
+
+In the run recorded in `runs/bench/`, lsdrv_lv_2 with lsrx_pdiff_1 receives
+every bit at every load from 0.5 pF to 3.0 pF at tt, ss and ss_cold. At 1.0 pF
+and tt the pair draws 0.152 of sg13g2_buf_4's energy, inside the plan's budget
+of 1/6, with a delay of 1.75 ns against buf_4's 1.53 ns. lsdrv_ssd_2 with
+lsrx_slc_1 receives no bit at any load or corner (`cells/lsrx_slc_1/rating.md`).
+
 ## Layout
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, LEF and Verilog writers, kit rule comparison |
+| nimbleswing/ | netlist writer, layout driver, LEF and Verilog writers, kit rule comparison, extraction, benchmark decks, measurements and tables |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py, gate pitch search, placement in groups |
-| cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog |
+| cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
+| benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
 | lef/ | committed LEF, equal to the rebuilt one |
 | signoff/ | configurations, locked limits files, pending list |
-| doc/ | design review table, finishing fixes, layout notes |
+| doc/ | design review table, finishing fixes, layout notes, the benchmark |
 | runs/ | short reports with the commands that made them |
