@@ -245,10 +245,10 @@ def measure_run(waves, pair, load_pf):
                  for copy in bench.COPIES for index in range(2))
 
     # energy over the last period of copy l, less the static power of both
-    # starts. That is the mean over the quarter bit before the first data
-    # edge, when slot 0's clock pulse has set a receiver's latch that the DC
-    # solution may leave half way, and a single sample would catch the
-    # integration's ringing
+    # starts: the mean over the quarter bit before the first data edge, after
+    # slot 0's clock pulse has set a latch that the DC solution may leave half
+    # way. The mean still carries some of that pulse's settling, which a
+    # single sample would catch at its peak.
     quiet = ((bench.LONE - 0.25) * tbit, bench.LONE * tbit - bench.EDGE)
     first, last = last_period()
     window = (first * tbit, (last + 1) * tbit)
