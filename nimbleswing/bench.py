@@ -399,6 +399,8 @@ def run_all(jobs=1, corner_names=("tt", "ss", "ss_cold"), build=None, out=None, 
     """Every deck at every corner, then the tables, plots, hand energies and ratings."""
     from . import extract, measure, tables
 
+    # taken before any report is rewritten, so the run's own writes do not count as changes
+    revision = tables.commit()
     build = Path(build or ROOT / "build" / "bench")
     out = Path(out or ROOT / "runs" / "bench")
     out.mkdir(parents=True, exist_ok=True)
@@ -430,17 +432,17 @@ def run_all(jobs=1, corner_names=("tt", "ss", "ss_cold"), build=None, out=None, 
         at_1p0 = next(r for r in references if abs(r.load_pf - 1.0) < 1e-9)
         for pair in PAIRS.values():
             results, hand = done[(pair, name)]
-            (out / f"{pair.name}_{name}.md").write_text(tables.pair_table(pair, name, results, references, command))
+            (out / f"{pair.name}_{name}.md").write_text(tables.pair_table(pair, name, results, references, command, revision))
             tables.plot(pair, name, results, references, out / f"{pair.name}_{name}.png")
             result = next(r for r in results if abs(r.load_pf - 1.0) < 1e-9)
             hand_rows += [(name, pair.driver, hand["d"], result.energy["driver"]),
                           (name, pair.receiver, hand["r"], result.energy["receiver"])]
         hand_rows.append((name, REFERENCE, reference_hand["d"], at_1p0.energy["driver"]))
-    (out / "hand_energy.md").write_text(tables.hand_table(hand_rows, command))
+    (out / "hand_energy.md").write_text(tables.hand_table(hand_rows, command, revision))
 
     ssdlc = PAIRS["ssdlc"]
     if "ss" in corner_names:
-        text = tables.rating(ssdlc, {name: done[(ssdlc, name)][0] for name in corner_names}, command)
+        text = tables.rating(ssdlc, {name: done[(ssdlc, name)][0] for name in corner_names}, command, revision)
         for cell in ssdlc.cells:
             (ROOT / "cells" / cell / "rating.md").write_text(text)
     return done

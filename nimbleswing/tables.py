@@ -54,12 +54,12 @@ def working(result):
     return result.received and result.first_bit and result.swing > 0
 
 
-def pair_table(pair, corner, results, references, command):
+def pair_table(pair, corner, results, references, command, revision):
     """Markdown of one pair at one corner, with sg13g2_buf_4 beside every load."""
     areas = {cell: width_um(cell) * HEIGHT_UM for cell in (*pair.cells, bench.REFERENCE)}
     pair_area = sum(areas[cell] for cell in pair.cells)
     rows = [GENERATED, f"# {pair.driver} with {pair.receiver} at {corner}", "",
-            f"Made by `{command}` at commit {commit()}. The cells are the netlists that "
+            f"Made by `{command}` at commit {revision}. The cells are the netlists that "
             "`signoff extract` writes, between an sg13g2_inv_1 from the kit's SPICE netlist and "
             "an sg13g2_inv_1 with 20 fF, on the review's π3 wire of 300 ohm/mm and 0.23 pF/mm. "
             "sg13g2_buf_4, also extracted, runs on the same wire between the same inverters.", "",
@@ -163,10 +163,10 @@ def plot(pair, corner, results, references, path):
     plt.close(figure)
 
 
-def hand_table(rows, command):
+def hand_table(rows, command, revision):
     """rows: (corner, cell, hand, measured) at 1.0 pF."""
     text = [GENERATED, "# Hand energy against measured energy at 1.0 pF", "",
-            f"Made by `{command}` at commit {commit()}. The hand energy is the sum of Ctot·Vdd·Vs over the "
+            f"Made by `{command}` at commit {revision}. The hand energy is the sum of Ctot·Vdd·Vs over the "
             "nets that a cell charges, counted once for each time the net rises in a period. Ctot comes from "
             "ramping that net alone on the extracted netlist, with every other net held at the DC start "
             "where it is low, over 1 ns and 2 ns so that the DC current through the devices drops out. "
@@ -193,12 +193,12 @@ def hand_table(rows, command):
     return "\n".join(text) + "\n"
 
 
-def rating(pair, by_corner, command, corner="ss"):
+def rating(pair, by_corner, command, revision, corner="ss"):
     """The loads at which the pair works at CORNER, for the cells' folders."""
     results = by_corner[corner]
     good = [r for r in results if working(r)]
     lines = [GENERATED, f"# Rated region of {pair.driver} with {pair.receiver}", "",
-             f"Made by `{command}` at commit {commit()} from the benchmark at {corner}.", ""]
+             f"Made by `{command}` at commit {revision} from the benchmark at {corner}.", ""]
     if good:
         lines.append("The pair has a working eye at " + ", ".join(
             f"{r.load_pf:.1f} pF with {r.tbit * 1e9:.2f} ns bits" for r in good) + ".")

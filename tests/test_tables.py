@@ -9,14 +9,14 @@ def _misses(text):
 
 def test_hand_agreement_just_past_the_bar():
     text = tables.hand_table([("tt", "inside", 1.099e-13, 1e-13), ("tt", "past", 1.101e-13, 1e-13),
-                              ("ss", "under", 0.899e-13, 1e-13)], "make bench")
+                              ("ss", "under", 0.899e-13, 1e-13)], "make bench", "abc1234")
     misses = _misses(text)
     assert "past at tt" in misses and "under at ss" in misses
     assert "inside" not in misses
 
 
 def test_a_cell_that_draws_nothing_is_a_miss():
-    misses = _misses(tables.hand_table([("tt", "idle", 1e-16, -2e-17)], "make bench"))
+    misses = _misses(tables.hand_table([("tt", "idle", 1e-16, -2e-17)], "make bench", "abc1234"))
     assert "idle at tt" in misses
 
 
