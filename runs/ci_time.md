@@ -9,13 +9,13 @@ timed run when its step lands.
 
 | step | share (core-minutes) | measured on 2 cores (wall) |
 |---|---|---|
-| Python environment (pip into .venv) | 5 | not timed apart: with `signoff run` it takes the 163 s that the other steps leave of the run below |
-| pytest | 5 | 183 s, which is over its share: it builds each of the four cells twice, two at a time |
-| cell rebuild (`make cells`, two cells at once) | 5 | about 73 s, the longer of its two threads: lclayout 30 s for lsdrv_lv_2, then 43 s for lsrx_slc_1, while the other thread took 11 s for lsdrv_ssd_2, then 58 s for lsrx_pdiff_1 |
-| benches on extracted netlists | 10 | not built |
+| Python environment (pip into .venv) | 5 | not timed apart: with `signoff run` it takes the 305 s that pytest and the cell rebuild leave of the run of bf7e762 below |
+| pytest | 5 | 187 s, which is over its share: it builds each of the four cells twice, two at a time, then extracts lsdrv_lv_2, lsrx_pdiff_1 and sg13g2_buf_4 and runs them on the benchmark line at 1.0 pF |
+| cell rebuild (`make cells`, two cells at once) | 5 | about 64 s, the longer of its two threads: lclayout 31 s for lsdrv_lv_2, then 32 s for lsrx_slc_1, while the other thread took 10 s for lsdrv_ssd_2, then 49 s for lsrx_pdiff_1 |
+| benches on extracted netlists | 10 | 202 s for signoff's spec check, the ssdlc and pdiff decks at tt and ss, at most 6.7 core-minutes on the two cores |
 | characterisation, both configurations | 55 | not built |
 | routed bus block | 15 | not built |
-| `signoff run`, both configurations | 20 | not timed apart (see the Python environment); its slowest checks took 39 s (logic, lowswing) and 28 s (abutment, lowswing_clc) |
+| `signoff run`, both configurations | 20 | not timed apart (see the Python environment); its logic check took 203 s beside the spec check on the same two cores, and its abutment checks 38 s and 22 s |
 | margin | 5 | |
 
 The plan's own estimate for characterisation is about 70 core-minutes, more
@@ -24,28 +24,32 @@ margin and part of another share when it is timed.
 
 ## Whole run on 2 cores
 
-Commit acb31d1 was cloned afresh and run with an empty HOME, CI=true and
-the process held to two cores:
+Commit bf7e762, the first with the benchmark, was cloned afresh and run with
+an empty HOME, CI=true and the process held to two cores:
 
     HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null
 
 | figure | value |
 |---|---|
-| wall time | 419 s (7.0 minutes) |
-| CPU time | user 703 s, sys 15 s: 12.0 core-minutes |
+| wall time | 556 s (9.3 minutes) |
+| CPU time | user 953 s, sys 16 s: 16.2 core-minutes |
 | largest resident set | 0.42 GB |
 | exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
 
 The step times come from the same run: pytest's own summary, the step
 times that `nimbleswing.layout` prints and the check times that `signoff
 run` prints. The Python environment and `signoff run` together are the
-wall time left over, and that includes downloading every package. The cell build and
-DRC timing below ran on another core at the same time.
+wall time left over, and that includes downloading every package. A rerun
+of `make bench JOBS=6` on cores 2 to 7 went on at the same time.
 
-That is 11.6% of the 60-minute limit, and 10% of the 120 core-minutes. The
-earlier run of commit 01aa745, with two cells, took 242 s and 5.8
-core-minutes. pytest's share of 5 core-minutes no longer holds, and it is
-the first share to restate when the benches land.
+That is 15.4% of the 60-minute limit, and 13.5% of the 120 core-minutes.
+The run of acb31d1, before the benchmark, took 419 s and 12.0 core-minutes.
+pytest's share of 5 core-minutes still does not hold, and the benchmark's
+spec check fits its share of 10.
+
+`make bench` itself is not part of CI. On 8 cores it takes about 4.5 minutes
+(267 s at 2991592), most of it the three pdiff runs of 6 loads with 8
+transients each.
 
 ## Build and DRC of lsdrv_lv_2 and lsrx_pdiff_1
 
