@@ -16,7 +16,7 @@ def _steps(time, times, levels, edge=50e-12):
     return values
 
 
-def synthetic(rise=1e-9, fall=2e-9, high=0.9, low=0.3, charge=50e-15, static=1e-6, rise_h=None):
+def synthetic(rise=1e-9, fall=2e-9, high=0.9, low=0.3, charge=50e-15, static=1e-6, rise_h=None, charge_h=None):
     """A buf_4 run with the given delays in the sense of the driver's input."""
     time = np.linspace(0, (bench.SLOTS + 0.5) * TBIT, 40001)
     columns = {"v(l_vout)": np.full_like(time, VDD)}
@@ -29,10 +29,11 @@ def synthetic(rise=1e-9, fall=2e-9, high=0.9, low=0.3, charge=50e-15, static=1e-
         out = _steps(time, [s * TBIT + lag for s, lag in zip(slots, lags)], [VDD * (1 - b) for b in bits])
         far = _steps(time, [s * TBIT + 0.5e-9 for s in slots], [high if b else low for b in bits], 1e-9)
         current = np.full_like(time, -static)
+        pulse = charge if copy == "l" or charge_h is None else charge_h
         for slot in slots[1:]:
             if bits[slot] > bits[slot - 1]:
                 inside = (time >= slot * TBIT) & (time < slot * TBIT + 0.5e-9)
-                current[inside] -= charge / 0.5e-9
+                current[inside] -= pulse / 0.5e-9
         columns |= {f"v({copy}_in)": source, f"v({copy}_out)": out, f"v({copy}_far)": far,
                     f"v({copy}_dvdd)": np.full_like(time, VDD), f"i(v{copy}_dvdd)": current}
     return measure.Waves(time, columns)
@@ -96,8 +97,15 @@ def test_delay_is_the_worse_edge_in_both_orders():
     assert slow_rise.edge_delay("h", "rise") == pytest.approx(2e-9, rel=0.02)
 
 
-def test_delay_takes_the_worse_start():
+def test_delay_takes_the_worse_start_in_both_orders():
     assert run(synthetic(rise=1e-9, fall=1e-9, rise_h=1.5e-9)).delay == pytest.approx(1.5e-9, rel=0.02)
+    assert run(synthetic(rise=1.5e-9, fall=1e-9, rise_h=1e-9)).delay == pytest.approx(1.5e-9, rel=0.02)
+
+
+def test_peak_current_takes_the_larger_start_in_both_orders():
+    for charge, charge_h in ((50e-15, 80e-15), (80e-15, 50e-15)):
+        result = run(synthetic(charge=charge, charge_h=charge_h, static=0.0))
+        assert result.peak["driver"] == pytest.approx(80e-15 / 0.5e-9, rel=0.01)
 
 
 def test_a_bit_is_received_only_inside_its_bit_time():
@@ -216,3 +224,12 @@ def test_summary_takes_the_least_swing_and_every_load():
     assert measure.summary([good])["received_all"] == 1
     with pytest.raises(measure.MeasureError):
         measure.summary([])
+
+
+def test_held_state_is_the_start_where_the_net_is_low():
+    time = np.array([0.0, 1e-9])
+    waves = measure.Waves(time, {"v(l_n)": np.array([0.2, 0.2]), "v(h_n)": np.array([1.0, 1.0]),
+                                 "v(l_m)": np.array([1.2, 1.2]), "v(h_m)": np.array([0.0, 0.0])})
+    nodes = {"l": {"n": "v(l_n)", "m": "v(l_m)"}, "h": {"n": "v(h_n)", "m": "v(h_m)"}}
+    assert dict(measure._held(waves, nodes, "n")) == {"n": 0.2, "m": 1.2}
+    assert dict(measure._held(waves, nodes, "m")) == {"n": 1.0, "m": 0.0}
