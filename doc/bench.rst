@@ -178,9 +178,17 @@ and extracted by the test itself:
        (``tests/cases/buf4_swapped_polarity.sp``), measured by ngspice's own
        ``meas``, with rise and fall more than 10% apart so a swap shows
      - 3%
+   * - first-bit delay and swing
+     - the same second deck: its first edge leaves the DC point with the
+       driver's input high, as copy ``h`` does, and ngspice reads the far
+       end at the ends of its last four bits
+     - 3% and 2%
    * - hand energy of lsdrv_lv_2 and lsrx_pdiff_1
      - the measured energy per transition
      - 20%
+   * - area
+     - sg13g2_buf_4's eight sites of 0.48 um in the kit's LEF
+     - exact
 
 ``tests/test_measure.py`` runs every measurement on synthetic waveforms:
 edges just inside and just past a bit, the worse edge in both orders, a

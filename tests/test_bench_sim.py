@@ -126,3 +126,14 @@ def test_rise_and_fall_against_a_swapped_polarity_run(buf4):
     assert abs(rise - fall) > 0.1 * min(rise, fall)
     assert second["a_rise"] == pytest.approx(rise, rel=0.03)
     assert second["a_fall"] == pytest.approx(fall, rel=0.03)
+
+
+def test_first_bit_and_swing_against_a_second_run(buf4):
+    folder, result = buf4
+    shutil.copy(CASES / "buf4_swapped_polarity.sp", folder / "swapped.sp")
+    second = _ngspice(folder, "swapped.sp")
+    lone_fall = next(bit for bit in result.bits if bit.copy == "h" and bit.slot == bench.LONE)
+    assert lone_fall.edge == "fall"
+    assert second["first_fall"] == pytest.approx(lone_fall.delay, rel=0.03)
+    eye = min(second["high_1"], second["high_2"]) - max(second["low_1"], second["low_2"])
+    assert result.swing == pytest.approx(eye, rel=0.02)

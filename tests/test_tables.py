@@ -25,3 +25,9 @@ def test_working_needs_every_bit_and_an_open_eye():
     assert tables.working(SimpleNamespace(**good))
     for change in (dict(received=False), dict(first_bit=False), dict(swing=-0.01), dict(swing=0.0)):
         assert not tables.working(SimpleNamespace(**(good | change)))
+
+
+def test_area_reads_the_lef_width():
+    # sg13g2_buf_4 is eight 0.48 um sites wide in the kit's LEF, and so is lsdrv_lv_2 in ours
+    assert tables.width_um("sg13g2_buf_4") == 3.84
+    assert tables.width_um("lsdrv_lv_2") * tables.HEIGHT_UM == 3.84 * 3.78

@@ -27,5 +27,12 @@ set num_threads=1
 tran 20p 45n 0 20p
 meas tran a_fall trig v(in) val=0.6 rise=4 targ v(out) val=0.6 rise=4
 meas tran a_rise trig v(in) val=0.6 fall=4 targ v(out) val=0.6 fall=4
+* the first edge leaves the DC point with the driver's input high, as the bench's copy h does
+meas tran first_fall trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1
+* far-end levels at the ends of the last four bits
+meas tran high_1 find v(far) at=25n
+meas tran low_1 find v(far) at=30n
+meas tran high_2 find v(far) at=35n
+meas tran low_2 find v(far) at=40n
 .endc
 .end
