@@ -124,8 +124,8 @@ Figures
      - energy from the cell's own supplies over the last period of copy
        ``l``, less its static power over the same time
    * - static power
-     - mean power of the cell's supplies over the last quarter of the first
-       bit, after the slot-0 clock pulse, averaged over both copies
+     - power of the cell's supplies at the DC point, averaged over both
+       copies
    * - peak VDD current
      - the largest magnitude of the cell's VDD current over the whole pattern
    * - hand energy

@@ -245,11 +245,7 @@ def measure_run(waves, pair, load_pf):
                  for copy in bench.COPIES for index in range(2))
 
     # energy over the last period of copy l, less the static power of both
-    # starts: the mean over the quarter bit before the first data edge, after
-    # slot 0's clock pulse has set a latch that the DC solution may leave half
-    # way. The mean still carries some of that pulse's settling, which a
-    # single sample would catch at its peak.
-    quiet = ((bench.LONE - 0.25) * tbit, bench.LONE * tbit - bench.EDGE)
+    # DC starts, where HOLD has set each receiver's state
     first, last = last_period()
     window = (first * tbit, (last + 1) * tbit)
     energy, static, by_supply, peak = {}, {}, {}, {}
@@ -258,8 +254,8 @@ def measure_run(waves, pair, load_pf):
         supplies = cell_supplies(waves, role)
         if not supplies:
             raise MeasureError(f"no supply of the {cell_role} in the run")
-        power = {copy: sum(-integral(time, waves[f"v({copy}_{name})"] * waves[f"i(v{copy}_{name})"], *quiet)
-                           for name in supplies) / (quiet[1] - quiet[0]) for copy in bench.COPIES}
+        power = {copy: sum(-float(waves[f"v({copy}_{name})"][0] * waves[f"i(v{copy}_{name})"][0])
+                           for name in supplies) for copy in bench.COPIES}
         static[cell_role] = sum(power.values()) / len(power)
         drawn = 0.0
         for name in supplies:
