@@ -155,7 +155,8 @@ Checks of the figures
 
 Each kind of figure is compared once with a hand calculation or a second
 simulation in ``tests/test_bench_sim.py``, at 1.0 pF and tt, on cells built
-and extracted by the test itself:
+and extracted by the test itself. The area is checked in
+``tests/test_tables.py``.
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +187,9 @@ and extracted by the test itself:
    * - hand energy of lsdrv_lv_2 and lsrx_pdiff_1
      - the measured energy per transition
      - 20%
+   * - static power of lsdrv_lv_2
+     - an operating point of the cell alone at both input levels
+     - 5%
    * - area
      - sg13g2_buf_4's eight sites of 0.48 um in the kit's LEF
      - exact

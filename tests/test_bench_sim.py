@@ -137,3 +137,20 @@ def test_first_bit_and_swing_against_a_second_run(buf4):
     assert second["first_fall"] == pytest.approx(lone_fall.delay, rel=0.03)
     eye = min(second["high_1"], second["high_2"]) - max(second["low_1"], second["low_2"])
     assert result.swing == pytest.approx(eye, rel=0.02)
+
+
+def test_static_power_against_an_operating_point(netlists, pdiff, tmp_path):
+    # lsdrv_lv_2 alone at both input levels, with no wire or receiver
+    result, _, _ = pdiff
+    shutil.copy(bench.kit_file(bench.MODELS / ".spiceinit"), tmp_path / ".spiceinit")
+    rows = ["leakage of lsdrv_lv_2 at both input levels", ".lib cornerMOSlv.lib mos_tt", ".temp 25",
+            f".include {netlists['lsdrv_lv_2']}"]
+    for name, level in (("low", 0), ("high", 1.2)):
+        rows += [f"va_{name} a_{name} 0 {level}", f"vdd_{name} vdd_{name} 0 1.2", f"vddl_{name} vddl_{name} 0 0.3",
+                 f"x{name} a_{name} y_{name} vddl_{name} vdd_{name} 0 lsdrv_lv_2"]
+    rows += [".control", "op", "let leak = -(1.2 * (i(vdd_low) + i(vdd_high)) + 0.3 * (i(vddl_low) + i(vddl_high))) / 2",
+             "print leak", ".endc", ".end", ""]
+    (tmp_path / "leak.sp").write_text("\n".join(rows))
+    leak = _ngspice(tmp_path, "leak.sp")["leak"]
+    assert leak > 0
+    assert result.static["driver"] == pytest.approx(leak, rel=0.05)
