@@ -293,7 +293,7 @@ def _bisection(tbit):
     # the time step, so the final run adds one step of margin
     grid = 2 ** BISECT_STEPS
     step = f"{tbit / grid:.12g}"
-    rows = [f"set lo_l = 0", f"set hi_l = {grid}", f"set lo_p = 0", f"set hi_p = {grid}",
+    rows = ["set lo_l = 0", f"set hi_l = {grid}", "set lo_p = 0", f"set hi_p = {grid}",
             f"repeat {BISECT_STEPS}",
             "  let mid_l = ($lo_l + $hi_l) / 2",
             "  let mid_p = ($lo_p + $hi_p) / 2",
@@ -343,125 +343,6 @@ def deck(pair, loads=LOADS_PF, pdk_root=None):
         rows += ["reset", _tran(tbit), f"wrdata bench_{load_tag(load)}.txt {vectors}", "destroy all"]
     rows += [".endc", ".end", ""]
     return "\n".join(rows)
-
-
-# running
-
-def corners(config="lowswing"):
-    with (ROOT / "signoff" / f"{config}.limits.toml").open("rb") as handle:
-        locked = tomllib.load(handle)["corner"]
-    return {corner["name"]: corner for corner in (*locked, *STUDY_CORNERS)}
-
-
-def header(corner):
-    rows = [f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
-            f".param vdd={corner['vdd']}"]
-    rows += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
-    return rows
-
-
-def cells_spice(netlists, pdk_root=None):
-    """The bench inverter from the kit's SPICE netlist, then the extracted cells."""
-    text = [subckt_text(kit_file(KIT_SPICE, pdk_root).read_text(), INVERTER)]
-    text += [Path(path).read_text() for path in netlists]
-    return "\n".join(text)
-
-
-def run_corner(pair, corner, netlists, work, loads=LOADS_PF, pdk_root=None, timeout=3600):
-    """Run the deck of PAIR at CORNER in WORK with the extracted NETLISTS; returns WORK."""
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    for old in work.glob("bench_*.txt"):
-        old.unlink()
-    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
-    (work / "cells.spice").write_text(cells_spice(netlists, pdk_root))
-    body = deck(pair, loads, pdk_root).split("\n")
-    (work / "run.sp").write_text("\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]]))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    if pdk_root:
-        env["PDK_ROOT"] = str(pdk_root)
-    with (work / "run.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                              env=env, timeout=timeout)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
-    return work
-
-
-def write_decks(out_dir, pdk_root=None):
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    for pair in DECKS:
-        (out_dir / f"bench_{pair.name}.sp").write_text(deck(pair, pdk_root=pdk_root))
-
-
-def run_all(jobs=1, corner_names=("tt", "ss", "ss_cold"), build=None, out=None, command="make bench"):
-    """Every deck at every corner, then the tables, plots, hand energies and ratings."""
-    from . import extract, measure, tables
-
-    # taken before any report is rewritten, so the run's own writes do not count as changes
-    revision = tables.commit()
-    build = Path(build or ROOT / "build" / "bench")
-    out = Path(out or ROOT / "runs" / "bench")
-    out.mkdir(parents=True, exist_ok=True)
-    cells = sorted({cell for deck_pair in DECKS for cell in deck_pair.cells})
-    netlists = extract.extract(cells, build / "extract")
-    known = corners()
-    runs = [(deck_pair, name) for deck_pair in DECKS for name in corner_names]
-
-    def one(job):
-        deck_pair, name = job
-        folder = run_corner(deck_pair, known[name], [netlists[cell] for cell in deck_pair.cells],
-                            build / deck_pair.name / name)
-        results = measure.measure_folder(folder, deck_pair)
-        # hand energy at 1.0 pF
-        waves = measure.read_wrdata(folder / f"bench_{load_tag(1.0)}.txt")
-        at_1p0 = next(result for result in results if abs(result.load_pf - 1.0) < 1e-9)
-        library = subckts((folder / "cells.spice").read_text())
-        charges = measure.hand_charges(waves, deck_pair, at_1p0, library)
-        ramps = [ramp for charge in charges for ramp in charge.ramps]
-        ramp_waves = measure.read_wrdata(run_ramps(ramps, library, known[name], folder / "ramps"))
-        return results, measure.hand_energy(charges, ramp_waves)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        done = dict(zip(runs, pool.map(one, runs)))
-
-    hand_rows = []
-    for name in corner_names:
-        references, reference_hand = done[(BUF4, name)]
-        at_1p0 = next(r for r in references if abs(r.load_pf - 1.0) < 1e-9)
-        for pair in PAIRS.values():
-            results, hand = done[(pair, name)]
-            (out / f"{pair.name}_{name}.md").write_text(tables.pair_table(pair, name, results, references, command, revision))
-            tables.plot(pair, name, results, references, out / f"{pair.name}_{name}.png")
-            result = next(r for r in results if abs(r.load_pf - 1.0) < 1e-9)
-            hand_rows += [(name, pair.driver, hand["d"], result.energy["driver"]),
-                          (name, pair.receiver, hand["r"], result.energy["receiver"])]
-        hand_rows.append((name, REFERENCE, reference_hand["d"], at_1p0.energy["driver"]))
-    (out / "hand_energy.md").write_text(tables.hand_table(hand_rows, command, revision))
-
-    ssdlc = PAIRS["ssdlc"]
-    if "ss" in corner_names:
-        text = tables.rating(ssdlc, {name: done[(ssdlc, name)][0] for name in corner_names}, command, revision)
-        for cell in ssdlc.cells:
-            (ROOT / "cells" / cell / "rating.md").write_text(text)
-    return done
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="the review's benchmark on extracted netlists")
-    sub = parser.add_subparsers(dest="command", required=True)
-    decks = sub.add_parser("decks", help="write the benchmark decks")
-    decks.add_argument("--out", default=str(ROOT / "build" / "benches"))
-    run = sub.add_parser("run", help="run every deck at every corner and write runs/bench")
-    run.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
-    run.add_argument("--corners", default="tt,ss,ss_cold")
-    args = parser.parse_args(argv)
-    if args.command == "decks":
-        write_decks(args.out)
-    else:
-        run_all(args.jobs, tuple(args.corners.split(",")))
-
 
 
 # charge ramps for the hand energy
@@ -552,6 +433,118 @@ def run_ramps(ramps, library, corner, work, pdk_root=None, timeout=1200):
     if done.returncode != 0:
         raise BenchError(f"ngspice failed on the charge ramps: see {work / 'ramps.log'}")
     return work / "ramps.txt"
+
+
+# running
+
+def corners(config="lowswing"):
+    with (ROOT / "signoff" / f"{config}.limits.toml").open("rb") as handle:
+        locked = tomllib.load(handle)["corner"]
+    return {corner["name"]: corner for corner in (*locked, *STUDY_CORNERS)}
+
+
+def header(corner):
+    rows = [f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}"]
+    rows += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return rows
+
+
+def cells_spice(netlists, pdk_root=None):
+    """The bench inverter from the kit's SPICE netlist, then the extracted cells."""
+    text = [subckt_text(kit_file(KIT_SPICE, pdk_root).read_text(), INVERTER)]
+    text += [Path(path).read_text() for path in netlists]
+    return "\n".join(text)
+
+
+def run_corner(pair, corner, netlists, work, loads=LOADS_PF, pdk_root=None, timeout=3600):
+    """Run the deck of PAIR at CORNER in WORK with the extracted NETLISTS; returns WORK."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("bench_*.txt"):
+        old.unlink()
+    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
+    (work / "cells.spice").write_text(cells_spice(netlists, pdk_root))
+    body = deck(pair, loads, pdk_root).split("\n")
+    (work / "run.sp").write_text("\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]]))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if pdk_root:
+        env["PDK_ROOT"] = str(pdk_root)
+    with (work / "run.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                              env=env, timeout=timeout)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
+    return work
+
+
+def write_decks(out_dir, pdk_root=None):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for pair in DECKS:
+        (out_dir / f"bench_{pair.name}.sp").write_text(deck(pair, pdk_root=pdk_root))
+
+
+def run_all(jobs=1, corner_names=("tt", "ss", "ss_cold"), build=None, out=None, command="make bench"):
+    """Every deck at every corner, then the tables, plots, hand energies and ratings."""
+    from . import extract, measure, tables
+
+    # taken before any report is rewritten, so the run's own writes do not count as changes
+    revision = tables.commit()
+    build = Path(build or ROOT / "build" / "bench")
+    out = Path(out or ROOT / "runs" / "bench")
+    out.mkdir(parents=True, exist_ok=True)
+    cells = sorted({cell for deck_pair in DECKS for cell in deck_pair.cells})
+    netlists = extract.extract(cells, build / "extract")
+    known = corners()
+    runs = [(deck_pair, name) for deck_pair in DECKS for name in corner_names]
+
+    def one(job):
+        deck_pair, name = job
+        folder = run_corner(deck_pair, known[name], [netlists[cell] for cell in deck_pair.cells],
+                            build / deck_pair.name / name)
+        results = measure.measure_folder(folder, deck_pair)
+        at_1p0 = next(result for result in results if abs(result.load_pf - 1.0) < 1e-9)
+        return results, measure.hand_run(folder, deck_pair, at_1p0, known[name])[1]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = dict(zip(runs, pool.map(one, runs)))
+
+    hand_rows = []
+    for name in corner_names:
+        references, reference_hand = done[(BUF4, name)]
+        at_1p0 = next(r for r in references if abs(r.load_pf - 1.0) < 1e-9)
+        for pair in PAIRS.values():
+            results, hand = done[(pair, name)]
+            (out / f"{pair.name}_{name}.md").write_text(tables.pair_table(pair, name, results, references, command, revision))
+            tables.plot(pair, name, results, references, out / f"{pair.name}_{name}.png")
+            result = next(r for r in results if abs(r.load_pf - 1.0) < 1e-9)
+            hand_rows += [(name, pair.driver, hand["d"], result.energy["driver"]),
+                          (name, pair.receiver, hand["r"], result.energy["receiver"])]
+        hand_rows.append((name, REFERENCE, reference_hand["d"], at_1p0.energy["driver"]))
+    (out / "hand_energy.md").write_text(tables.hand_table(hand_rows, command, revision))
+
+    ssdlc = PAIRS["ssdlc"]
+    if "ss" in corner_names:
+        text = tables.rating(ssdlc, {name: done[(ssdlc, name)][0] for name in corner_names}, command, revision)
+        for cell in ssdlc.cells:
+            (ROOT / "cells" / cell / "rating.md").write_text(text)
+    return done
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the review's benchmark on extracted netlists")
+    sub = parser.add_subparsers(dest="command", required=True)
+    decks = sub.add_parser("decks", help="write the benchmark decks")
+    decks.add_argument("--out", default=str(ROOT / "build" / "benches"))
+    run = sub.add_parser("run", help="run every deck at every corner and write runs/bench")
+    run.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    run.add_argument("--corners", default="tt,ss,ss_cold")
+    args = parser.parse_args(argv)
+    if args.command == "decks":
+        write_decks(args.out)
+    else:
+        run_all(args.jobs, tuple(args.corners.split(",")))
 
 
 if __name__ == "__main__":

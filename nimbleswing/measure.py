@@ -469,6 +469,17 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
     return charges
 
 
+def hand_run(folder, pair, result, corner):
+    """The charges and the hand energy of each cell of PAIR for RESULT's run in FOLDER."""
+    folder = Path(folder)
+    waves = read_wrdata(folder / f"bench_{bench.load_tag(result.load_pf)}.txt")
+    library = bench.subckts((folder / "cells.spice").read_text())
+    charges = hand_charges(waves, pair, result, library)
+    ramps = [ramp for charge in charges for ramp in charge.ramps]
+    ramp_waves = read_wrdata(bench.run_ramps(ramps, library, corner, folder / "ramps"))
+    return charges, hand_energy(charges, ramp_waves)
+
+
 def ramp_capacitance(waves, ramps):
     """Capacitance of each ramp from its charge over two ramp times, less the DC current's share."""
     first, second = bench.RAMP_TIMES

@@ -27,13 +27,8 @@ def pdiff(netlists, tmp_path_factory):
     pair = bench.PAIRS["pdiff"]
     folder = bench.run_corner(pair, TT, [netlists[cell] for cell in pair.cells],
                               tmp_path_factory.mktemp("pdiff"), loads=(1.0,))
-    waves = measure.read_wrdata(folder / "bench_1p0.txt")
-    result = measure.measure_run(waves, pair, 1.0)
-    library = bench.subckts((folder / "cells.spice").read_text())
-    charges = measure.hand_charges(waves, pair, result, library)
-    ramps = [ramp for charge in charges for ramp in charge.ramps]
-    ramp_waves = measure.read_wrdata(bench.run_ramps(ramps, library, TT, folder / "ramps"))
-    hand = measure.hand_energy(charges, ramp_waves)
+    result = measure.measure_run(measure.read_wrdata(folder / "bench_1p0.txt"), pair, 1.0)
+    charges, hand = measure.hand_run(folder, pair, result, TT)
     return result, charges, hand
 
 
