@@ -1,7 +1,6 @@
 """Figures of the benchmark from the waveforms that its decks write."""
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass, field

@@ -1,9 +1,7 @@
 """Tables and plots of the benchmark for runs/bench/ and the cells' ratings."""
 
-import os
 import re
 import subprocess
-from pathlib import Path
 
 from . import ROOT, bench
 
@@ -130,7 +128,9 @@ def _notes(pair, results):
         rows += [f"CLK reaches {pair.receiver} through an sg13g2_inv_1 on a supply of its own. Its rising edge is "
                  f"placed by a bisection of {bench.BISECT_STEPS} steps at the earliest offset from the data "
                  "edge at which every periodic bit of both starts is captured, and apart for the lone bits. "
-                 "The delay therefore holds that offset and clock-to-Q.", ""]
+                 f"The final run adds one step of the bisection's grid (1/{2 ** bench.BISECT_STEPS} of a bit), "
+                 "because at the earliest capture the amplifier decides at its trip point. The delay "
+                 "therefore holds that offset and clock-to-Q.", ""]
     worst = max(result.repeat for result in results)
     rows += [f"The far-end levels of the last two periods differ by at most {worst * 1e3:.1f} mV over "
              "these loads.", ""]

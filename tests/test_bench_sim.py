@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from nimbleswing import ROOT, bench, extract, measure
+from nimbleswing import bench, extract, measure
 
 CASES = Path(__file__).parent / "cases"
 KIT_LIB = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
