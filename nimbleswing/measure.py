@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench
+from . import benchmark
 
 
 class MeasureError(ValueError):
@@ -140,38 +140,30 @@ class Result:
 
     @property
     def received(self):
-        return all(bit.received for bit in self._bits(periodic_slots()))
+        return all(bit.received for bit in self._bits(benchmark.periodic_slots()))
 
     @property
     def first_bit(self):
-        return all(bit.received for bit in self._bits((bench.LONE, bench.LONE + 1)))
+        return all(bit.received for bit in self._bits((benchmark.LONE, benchmark.LONE + 1)))
 
     def delays(self, slots, edge=None):
         return [bit.delay for bit in self._bits(slots) if bit.edge and (edge is None or bit.edge == edge)]
 
     @property
     def delay(self):
-        return worse(*self.delays(last_period()))
+        return worse(*self.delays(benchmark.last_period()))
 
     @property
     def first_delay(self):
-        return worse(*self.delays((bench.LONE,)))
+        return worse(*self.delays((benchmark.LONE,)))
 
     def edge_delay(self, copy, edge):
         """Delay of COPY's last-period edge in the sense EDGE ('rise' or 'fall')."""
         found = [bit.delay for bit in self.bits if bit.copy == copy and bit.edge == edge
-                 and bit.slot in last_period()]
+                 and bit.slot in benchmark.last_period()]
         if len(found) != 1:
             raise MeasureError(f"{len(found)} {edge} edges in the last period of copy {copy}")
         return found[0]
-
-
-def periodic_slots():
-    return tuple(range(bench.PERIODIC, bench.PERIODIC + 2 * bench.PERIODS))
-
-
-def last_period():
-    return periodic_slots()[-2:]
 
 
 def cell_supplies(waves, role):
@@ -182,7 +174,7 @@ def cell_supplies(waves, role):
 
 def measure_run(waves, pair, load_pf):
     """Every figure of one load's run of PAIR."""
-    tbit = bench.bit_time(load_pf * 1e-12)
+    tbit = benchmark.bit_time(load_pf * 1e-12)
     time = waves.time
     vdd = float(waves["v(l_vout)"][0])
     half = vdd / 2
@@ -190,16 +182,16 @@ def measure_run(waves, pair, load_pf):
     clocked = pair.clocked
 
     # the source crosses half of VDD at every slot boundary where it changes
-    clocked_slots = {slot for slot, _, _ in bench.clock_edges(clocked)}
+    clocked_slots = {slot for slot, _, _ in benchmark.clock_edges(clocked)}
     bits = []
-    for copy, idle in bench.COPIES.items():
-        pattern = bench.pattern(idle)
+    for copy, idle in benchmark.COPIES.items():
+        pattern = benchmark.pattern(idle)
         source, out = waves[f"v({copy}_in)"], waves[f"v({copy}_out)"]
         clock = waves[f"v({copy}_clk)"] if clocked else None
         # the check sits where the deck's bisection put it, a bit after the
         # ideal clock edge at the bench inverter's input
         clock_source = waves[f"v({copy}_ckin)"] if clocked else None
-        for slot in range(1, bench.SLOTS - 1):
+        for slot in range(1, benchmark.SLOTS - 1):
             value = pattern[slot]
             edge = "" if value == pattern[slot - 1] else ("rise" if value else "fall")
             start = slot * tbit
@@ -216,7 +208,7 @@ def measure_run(waves, pair, load_pf):
                 edge_at = crossing(time, clock, half, True, slot * tbit, (slot + 1.25) * tbit)
                 if ideal is None or edge_at is None:
                     raise MeasureError(f"copy {copy}: CLK has no edge in slot {slot}")
-                check = ideal + tbit - bench.EDGE / 5
+                check = ideal + tbit - benchmark.EDGE / 5
             else:
                 check = (slot + 1) * tbit
             # out follows the source, so the driver's input A = 1 leaves out low
@@ -232,20 +224,20 @@ def measure_run(waves, pair, load_pf):
     # its bit, because a window's extreme would take a neighbour's level when
     # the sense is wrong
     highs, lows, levels = [], [], {}
-    for copy, idle in bench.COPIES.items():
+    for copy, idle in benchmark.COPIES.items():
         far = waves[f"v({copy}_far)"]
-        for slot in periodic_slots()[-4:]:
-            high = bench.pattern(idle)[slot] == 1
+        for slot in benchmark.periodic_slots()[-4:]:
+            high = benchmark.pattern(idle)[slot] == 1
             level = value_at(time, far, (slot + 1) * tbit)
             (highs if high else lows).append(level)
             levels[(copy, slot)] = level
-    slots = periodic_slots()[-4:]
+    slots = benchmark.periodic_slots()[-4:]
     repeat = max(abs(levels[(copy, slots[index])] - levels[(copy, slots[index + 2])])
-                 for copy in bench.COPIES for index in range(2))
+                 for copy in benchmark.COPIES for index in range(2))
 
     # energy over the last period of copy l, less the static power of both
     # DC starts, where HOLD has set each receiver's state
-    first, last = last_period()
+    first, last = benchmark.last_period()
     window = (first * tbit, (last + 1) * tbit)
     energy, static, by_supply, peak = {}, {}, {}, {}
     roles = {"driver": "d"} | ({"receiver": "r"} if receiver else {})
@@ -254,7 +246,7 @@ def measure_run(waves, pair, load_pf):
         if not supplies:
             raise MeasureError(f"no supply of the {cell_role} in the run")
         power = {copy: sum(-float(waves[f"v({copy}_{name})"][0] * waves[f"i(v{copy}_{name})"][0])
-                           for name in supplies) for copy in bench.COPIES}
+                           for name in supplies) for copy in benchmark.COPIES}
         static[cell_role] = sum(power.values()) / len(power)
         drawn = 0.0
         for name in supplies:
@@ -263,21 +255,21 @@ def measure_run(waves, pair, load_pf):
             by_supply[f"{cell_role}:{name[1:].upper()}"] = share
             drawn += share
         energy[cell_role] = drawn - static[cell_role] * (window[1] - window[0])
-        peak[cell_role] = max(float(np.max(np.abs(waves[f"i(v{copy}_{role}vdd)"]))) for copy in bench.COPIES)
+        peak[cell_role] = max(float(np.max(np.abs(waves[f"i(v{copy}_{role}vdd)"]))) for copy in benchmark.COPIES)
 
     offset = {}
     if clocked:
-        for region, slots_of in (("periodic", periodic_slots()), ("lone", (bench.LONE,))):
+        for region, slots_of in (("periodic", benchmark.periodic_slots()), ("lone", (benchmark.LONE,))):
             found = [bit.clock - bit.start for bit in bits if bit.slot in slots_of and bit.edge]
             offset[region] = max(found) if found else None
     return Result(pair.name, load_pf, tbit, vdd, bits, eye(highs, lows), repeat, energy, static,
                   by_supply, peak, offset)
 
 
-def measure_folder(folder, pair, loads=bench.LOADS_PF):
+def measure_folder(folder, pair, loads=benchmark.LOADS_PF):
     results = []
     for load in loads:
-        waves = read_wrdata(Path(folder) / f"bench_{bench.load_tag(load)}.txt")
+        waves = read_wrdata(Path(folder) / f"bench_{benchmark.load_tag(load)}.txt")
         results.append(measure_run(waves, pair, load))
     return results
 
@@ -286,7 +278,7 @@ def measure_folder(folder, pair, loads=bench.LOADS_PF):
 
 def figures(result):
     """Figures that signoff's rows judge, by name; a delay that was not received is left out."""
-    tag = bench.load_tag(result.load_pf)
+    tag = benchmark.load_tag(result.load_pf)
     named = {f"swing_{tag}": result.swing, f"received_{tag}": int(result.received),
              f"first_bit_{tag}": int(result.first_bit)}
     if result.delay is not None:
@@ -307,7 +299,7 @@ def summary(results):
 
 def post(pair_name, folder=None):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    pair = bench.PAIRS[pair_name]
+    pair = benchmark.PAIRS[pair_name]
     results = measure_folder(folder, pair)
     named = {}
     for result in results:
@@ -321,7 +313,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the benchmark")
     sub = parser.add_subparsers(dest="command", required=True)
     run = sub.add_parser("post", help="print the figures of one run for signoff")
-    run.add_argument("pair", choices=sorted(bench.PAIRS))
+    run.add_argument("pair", choices=sorted(benchmark.PAIRS))
     run.add_argument("--folder")
     args = parser.parse_args(argv)
     try:
@@ -364,7 +356,7 @@ def charging_supply(net, body, inputs):
     comes from elsewhere.
     """
     edges = {}
-    for kind, nodes, _ in bench.devices(body):
+    for kind, nodes, _ in benchmark.devices(body):
         if kind == "mos":
             drain, _, source, _ = (node.upper() for node in nodes)
             edges.setdefault(drain, set()).add(source)
@@ -397,14 +389,14 @@ def cell_nodes(pair, role, copy, pdk_root=None):
     outside = {"A": f"{copy}_a", "Y": f"{copy}_y", "X": f"{copy}_y"} if role == "d" else \
         {"A": f"{copy}_far", "D": f"{copy}_far", "X": f"{copy}_x", "Q": f"{copy}_x", "CLK": f"{copy}_clk"}
     nodes = {}
-    for port in bench.ports(cell, pdk_root):
+    for port in benchmark.ports(cell, pdk_root):
         name = port.upper()
         if name in SUPPLIES:
             nodes[name] = f"v({copy}_{role}{name.lower()})"
         elif name in outside:
             nodes[name] = f"v({outside[name]})"
     instance = f"x{copy}_{'drv' if role == 'd' else 'rx'}"
-    for net in bench.inner_nets(cell, pdk_root):
+    for net in benchmark.inner_nets(cell, pdk_root):
         nodes[net] = f"v({instance}.{net.lower()})"
     return nodes
 
@@ -417,7 +409,7 @@ def _held(waves, nodes_by_copy, key):
 
 def hand_charges(waves, pair, result, library, pdk_root=None):
     """A Charge for every net that a cell of PAIR drives, each with the ramps that give its Ctot."""
-    first, last = last_period()
+    first, last = benchmark.last_period()
     window = (waves.time >= first * result.tbit) & (waves.time <= (last + 1) * result.tbit)
 
     def span(vector):
@@ -429,17 +421,17 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
     roles = (("d", pair.driver),) + ((("r", pair.receiver),) if pair.receiver else ())
     for role, cell in roles:
         ports, body = library[cell]
-        nodes = {copy: cell_nodes(pair, role, copy, pdk_root) for copy in bench.COPIES}
+        nodes = {copy: cell_nodes(pair, role, copy, pdk_root) for copy in benchmark.COPIES}
         inputs = [port for port in ports if port.upper() in ("A", "D", "CLK")]
         outputs = [port.upper() for port in ports if port.upper() in ("Y", "X", "Q")]
-        for net in [*bench.inner_nets(cell, pdk_root), *outputs]:
+        for net in [*benchmark.inner_nets(cell, pdk_root), *outputs]:
             low, high, rises = span(nodes["l"][net])
             supply = charging_supply(net, body, inputs)
             if supply is None or high - low < 0.01 * result.vdd:
                 continue
             volts = float(waves[nodes["l"][supply]][0])
             charge = Charge(role, net, supply, volts, high - low, rises)
-            charge.ramps = [bench.Ramp(cell, net, low, high, _held(waves, nodes, net))]
+            charge.ramps = [benchmark.Ramp(cell, net, low, high, _held(waves, nodes, net))]
             charges.append(charge)
             if net not in outputs:
                 continue
@@ -447,8 +439,8 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
             # the bench's load on an output, each piece with its own swing
             if role == "r":
                 inverter = {copy: {"A": nodes[copy][net], "Y": f"v({copy}_out)", "VDD": f"v({copy}_vout)"}
-                            for copy in bench.COPIES}
-                charge.ramps.append(bench.Ramp(bench.INVERTER, "A", low, high, _held(waves, inverter, "A")))
+                            for copy in benchmark.COPIES}
+                charge.ramps.append(benchmark.Ramp(benchmark.INVERTER, "A", low, high, _held(waves, inverter, "A")))
                 continue
             cap = result.load_pf * 1e-12
             for node, share in (("y", 1 / 6), ("w1", 1 / 3), ("w2", 1 / 3), ("far", 1 / 6)):
@@ -457,37 +449,26 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
             low, high, rises = span("v(l_far)")
             far = Charge(role, "far end", supply, volts, high - low, rises)
             if pair.receiver:
-                rx_nodes = {copy: cell_nodes(pair, "r", copy, pdk_root) for copy in bench.COPIES}
+                rx_nodes = {copy: cell_nodes(pair, "r", copy, pdk_root) for copy in benchmark.COPIES}
                 rx_input = next(p.upper() for p in library[pair.receiver][0] if p.upper() in ("A", "D"))
-                far.ramps = [bench.Ramp(pair.receiver, rx_input, low, high, _held(waves, rx_nodes, rx_input))]
+                far.ramps = [benchmark.Ramp(pair.receiver, rx_input, low, high, _held(waves, rx_nodes, rx_input))]
             else:
                 inverter = {copy: {"A": f"v({copy}_far)", "Y": f"v({copy}_out)", "VDD": f"v({copy}_vout)"}
-                            for copy in bench.COPIES}
-                far.ramps = [bench.Ramp(bench.INVERTER, "A", low, high, _held(waves, inverter, "A"))]
+                            for copy in benchmark.COPIES}
+                far.ramps = [benchmark.Ramp(benchmark.INVERTER, "A", low, high, _held(waves, inverter, "A"))]
             charges.append(far)
     return charges
 
 
-def hand_run(folder, pair, result, corner):
-    """The charges and the hand energy of each cell of PAIR for RESULT's run in FOLDER."""
-    folder = Path(folder)
-    waves = read_wrdata(folder / f"bench_{bench.load_tag(result.load_pf)}.txt")
-    library = bench.subckts((folder / "cells.spice").read_text())
-    charges = hand_charges(waves, pair, result, library)
-    ramps = [ramp for charge in charges for ramp in charge.ramps]
-    ramp_waves = read_wrdata(bench.run_ramps(ramps, library, corner, folder / "ramps"))
-    return charges, hand_energy(charges, ramp_waves)
-
-
 def ramp_capacitance(waves, ramps):
     """Capacitance of each ramp from its charge over two ramp times, less the DC current's share."""
-    first, second = bench.RAMP_TIMES
+    first, second = benchmark.RAMP_TIMES
     caps = []
     for index, ramp in enumerate(ramps):
         charge = []
-        for which, span in enumerate(bench.RAMP_TIMES):
+        for which, span in enumerate(benchmark.RAMP_TIMES):
             current = waves[f"i(vr{index}t{which}_ramp)"]
-            charge.append(-integral(waves.time, current, bench.RAMP_START, bench.RAMP_START + span))
+            charge.append(-integral(waves.time, current, benchmark.RAMP_START, benchmark.RAMP_START + span))
         caps.append((charge[0] * second - charge[1] * first) / (second - first) / (ramp.high - ramp.low))
     return caps
 

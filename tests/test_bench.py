@@ -3,34 +3,34 @@ import re
 
 import pytest
 
-from nimbleswing import bench
+from nimbleswing import bench, benchmark
 
 
 def test_bit_time_follows_the_wire():
-    assert bench.bit_time(0.5e-12) == 5e-9
-    assert bench.bit_time(1.0e-12) == 5e-9
-    assert bench.bit_time(2.0e-12) == pytest.approx(15.65e-9, rel=1e-3)
-    assert bench.bit_time(3.0e-12) == pytest.approx(35.2e-9, rel=1e-3)
+    assert benchmark.bit_time(0.5e-12) == 5e-9
+    assert benchmark.bit_time(1.0e-12) == 5e-9
+    assert benchmark.bit_time(2.0e-12) == pytest.approx(15.65e-9, rel=1e-3)
+    assert benchmark.bit_time(3.0e-12) == pytest.approx(35.2e-9, rel=1e-3)
 
 
 def test_bit_time_just_past_the_shortest_bit():
     # 3 Rw Cw equals 5 ns at this capacitance
-    edge = math.sqrt(bench.SHORTEST_BIT * bench.FARAD_PER_MM / (3 * bench.OHM_PER_MM))
-    assert bench.bit_time(edge * 0.999) == bench.SHORTEST_BIT
-    assert bench.bit_time(edge * 1.001) > bench.SHORTEST_BIT
+    edge = math.sqrt(benchmark.SHORTEST_BIT * benchmark.FARAD_PER_MM / (3 * benchmark.OHM_PER_MM))
+    assert benchmark.bit_time(edge * 0.999) == benchmark.SHORTEST_BIT
+    assert benchmark.bit_time(edge * 1.001) > benchmark.SHORTEST_BIT
 
 
 def test_wire_spans_the_plan():
-    assert bench.wire(0.5e-12) == pytest.approx((2.174, 652.2), rel=1e-3)
-    assert bench.wire(3.0e-12) == pytest.approx((13.04, 3913), rel=1e-3)
+    assert benchmark.wire(0.5e-12) == pytest.approx((2.174, 652.2), rel=1e-3)
+    assert benchmark.wire(3.0e-12) == pytest.approx((13.04, 3913), rel=1e-3)
 
 
 def test_pattern_of_both_starts():
-    low = bench.pattern(0)
-    assert low[:bench.PERIODIC] == [0, 1, 0, 0]
-    assert low[bench.PERIODIC:bench.PERIODIC + 4] == [1, 0, 1, 0]
-    assert len(low) == bench.SLOTS
-    assert bench.pattern(1) == [1 - bit for bit in low]
+    low = benchmark.pattern(0)
+    assert low[:benchmark.PERIODIC] == [0, 1, 0, 0]
+    assert low[benchmark.PERIODIC:benchmark.PERIODIC + 4] == [1, 0, 1, 0]
+    assert len(low) == benchmark.SLOTS
+    assert benchmark.pattern(1) == [1 - bit for bit in low]
 
 
 def _times(pwl, tbit, toff_l, toff_p):
@@ -50,7 +50,7 @@ def test_clock_times_rise_for_every_offset(toff_l, toff_p):
 def test_data_edges_sit_on_slot_boundaries():
     times = _times(bench._data_pwl(0), 5e-9, 0, 0)
     middles = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
-    assert middles[0] == pytest.approx(bench.LONE * 5e-9)
+    assert middles[0] == pytest.approx(benchmark.LONE * 5e-9)
     assert all(round(m / 5e-9, 9).is_integer() for m in middles)
 
 
@@ -66,33 +66,33 @@ def test_each_cell_has_its_own_supplies():
 
 
 def test_every_load_runs_in_one_deck():
-    text = bench.deck(bench.PAIRS["ssdlc"])
+    text = bench.deck(benchmark.PAIRS["ssdlc"])
     assert text.splitlines()[0].startswith("nimble-swing benchmark")
-    for load in bench.LOADS_PF:
+    for load in benchmark.LOADS_PF:
         assert f"alterparam cw = {load * 1e-12:g}" in text
-        assert f"wrdata bench_{bench.load_tag(load)}.txt" in text
+        assert f"wrdata bench_{benchmark.load_tag(load)}.txt" in text
     assert text.count("set num_threads=1") == 1
 
 
 def test_clocked_deck_bisects_each_load():
-    text = bench.deck(bench.PAIRS["pdiff"], loads=(1.0,))
-    assert text.count(f"repeat {bench.BISECT_STEPS}") == 1
+    text = bench.deck(benchmark.PAIRS["pdiff"], loads=(1.0,))
+    assert text.count(f"repeat {benchmark.BISECT_STEPS}") == 1
     assert "toff_p" in text and "toff_l" in text
 
 
 def test_a_port_without_a_net_fails():
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(benchmark.BenchError):
         bench._cell_line("x", "lsdrv_lv_2", {"A": "a", "Y": "y"}, None)
 
 
 def test_a_missing_kit_fails(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.kit_file(bench.KIT_SPICE, tmp_path / "nokit")
+    with pytest.raises(benchmark.BenchError):
+        benchmark.kit_file(benchmark.KIT_SPICE, tmp_path / "nokit")
 
 
 def test_a_device_line_that_cannot_be_read_fails():
-    with pytest.raises(bench.BenchError):
-        list(bench.devices([["L1", "a", "b", "1n"]]))
+    with pytest.raises(benchmark.BenchError):
+        list(benchmark.devices([["L1", "a", "b", "1n"]]))
 
 
 def test_receiver_state_matches_the_idle_input():

@@ -6,17 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from nimbleswing import bench, extract, measure
+from nimbleswing import bench, benchmark, extract, measure
 
 CASES = Path(__file__).parent / "cases"
 KIT_LIB = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-TT = bench.corners()["tt"]
+TT = benchmark.corners()["tt"]
 
 
 @pytest.fixture(scope="module")
 def netlists(builds, tmp_path_factory):
     first, _ = builds
-    return extract.extract(["lsdrv_lv_2", "lsrx_pdiff_1", bench.REFERENCE],
+    return extract.extract(["lsdrv_lv_2", "lsrx_pdiff_1", benchmark.REFERENCE],
                            tmp_path_factory.mktemp("extract"),
                            layout=str(first / "gds" / "{cell}.gds"),
                            schematic=str(first / "cells" / "{cell}" / "{cell}.cdl"))
@@ -24,19 +24,19 @@ def netlists(builds, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def pdiff(netlists, tmp_path_factory):
-    pair = bench.PAIRS["pdiff"]
+    pair = benchmark.PAIRS["pdiff"]
     folder = bench.run_corner(pair, TT, [netlists[cell] for cell in pair.cells],
                               tmp_path_factory.mktemp("pdiff"), loads=(1.0,))
     result = measure.measure_run(measure.read_wrdata(folder / "bench_1p0.txt"), pair, 1.0)
-    charges, hand = measure.hand_run(folder, pair, result, TT)
+    charges, hand = bench.hand_run(folder, pair, result, TT)
     return result, charges, hand
 
 
 @pytest.fixture(scope="module")
 def buf4(netlists, tmp_path_factory):
-    folder = bench.run_corner(bench.BUF4, TT, [netlists[bench.REFERENCE]], tmp_path_factory.mktemp("buf4"),
+    folder = bench.run_corner(benchmark.BUF4, TT, [netlists[benchmark.REFERENCE]], tmp_path_factory.mktemp("buf4"),
                               loads=(1.0,))
-    return folder, measure.measure_run(measure.read_wrdata(folder / "bench_1p0.txt"), bench.BUF4, 1.0)
+    return folder, measure.measure_run(measure.read_wrdata(folder / "bench_1p0.txt"), benchmark.BUF4, 1.0)
 
 
 def _ngspice(folder, deck):
@@ -73,7 +73,7 @@ def test_hand_energy_of_both_cells_within_a_fifth(pdiff):
 
 def _liberty_delays(cell, arc):
     """Intercept and slope (s, s/F) of a kit cell's delay against load at the smallest input slew."""
-    text = bench.kit_file(KIT_LIB).read_text()
+    text = benchmark.kit_file(KIT_LIB).read_text()
     block = text[text.index(f"cell ({cell})"):]
     table = re.search(rf"{arc} \(\w+\) \{{\s*index_1 \([^)]*\);\s*index_2 \(\"([^\"]*)\"\);\s*values \( \\\s*\"([^\"]*)\"",
                       block)
@@ -87,7 +87,7 @@ def test_buf4_delay_against_an_elmore_estimate(buf4):
     # buf_4 from the kit's Liberty, the pi3 line by Elmore (Rw Cw / 2), and
     # the two bench inverters at their intrinsic delays
     _, result = buf4
-    length, rw = bench.wire(1.0e-12)
+    length, rw = benchmark.wire(1.0e-12)
     wire = 0.69 * rw * 1.0e-12 / 2
     hand = {}
     for edge, arc, inverter_in, inverter_out in (("rise", "cell_rise", "cell_rise", "cell_fall"),
@@ -102,7 +102,7 @@ def test_buf4_delay_against_an_elmore_estimate(buf4):
 
 def test_buf4_peak_current_against_its_on_current(buf4, tmp_path):
     # the output stage's PMOS at full drive, from a second simulation
-    shutil.copy(bench.kit_file(bench.MODELS / ".spiceinit"), tmp_path / ".spiceinit")
+    shutil.copy(benchmark.kit_file(benchmark.MODELS / ".spiceinit"), tmp_path / ".spiceinit")
     (tmp_path / "ion.sp").write_text(
         "on-current of sg13g2_buf_4's output PMOS\n.lib cornerMOSlv.lib mos_tt\n.temp 25\n"
         "vs s 0 1.2\nxp 0 0 s s sg13_lv_pmos w=4.48u l=0.13u ng=4\n"
@@ -127,7 +127,7 @@ def test_first_bit_and_swing_against_a_second_run(buf4):
     folder, result = buf4
     shutil.copy(CASES / "buf4_swapped_polarity.sp", folder / "swapped.sp")
     second = _ngspice(folder, "swapped.sp")
-    lone_fall = next(bit for bit in result.bits if bit.copy == "h" and bit.slot == bench.LONE)
+    lone_fall = next(bit for bit in result.bits if bit.copy == "h" and bit.slot == benchmark.LONE)
     assert lone_fall.edge == "fall"
     assert second["first_fall"] == pytest.approx(lone_fall.delay, rel=0.03)
     eye = min(second["high_1"], second["high_2"]) - max(second["low_1"], second["low_2"])
@@ -137,7 +137,7 @@ def test_first_bit_and_swing_against_a_second_run(buf4):
 def test_static_power_against_an_operating_point(netlists, pdiff, tmp_path):
     # lsdrv_lv_2 alone at both input levels, with no wire or receiver
     result, _, _ = pdiff
-    shutil.copy(bench.kit_file(bench.MODELS / ".spiceinit"), tmp_path / ".spiceinit")
+    shutil.copy(benchmark.kit_file(benchmark.MODELS / ".spiceinit"), tmp_path / ".spiceinit")
     rows = ["leakage of lsdrv_lv_2 at both input levels", ".lib cornerMOSlv.lib mos_tt", ".temp 25",
             f".include {netlists['lsdrv_lv_2']}"]
     for name, level in (("low", 0), ("high", 1.2)):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nimbleswing import bench, measure
+from nimbleswing import benchmark, measure
 
 VDD = 1.2
 TBIT = 5e-9
@@ -18,11 +18,11 @@ def _steps(time, times, levels, edge=50e-12):
 
 def synthetic(rise=1e-9, fall=2e-9, high=0.9, low=0.3, charge=50e-15, static=1e-6, rise_h=None, charge_h=None):
     """A buf_4 run with the given delays in the sense of the driver's input."""
-    time = np.linspace(0, (bench.SLOTS + 0.5) * TBIT, 40001)
+    time = np.linspace(0, (benchmark.SLOTS + 0.5) * TBIT, 40001)
     columns = {"v(l_vout)": np.full_like(time, VDD)}
-    for copy, idle in bench.COPIES.items():
-        bits = bench.pattern(idle)
-        slots = range(bench.SLOTS)
+    for copy, idle in benchmark.COPIES.items():
+        bits = benchmark.pattern(idle)
+        slots = range(benchmark.SLOTS)
         source = _steps(time, [s * TBIT for s in slots], [VDD * (1 - b) for b in bits])
         lags = [0.0] + [(rise if copy == "l" or rise_h is None else rise_h) if b > a else fall if b < a else 0
                         for a, b in zip(bits, bits[1:])]
@@ -40,7 +40,7 @@ def synthetic(rise=1e-9, fall=2e-9, high=0.9, low=0.3, charge=50e-15, static=1e-
 
 
 def run(waves):
-    return measure.measure_run(waves, bench.BUF4, 1.0)
+    return measure.measure_run(waves, benchmark.BUF4, 1.0)
 
 
 # waveform primitives
@@ -206,10 +206,10 @@ def test_ramp_capacitance_drops_the_dc_current():
     cap, leak, swing = 5e-15, 2e-6, 0.8
     time = np.linspace(0, 3e-9, 3001)
     columns = {}
-    for which, span in enumerate(bench.RAMP_TIMES):
-        ramping = (time >= bench.RAMP_START) & (time <= bench.RAMP_START + span)
+    for which, span in enumerate(benchmark.RAMP_TIMES):
+        ramping = (time >= benchmark.RAMP_START) & (time <= benchmark.RAMP_START + span)
         columns[f"i(vr0t{which}_ramp)"] = -(leak + np.where(ramping, cap * swing / span, 0.0))
-    ramp = bench.Ramp("cell", "n", 0.2, 0.2 + swing, ())
+    ramp = benchmark.Ramp("cell", "n", 0.2, 0.2 + swing, ())
     assert measure.ramp_capacitance(measure.Waves(time, columns), [ramp])[0] == pytest.approx(cap, rel=1e-3)
 
 
