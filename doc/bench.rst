@@ -45,6 +45,9 @@ The bit time is max(5 ns, 3 Rw Cw).
 Decks and runs
 --------------
 
+The line, the loads, the pattern, the pairs, the bit time and the clock
+edges are defined once, in ``nimbleswing/benchmark.py``, which the deck
+writer, the measurements and the tables all read.
 ``nimbleswing/bench.py`` writes one deck per pair (``benches/bench_ssdlc.sp``,
 ``benches/bench_pdiff.sp``) and one for sg13g2_buf_4
 (``benches/bench_buf4.sp``). A deck holds the line twice, once starting from
@@ -57,7 +60,8 @@ waveforms with ``wrdata``. ``make decks`` regenerates the decks, and signoff's
 ``[[rebuilt]]`` entry compares them with the committed ones.
 
 ``make bench`` extracts the four cells and sg13g2_buf_4 with ``signoff
-extract`` into ``build/bench/extract``, runs every deck at tt, ss and ss_cold
+extract`` into ``build/bench/extract`` (a netlist left there by an earlier
+run is removed first, and each new one must hold its cell's subcircuit), runs every deck at tt, ss and ss_cold
 (``--jobs`` runs at once), and writes ``runs/bench/``: one table and one plot
 per pair and corner, the hand-energy table, and the rated region of the SSDLC
 pair into ``cells/lsdrv_ssd_2/rating.md`` and ``cells/lsrx_slc_1/rating.md``.
@@ -78,25 +82,31 @@ solution is not unique.
 A bit is received when the load inverter's output lies on the right side of
 VDD/2 at the end of the bit: at the next input edge for the static pairs, and
 just before the next rising CLK edge for lsrx_pdiff_1. A receiver whose delay
-is longer than one bit is therefore not working at that bit time.
+is longer than one bit is therefore not working at that bit time. A pair
+works at a load when every bit is received and its far-end eye is at least
+the least swing that the pair's swing row in signoff asks for (0.24 V for
+the PDIFF pair, 0.30 V for the SSDLC pair). The energy budget under each
+table is judged only where the pair works at 1.0 pF.
 
 Clock placement for lsrx_pdiff_1
 --------------------------------
 
-CLK reaches the receiver through an sg13g2_inv_1 on its own supply. Its
-rising edge is placed by bisection, 7 steps on a grid of 1/128 of the bit
-time, at the earliest offset from the data edge at which every periodic bit
-of both copies is captured. The lone bits have an offset of their own, found
-by the same steps. Slot 0 has a short clock pulse that sets the latch to the
-idle level, and the bit before the periodic part has no clock edge, so that
-the two offsets never bring two edges closer than a bit.
+CLK reaches the receiver through an sg13g2_inv_1 on its own supply. A
+receiver has one clock phase, so CLK rises once every bit, from the lone
+bit to the end of the periodic part, at one offset from the data edges.
+That offset is placed by bisection, 7 steps on a grid of 1/128 of the bit
+time, at the earliest value at which every bit of both copies is captured,
+the lone bits and the periodic part alike. Slot 0 has a short clock pulse
+that sets the latch to the idle level. The tables give the offset as
+measured from the data edge to CLK at the receiver, the latest over both
+copies.
 
-The final run adds one grid step to each offset. At the earliest capture the
-amplifier sees the far end right at its trip point, and there the decision
-turned on the time step: at 2.0 pF and tt, a capture that a bisection step
-had found was lost in a rerun at the same offset. The delay of the pair is
-the data-to-output delay with the clock at that offset, so it holds the
-offset and clock-to-Q.
+The final run adds one grid step to the offset. At the earliest capture
+the amplifier sees the far end right at its trip point, and there the
+decision turned on the time step: at 2.0 pF and tt, a capture that a
+bisection step had found was lost in a rerun at the same offset. The delay
+of the pair is the data-to-output delay with the clock at that offset, so it
+holds the offset and clock-to-Q.
 
 Figures
 -------
@@ -121,8 +131,11 @@ Figures
        highest low level, each level read at the end of its bit. A window's
        extreme would pick up a neighbouring bit when the sense is wrong.
    * - energy per transition
-     - energy from the cell's own supplies over the last period of copy
-       ``l``, less its static power over the same time
+     - energy of one rise and one fall of the wire, the review's full
+       switching (its equation (1)): energy from the cell's own supplies
+       over the last period of copy ``l``, less its static power over the
+       same time. The supplies are the cell's supply ports, and a run that
+       lacks one of their currents fails
    * - static power
      - power of the cell's supplies at the DC point, averaged over both
        copies
@@ -149,6 +162,14 @@ through the devices that the held nets turn on. A driver's output adds the
 four capacitors of the wire, each with the swing of its own node, and the
 receiver's input with the far end's swing (for sg13g2_buf_4, the load
 inverter's input). A receiver's output adds the load inverter's input.
+
+Some of a receiver's nets are charged by no supply of its own, only from
+its input through a channel: in lsrx_slc_1, ``nb`` behind the pass device
+MP3 and the nets ``mn1_1`` to ``mn1_3`` of the MN1 stack below it. The
+driver charges these through the wire, so they are left free while the
+receiver's input is ramped, and their charge counts in the driver's hand
+energy. Any other net that swings with neither a supply nor a data input
+behind it stops the measurement.
 
 Checks of the figures
 ---------------------
@@ -194,6 +215,14 @@ and extracted by the test itself. The area is checked in
      - sg13g2_buf_4's eight sites of 0.48 um in the kit's LEF
      - exact
 
+Energies and capacitances are compared in fJ and fF or with ``abs=0``,
+because ``pytest.approx`` otherwise adds an absolute tolerance of 1e-12,
+larger than any of them in joules or farads.
+
 ``tests/test_measure.py`` runs every measurement on synthetic waveforms:
 edges just inside and just past a bit, the worse edge in both orders, a
-crossed eye, and ngspice output that is missing or garbled, which fails.
+crossed eye, a run that lacks one supply of a cell, a clocked run whose
+copies see CLK 0.2 ns apart in both orders, a clocked bit that settles just
+before and just after the next clock edge, a drift between the last two
+periods, the window and net list of the hand energy, and ngspice output
+that is missing or garbled, which fails.

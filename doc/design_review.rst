@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was read by three reviewers before any design work, and a second
-review added four cases later. This table keeps each finding in our words,
+The plan was read by three reviewers before any design work, a second
+review added four cases later, and the benchmark's code was read again once
+it had landed. These tables keep each finding in our words,
 with the test or run that covers it. A finding marked "not yet" names the
 step of the plan's order of work that will cover it, and its open item stands
 in ``signoff/pending``.
@@ -51,7 +52,10 @@ First review
        ``test_hand_energy_of_both_cells_within_a_fifth``) and
        ``tests/test_measure.py``
        (``test_ramp_capacitance_drops_the_dc_current``,
-       ``test_energy_is_the_charge_less_the_static_power``)
+       ``test_energy_is_the_charge_less_the_static_power``,
+       ``test_hand_energy_is_ctot_vdd_vs_for_each_rise``,
+       ``test_hand_charges_take_the_last_period``), each comparing in fJ
+       and fF or with ``abs=0``
      - in part: lsdrv_ssd_2 and lsrx_pdiff_1 at tt differ by more than 10%,
        row ``nimble:bench:hand_energy``
    * - 3
@@ -62,11 +66,17 @@ First review
        is placed by bisection at the earliest offset that captures both
        polarities.
      - the pdiff deck's bisection (``doc/bench.rst``, "Clock placement");
-       ``runs/bench/pdiff_*.md`` give the offset at every load, from 0.47 ns
-       at 0.5 pF to 6.9 ns at 3.0 pF at tt; ``tests/test_bench_sim.py``
-       (``test_pdiff_pair_works_at_1pf``) and
-       ``tests/test_bench.py`` (``test_clock_times_rise_for_every_offset``)
-     - covered
+       ``runs/bench/pdiff_*.md`` give the offset at every load;
+       ``tests/test_bench_sim.py`` (``test_pdiff_pair_works_at_1pf``),
+       ``tests/test_bench.py`` (``test_clock_times_rise_for_every_offset``,
+       ``test_one_clock_edge_for_every_bit_at_one_offset``,
+       ``test_one_bisection_judges_every_bit``) and the synthetic clocked
+       runs of ``tests/test_measure.py``
+       (``test_clock_offset_is_the_later_copy_in_both_orders``,
+       ``test_a_clocked_bit_counts_only_if_it_settles_before_the_next_clock``,
+       ``test_a_lone_bit_is_judged_with_the_same_clock``)
+     - covered; until the synthetic clocked tests came (review of the
+       benchmark's code, case 7) this row was covered only in part
    * - 4
      - One configuration judged the lv driver only at VDDL = 0.30 V.
      - medium
@@ -185,3 +195,125 @@ These cases came from reading the plan, with no simulation behind them.
        under 120 core-minutes, divided among the steps in
        ``runs/ci_time.md`` and checked against a timed run.
      - fixed
+
+Review of the benchmark's code after the first four cells
+----------------------------------------------------------
+
+After the benchmark landed, its code, tests and reports were read again.
+Each case below was shown by a change or a run, and each now has a test
+that failed on the code before the repair (the closing note of the repair
+names the runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40 26
+
+   * - #
+     - case
+     - what we did
+     - covered by
+   * - 1
+     - The SSDLC table said that the pair works at no load and then that
+       its 1.0 pF energy was within budget.
+     - The budget sentence is written only where the pair works at 1.0 pF,
+       and otherwise says that the budget is not judged.
+     - ``tests/test_tables.py``
+       (``test_budget_is_not_judged_where_the_pair_does_not_work``,
+       ``test_budget_just_past_the_bar``)
+   * - 2
+     - A supply current missing from a run was dropped without an error.
+       With VDDL's vectors deleted, the lv driver's energy fell from
+       89.8 fJ to 59.9 fJ.
+     - The supplies come from the cell's ports, so a missing vector fails.
+     - ``tests/test_measure.py``
+       (``test_a_run_without_one_supply_of_the_cell_fails``,
+       ``test_every_supply_of_the_driver_counts``)
+   * - 3
+     - The lone bits had a clock offset of their own. At tt and 2.0 pF they
+       needed 3.459 ns against 3.337 ns for the periodic bits.
+     - CLK rises once every bit at one bisected offset that must capture
+       every bit. ``make bench`` was rerun with it.
+     - ``tests/test_bench.py``
+       (``test_one_clock_edge_for_every_bit_at_one_offset``,
+       ``test_one_bisection_judges_every_bit``); ``runs/bench/pdiff_*.md``
+   * - 4
+     - The energy's name did not say what it counts.
+     - Every table, plot label, ``runs/bench/hand_energy.md`` and
+       ``doc/bench.rst`` call it the energy of one rise and one fall, the
+       review's full switching.
+     - ``tests/test_tables.py``
+       (``test_energy_is_named_as_one_rise_and_one_fall``)
+   * - 5
+     - The nets of lsrx_slc_1 fed from A through MP3 (``nb``, ``mn1_1`` to
+       ``mn1_3``) were left out of the hand energy.
+     - They are left free while the receiver's input is ramped, so their
+       charge counts in the driver's hand energy. A swinging net that
+       neither a supply nor a data input charges stops the measurement.
+     - ``tests/test_measure.py``
+       (``test_nets_fed_from_the_receiver_input_move_with_its_ramp``,
+       ``test_a_swinging_net_with_no_supply_and_no_input_fails``);
+       ``runs/bench/hand_energy.md``
+   * - 6
+     - The test of the clocked deck built one load, so a generator that
+       bisected only before the first load passed it.
+     - The test builds two loads and checks that each bisection comes after
+       its load's parameters and before its waveforms are written.
+     - ``tests/test_bench.py``
+       (``test_clocked_deck_bisects_each_load_before_its_run``)
+   * - 7
+     - The review table called finding 3 covered, yet taking the least
+       clock offset instead of the greatest passed every test.
+     - Synthetic clocked runs with one copy's CLK 0.2 ns later than the
+       other's, in both orders, and a bit that settles just before and just
+       after the next clock edge.
+     - ``tests/test_measure.py``
+       (``test_clock_offset_is_the_later_copy_in_both_orders``,
+       ``test_a_clocked_bit_counts_only_if_it_settles_before_the_next_clock``)
+   * - 8
+     - ``runs/ci_time.md`` gave lclayout times of one run under the heading
+       of another.
+     - Each time names its run.
+     - reading of ``runs/ci_time.md``
+   * - 9
+     - The energy and capacitance tests could not fail, because
+       ``pytest.approx`` adds an absolute tolerance of 1e-12. With the hand
+       energy divided by the swing, the lv driver read 1027 fJ against a
+       measured 112 fJ and its test passed.
+     - Every such comparison is in fJ and fF or has ``abs=0``, and each
+       test was run once with its figure doubled or divided, and failed.
+     - ``tests/test_bench_sim.py``, ``tests/test_measure.py``
+       (``test_hand_energy_is_ctot_vdd_vs_for_each_rise``)
+   * - 10
+     - Four single-operator changes to ``measure.py`` survived every test:
+       the far-end change between periods with a sum, the hand-energy
+       window's end or start moved, and the lone bits' slots.
+     - A test for each. The random draw that found them is a score for a
+       review, not a gate, and stays out of CI.
+     - ``tests/test_measure.py`` (``test_the_periodic_part_repeats``,
+       ``test_a_drift_between_periods_shows``,
+       ``test_hand_charges_take_the_last_period``,
+       ``test_first_bits_need_the_bit_after_the_lone_bit``)
+   * - 11
+     - ``tables.working()`` counted any swing above 0 as an open eye.
+     - A pair works where every bit is received and its eye is at least the
+       least swing of its swing row in signoff.
+     - ``tests/test_tables.py``
+       (``test_working_needs_every_bit_and_the_swing_of_its_row``,
+       ``test_swing_floor_is_the_swing_row_of_each_pair``)
+   * - 12
+     - ``pair_table`` paired results with sg13g2_buf_4 by order, not by
+       load.
+     - Results are paired by load, and a load without a reference fails.
+     - ``tests/test_tables.py``
+       (``test_references_are_paired_by_load_in_either_order``)
+   * - 13
+     - ``extract()`` checked only that the netlists existed, in a folder
+       that ``make bench`` reuses.
+     - Old netlists are removed before the run, and each new one must hold
+       its cell's subcircuit.
+     - ``tests/test_extract.py``
+   * - 14
+     - ``measure.py`` took names back from ``bench.py``, which imported it.
+     - The benchmark's definition is one module, ``nimbleswing/benchmark.py``,
+       that the deck writer, the measurements and the tables read.
+     - ``tests/test_imports.py``

@@ -98,19 +98,14 @@ def clock_edges(clocked=True):
     """(slot, offset parameter or fixed fraction of a bit, high time in bits) of each CLK rise."""
     if not clocked:
         return []
-    # slot 0 sets the latch to the idle level, and the slot before the periodic
-    # part has no edge, so that the two offsets never bring edges closer than a bit
-    edges = [(0, 0.125, 0.125)]
-    edges += [(slot, "toff_l", 0.5) for slot in range(LONE, PERIODIC - 1)]
-    edges += [(slot, "toff_p", 0.5) for slot in range(PERIODIC, PERIODIC + 2 * PERIODS)]
-    return edges
+    # a short pulse in slot 0 sets the latch to the idle level, then one edge
+    # a bit at the same offset from every data edge, as a real clock gives
+    return [(0, 0.125, 0.125)] + [(slot, "toff", 0.5) for slot in range(LONE, SLOTS - 1)]
 
 
 def checks():
-    """(name, copy, slot, region) of each bit that the clock bisection tests."""
-    regions = [("l", LONE), ("l", LONE + 1)]
-    regions += [("p", slot) for slot in range(PERIODIC, PERIODIC + 2 * PERIODS)]
-    return [(f"c{copy}{slot}", copy, slot, region) for copy in COPIES for region, slot in regions]
+    """(name, copy, slot) of each bit that the clock bisection tests: every clocked bit of both copies."""
+    return [(f"c{copy}{slot}", copy, slot) for copy in COPIES for slot in range(LONE, SLOTS - 1)]
 
 
 # ports

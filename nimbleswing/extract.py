@@ -1,6 +1,7 @@
 """Extracted netlists from `signoff extract`, each run in a folder of its own."""
 
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -33,14 +34,25 @@ def extract(cells, work, layout="build/gds/{cell}.gds", schematic="cells/{cell}/
         f"cells = {json.dumps(ours)}\n"
         f'layout = "{_absolute(layout)}"\n'
         f'schematic = "{_absolute(schematic)}"\n')
+    # a netlist left by an earlier run in a reused folder must not pass for this one
+    paths = {cell: work / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
     done = subprocess.run([signoff, "extract", "signoff/extract.toml", *cells], cwd=work,
                           capture_output=True, text=True, timeout=timeout)
-    paths = {cell: work / "build" / "extracted" / f"{cell}.spice" for cell in cells}
-    missing = [cell for cell, path in paths.items() if not path.is_file()]
+    missing = [cell for cell, path in paths.items() if not _defines(path, cell)]
     if done.returncode != 0 or missing:
         raise ExtractError(f"signoff extract failed for {missing or cells} in {work}:\n"
                            f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return paths
+
+
+def _defines(path, cell):
+    """True when PATH is a netlist that holds a .subckt of CELL."""
+    if not path.is_file():
+        return False
+    pattern = rf"^\.subckt\s+{re.escape(cell)}\s"
+    return re.search(pattern, path.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE) is not None
 
 
 def _absolute(pattern):

@@ -133,7 +133,7 @@ class Result:
     static: dict
     by_supply: dict
     peak: dict
-    offset: dict = field(default_factory=dict)
+    offset: float = None
 
     def _bits(self, slots):
         return [bit for bit in self.bits if bit.slot in slots]
@@ -166,10 +166,11 @@ class Result:
         return found[0]
 
 
-def cell_supplies(waves, role):
-    """Supply names of the driver (role 'd') or the receiver ('r'), such as dvdd and dvddl."""
-    prefix = f"i(vl_{role}"
-    return sorted(name[len("i(vl_"):-1] for name in waves.columns if name.startswith(prefix))
+def cell_supplies(pair, role, pdk_root=None):
+    """Supply names of the driver (role 'd') or the receiver ('r') from its ports, such as dvdd and dvddl."""
+    cell = pair.driver if role == "d" else pair.receiver
+    return [f"{role}{port.lower()}" for port in benchmark.ports(cell, pdk_root)
+            if port.upper() in benchmark.SUPPLY_PARAMS]
 
 
 def measure_run(waves, pair, load_pf):
@@ -242,9 +243,9 @@ def measure_run(waves, pair, load_pf):
     energy, static, by_supply, peak = {}, {}, {}, {}
     roles = {"driver": "d"} | ({"receiver": "r"} if receiver else {})
     for cell_role, role in roles.items():
-        supplies = cell_supplies(waves, role)
+        supplies = cell_supplies(pair, role)
         if not supplies:
-            raise MeasureError(f"no supply of the {cell_role} in the run")
+            raise MeasureError(f"the {cell_role} {pair.cells[0] if role == 'd' else pair.receiver} has no supply port")
         power = {copy: sum(-float(waves[f"v({copy}_{name})"][0] * waves[f"i(v{copy}_{name})"][0])
                            for name in supplies) for copy in benchmark.COPIES}
         static[cell_role] = sum(power.values()) / len(power)
@@ -257,11 +258,10 @@ def measure_run(waves, pair, load_pf):
         energy[cell_role] = drawn - static[cell_role] * (window[1] - window[0])
         peak[cell_role] = max(float(np.max(np.abs(waves[f"i(v{copy}_{role}vdd)"]))) for copy in benchmark.COPIES)
 
-    offset = {}
+    # one clock for every bit, so the offset is the latest over both starts
+    offset = None
     if clocked:
-        for region, slots_of in (("periodic", benchmark.periodic_slots()), ("lone", (benchmark.LONE,))):
-            found = [bit.clock - bit.start for bit in bits if bit.slot in slots_of and bit.edge]
-            offset[region] = max(found) if found else None
+        offset = max(bit.clock - bit.start for bit in bits if bit.edge)
     return Result(pair.name, load_pf, tbit, vdd, bits, eye(highs, lows), repeat, energy, static,
                   by_supply, peak, offset)
 
@@ -349,18 +349,21 @@ class Charge:
         return self.ctot * self.volts * self.swing * self.rises
 
 
-def charging_supply(net, body, inputs):
-    """The one supply that reaches NET through transistor channels, or None.
+DATA_INPUTS = ("A", "D")
 
-    The search stops at supplies, ground and the cell's inputs, whose charge
-    comes from elsewhere.
-    """
+
+def _channels(body):
     edges = {}
     for kind, nodes, _ in benchmark.devices(body):
         if kind == "mos":
             drain, _, source, _ = (node.upper() for node in nodes)
             edges.setdefault(drain, set()).add(source)
             edges.setdefault(source, set()).add(drain)
+    return edges
+
+
+def _ends(net, edges, inputs):
+    """Supplies, ground and inputs that a walk along channels from NET meets first."""
     stops = {*SUPPLIES, "VSS", "0", *(name.upper() for name in inputs)}
     seen, todo, reached = {net.upper()}, [net.upper()], set()
     while todo:
@@ -368,13 +371,50 @@ def charging_supply(net, body, inputs):
             if other in seen:
                 continue
             seen.add(other)
-            if other in SUPPLIES:
+            if other in stops:
                 reached.add(other)
-            elif other not in stops:
+            else:
                 todo.append(other)
+    return reached
+
+
+def charging_supply(net, body, inputs):
+    """The one supply that reaches NET through transistor channels, or None.
+
+    The search stops at supplies, ground and the cell's inputs, whose charge
+    comes from elsewhere.
+    """
+    reached = _ends(net, _channels(body), inputs) & set(SUPPLIES)
     if len(reached) > 1:
         raise MeasureError(f"{net} is charged from {sorted(reached)}")
     return reached.pop() if reached else None
+
+
+def input_fed(body, inputs):
+    """Nets (upper case) that no supply reaches but a data input does, through channels.
+
+    The driver charges these through the receiver's input, so they move
+    with its ramp and count in the driver's hand energy.
+    """
+    edges = _channels(body)
+    data = {name.upper() for name in inputs if name.upper() in DATA_INPUTS}
+    stops = {*SUPPLIES, "VSS", "0", *(name.upper() for name in inputs)}
+    found = set()
+    for net in edges:
+        if net in stops:
+            continue
+        reached = _ends(net, edges, inputs)
+        if reached & data and not reached & set(SUPPLIES):
+            found.add(net)
+    return found
+
+
+def check_counted(nets, body, inputs):
+    """Fail for a net that neither a supply nor a data input charges, since no figure would count it."""
+    fed = input_fed(body, inputs)
+    lost = [net for net in nets if charging_supply(net, body, inputs) is None and net.upper() not in fed]
+    if lost:
+        raise MeasureError(f"no supply or data input charges {lost}")
 
 
 def rising_crossings(values, low, high):
@@ -426,8 +466,11 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
         outputs = [port.upper() for port in ports if port.upper() in ("Y", "X", "Q")]
         for net in [*benchmark.inner_nets(cell, pdk_root), *outputs]:
             low, high, rises = span(nodes["l"][net])
+            if high - low < 0.01 * result.vdd:
+                continue
+            check_counted([net], body, inputs)
             supply = charging_supply(net, body, inputs)
-            if supply is None or high - low < 0.01 * result.vdd:
+            if supply is None:
                 continue
             volts = float(waves[nodes["l"][supply]][0])
             charge = Charge(role, net, supply, volts, high - low, rises)
@@ -449,9 +492,13 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
             low, high, rises = span("v(l_far)")
             far = Charge(role, "far end", supply, volts, high - low, rises)
             if pair.receiver:
+                rx_ports, rx_body = library[pair.receiver]
                 rx_nodes = {copy: cell_nodes(pair, "r", copy, pdk_root) for copy in benchmark.COPIES}
-                rx_input = next(p.upper() for p in library[pair.receiver][0] if p.upper() in ("A", "D"))
-                far.ramps = [benchmark.Ramp(pair.receiver, rx_input, low, high, _held(waves, rx_nodes, rx_input))]
+                rx_input = next(p.upper() for p in rx_ports if p.upper() in DATA_INPUTS)
+                free = input_fed(rx_body, [p for p in rx_ports if p.upper() in ("A", "D", "CLK")])
+                held = tuple((node, volts) for node, volts in _held(waves, rx_nodes, rx_input)
+                             if node.upper() not in free)
+                far.ramps = [benchmark.Ramp(pair.receiver, rx_input, low, high, held)]
             else:
                 inverter = {copy: {"A": f"v({copy}_far)", "Y": f"v({copy}_out)", "VDD": f"v({copy}_vout)"}
                             for copy in benchmark.COPIES}

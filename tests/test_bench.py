@@ -9,8 +9,8 @@ from nimbleswing import bench, benchmark
 def test_bit_time_follows_the_wire():
     assert benchmark.bit_time(0.5e-12) == 5e-9
     assert benchmark.bit_time(1.0e-12) == 5e-9
-    assert benchmark.bit_time(2.0e-12) == pytest.approx(15.65e-9, rel=1e-3)
-    assert benchmark.bit_time(3.0e-12) == pytest.approx(35.2e-9, rel=1e-3)
+    assert benchmark.bit_time(2.0e-12) == pytest.approx(15.65e-9, rel=1e-3, abs=0)
+    assert benchmark.bit_time(3.0e-12) == pytest.approx(35.2e-9, rel=1e-3, abs=0)
 
 
 def test_bit_time_just_past_the_shortest_bit():
@@ -21,8 +21,8 @@ def test_bit_time_just_past_the_shortest_bit():
 
 
 def test_wire_spans_the_plan():
-    assert benchmark.wire(0.5e-12) == pytest.approx((2.174, 652.2), rel=1e-3)
-    assert benchmark.wire(3.0e-12) == pytest.approx((13.04, 3913), rel=1e-3)
+    assert benchmark.wire(0.5e-12) == pytest.approx((2.174, 652.2), rel=1e-3, abs=0)
+    assert benchmark.wire(3.0e-12) == pytest.approx((13.04, 3913), rel=1e-3, abs=0)
 
 
 def test_pattern_of_both_starts():
@@ -33,24 +33,33 @@ def test_pattern_of_both_starts():
     assert benchmark.pattern(1) == [1 - bit for bit in low]
 
 
-def _times(pwl, tbit, toff_l, toff_p):
+def _times(pwl, tbit, toff):
     fields = re.findall(r"\{([^}]*)\}\s+(\S+)", pwl)
-    names = {"tbit": tbit, "toff_l": toff_l, "toff_p": toff_p}
+    names = {"tbit": tbit, "toff": toff}
     return [eval(expression, {}, names) for expression, _ in fields]
 
 
-@pytest.mark.parametrize("toff_l,toff_p", [(1e-12, 1e-12), (1.0, 1.0), (1.0, 1e-12), (1e-12, 1.0)])
-def test_clock_times_rise_for_every_offset(toff_l, toff_p):
+@pytest.mark.parametrize("toff", [1e-12, 0.5, 1.0])
+def test_clock_times_rise_for_every_offset(toff):
     # offsets are given as fractions of the bit and span the bisection's range
     for tbit in (5e-9, 35.2e-9):
-        times = _times(bench._clock_pwl(), tbit, toff_l * tbit, toff_p * tbit)
+        times = _times(bench._clock_pwl(), tbit, toff * tbit)
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
+def test_one_clock_edge_for_every_bit_at_one_offset():
+    edges = benchmark.clock_edges()
+    assert edges[0] == (0, 0.125, 0.125)
+    assert [slot for slot, _, _ in edges[1:]] == list(range(benchmark.LONE, benchmark.SLOTS - 1))
+    assert {offset for _, offset, _ in edges[1:]} == {"toff"}
+    checked = {slot for _, _, slot in benchmark.checks()}
+    assert checked == set(range(benchmark.LONE, benchmark.SLOTS - 1))
+
+
 def test_data_edges_sit_on_slot_boundaries():
-    times = _times(bench._data_pwl(0), 5e-9, 0, 0)
+    times = _times(bench._data_pwl(0), 5e-9, 0)
     middles = [(a + b) / 2 for a, b in zip(times[1::2], times[2::2])]
-    assert middles[0] == pytest.approx(benchmark.LONE * 5e-9)
+    assert middles[0] == pytest.approx(benchmark.LONE * 5e-9, rel=1e-9, abs=0)
     assert all(round(m / 5e-9, 9).is_integer() for m in middles)
 
 
@@ -74,10 +83,23 @@ def test_every_load_runs_in_one_deck():
     assert text.count("set num_threads=1") == 1
 
 
-def test_clocked_deck_bisects_each_load():
+def test_clocked_deck_bisects_each_load_before_its_run():
+    text = bench.deck(benchmark.PAIRS["pdiff"], loads=(1.0, 3.0))
+    starts = [match.start() for match in re.finditer(rf"^repeat {benchmark.BISECT_STEPS}$", text, re.MULTILINE)]
+    loads = [text.index(f"alterparam cw = {load}e-12") for load in (1, 3)]
+    written = [text.index(f"wrdata bench_{tag}.txt") for tag in ("1p0", "3p0")]
+    assert len(starts) == 2
+    assert loads[0] < starts[0] < written[0] < loads[1] < starts[1] < written[1]
+    assert "toff_l" not in text and "toff_p" not in text
+
+
+def test_one_bisection_judges_every_bit():
     text = bench.deck(benchmark.PAIRS["pdiff"], loads=(1.0,))
-    assert text.count(f"repeat {benchmark.BISECT_STEPS}") == 1
-    assert "toff_p" in text and "toff_l" in text
+    verdicts = re.findall(r"^  let caught = (.*)$", text, re.MULTILINE)
+    assert len(verdicts) == 1
+    judged = re.findall(r"\((c[lh]\d+) (?:gt|lt) half\)", verdicts[0])
+    assert sorted(judged) == sorted(name for name, _, _ in benchmark.checks())
+    assert len(judged) == 2 * (benchmark.SLOTS - 1 - benchmark.LONE)
 
 
 def test_a_port_without_a_net_fails():

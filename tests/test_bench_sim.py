@@ -62,13 +62,13 @@ def test_lv_vddl_energy_against_c_vddl_vs(pdiff):
     assert output.supply == "VDDL"
     vddl = TT["params"]["vddl"]
     by_hand = (1.0e-12 + output.ctot + far.ctot) * vddl * output.swing
-    assert result.by_supply["driver:VDDL"] == pytest.approx(by_hand, rel=0.10)
+    assert result.by_supply["driver:VDDL"] == pytest.approx(by_hand, rel=0.10, abs=0)
 
 
 def test_hand_energy_of_both_cells_within_a_fifth(pdiff):
     result, _, hand = pdiff
-    assert hand["d"] == pytest.approx(result.energy["driver"], rel=0.2)
-    assert hand["r"] == pytest.approx(result.energy["receiver"], rel=0.2)
+    assert hand["d"] == pytest.approx(result.energy["driver"], rel=0.2, abs=0)
+    assert hand["r"] == pytest.approx(result.energy["receiver"], rel=0.2, abs=0)
 
 
 def _liberty_delays(cell, arc):
@@ -95,7 +95,7 @@ def test_buf4_delay_against_an_elmore_estimate(buf4):
         start, slope = _liberty_delays("sg13g2_buf_4", arc)
         hand[edge] = (start + slope * 1.0e-12 + wire + _liberty_delays("sg13g2_inv_1", inverter_in)[0]
                       + _liberty_delays("sg13g2_inv_1", inverter_out)[0])
-        assert result.edge_delay("l", edge) == pytest.approx(hand[edge], rel=0.3)
+        assert result.edge_delay("l", edge) == pytest.approx(hand[edge], rel=0.3, abs=0)
     measured = result.edge_delay("l", "rise") - result.edge_delay("l", "fall")
     assert measured * (hand["rise"] - hand["fall"]) > 0
 
@@ -109,7 +109,7 @@ def test_buf4_peak_current_against_its_on_current(buf4, tmp_path):
         ".control\nop\nlet ion = -i(vs)\nprint ion\n.endc\n.end\n")
     on_current = _ngspice(tmp_path, "ion.sp")["ion"]
     _, result = buf4
-    assert result.peak["driver"] == pytest.approx(on_current, rel=0.2)
+    assert result.peak["driver"] == pytest.approx(on_current, rel=0.2, abs=0)
 
 
 def test_rise_and_fall_against_a_swapped_polarity_run(buf4):
@@ -119,8 +119,8 @@ def test_rise_and_fall_against_a_swapped_polarity_run(buf4):
     rise, fall = result.edge_delay("l", "rise"), result.edge_delay("l", "fall")
     # the edges differ by more than the tolerance, so a swap would show
     assert abs(rise - fall) > 0.1 * min(rise, fall)
-    assert second["a_rise"] == pytest.approx(rise, rel=0.03)
-    assert second["a_fall"] == pytest.approx(fall, rel=0.03)
+    assert second["a_rise"] == pytest.approx(rise, rel=0.03, abs=0)
+    assert second["a_fall"] == pytest.approx(fall, rel=0.03, abs=0)
 
 
 def test_first_bit_and_swing_against_a_second_run(buf4):
@@ -129,9 +129,9 @@ def test_first_bit_and_swing_against_a_second_run(buf4):
     second = _ngspice(folder, "swapped.sp")
     lone_fall = next(bit for bit in result.bits if bit.copy == "h" and bit.slot == benchmark.LONE)
     assert lone_fall.edge == "fall"
-    assert second["first_fall"] == pytest.approx(lone_fall.delay, rel=0.03)
+    assert second["first_fall"] == pytest.approx(lone_fall.delay, rel=0.03, abs=0)
     eye = min(second["high_1"], second["high_2"]) - max(second["low_1"], second["low_2"])
-    assert result.swing == pytest.approx(eye, rel=0.02)
+    assert result.swing == pytest.approx(eye, rel=0.02, abs=0)
 
 
 def test_static_power_against_an_operating_point(netlists, pdiff, tmp_path):
@@ -148,4 +148,4 @@ def test_static_power_against_an_operating_point(netlists, pdiff, tmp_path):
     (tmp_path / "leak.sp").write_text("\n".join(rows))
     leak = _ngspice(tmp_path, "leak.sp")["leak"]
     assert leak > 0
-    assert result.static["driver"] == pytest.approx(leak, rel=0.05)
+    assert result.static["driver"] == pytest.approx(leak, rel=0.05, abs=0)

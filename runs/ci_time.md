@@ -66,7 +66,8 @@ Commit acb31d1, each cell alone on one core, from the project's root:
 | lsrx_pdiff_1 | 73.6 s | 0.5 s | 23.2 s | clean |
 
 lclayout's time moves with the load on the machine: the same cells took
-30 s and 58 s in the CI run above, and 27 s and 50 s on an idle machine
-before the commit. All of it is routing, since the placements are read
-from the committed files. The placement of lsrx_pdiff_1 itself
+31 s and 49 s in the CI run of bf7e762 above, 30 s and 58 s in the 2-core
+CI run of acb31d1, and 27 s and 50 s on an idle machine before acb31d1.
+All of it is routing, since the placements are read from the committed
+files. The placement of lsrx_pdiff_1 itself
 (`tech/place_in_parts.py`, about 70 s) is not part of CI.
