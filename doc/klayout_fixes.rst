@@ -4,7 +4,7 @@ Finishing fixes
 lclayout 0.0.18 draws transistors, poly, contacts, Metal1 and Metal2 wiring
 and a pair of rails as wide as its own placement. Everything else that the
 kit's rules and the row template need is added or repaired by
-``tech/finish.py`` with klayout.db. Each case below names the rule that
+``nimbleswing.finish`` with klayout.db. Each case below names the rule that
 forces it. ``tests/test_finish.py`` holds a case on each side of every
 limit that finish.py applies.
 
@@ -132,7 +132,7 @@ and routes.
   placements. lsrx_slc_1 did not route within 1000 iterations with its old
   placement, so it has a placement set column by column (``doc/layout.rst``).
 * lsrx_pdiff_1 is placed in two groups, amplifier and latch, by
-  ``tech/place_in_parts.py``, with spare empty columns, and lclayout routes
+  ``nimbleswing.placement``, with spare empty columns, and lclayout routes
   the joined placement as one cell (``doc/layout.rst``). The issue that
   asked for it named sub-cells joined by finish.py instead. Such a join was
   written and tried on two copies of the routed latch, and it found no free

@@ -11,10 +11,10 @@ gate pitch) becomes a series stack of equal segments in every finger, with
 internal nets named after the device (``mn1_1``, ``mn1_2``). The same fingers go into the CDL schematic and into
 lclayout's netlist, so neither is read back from the layout.
 
-lclayout 0.0.18 then places and routes the fingers, and ``tech/finish.py``
-adds the row template and repairs what lclayout cannot express
-(``doc/klayout_fixes.rst``). The LEF and the Verilog model are written from
-the finished GDS.
+lclayout 0.0.18 then places and routes the fingers, and
+``nimbleswing.finish`` adds the row template and repairs what lclayout
+cannot express (``doc/klayout_fixes.rst``). The LEF and the Verilog model
+are written from the finished GDS.
 
 Repeatable output
 -----------------
@@ -88,7 +88,7 @@ and two were stopped unrouted after about 290 and 600. The amplifier alone,
 iterations. Routing came once the placement had spare empty columns, each
 of which adds a free Metal1 and Metal2 track across the rows.
 
-``tech/place_in_parts.py`` therefore places the cell in two groups, the
+``nimbleswing.placement`` therefore places the cell in two groups, the
 amplifier with its clock inverter and the latch with the output inverter
 (the ``parts`` of the topology in ``nimbleswing/cells.py``). Each group goes
 through lclayout's SMT placer on its own, with the cell's seed and one
@@ -99,7 +99,7 @@ writes the cell's ``placement.json``. lclayout routes that placement whole
 in about a minute, and the cell is 12.00 um wide, within the 13.92 um of
 sg13g2_dfrbp_1. The script takes about 70 s:
 
-    .venv/bin/python tech/place_in_parts.py lsrx_pdiff_1
+    .venv/bin/python -m nimbleswing.placement lsrx_pdiff_1
 
 Of the other spare-column choices tried with the same group placements,
 columns 1 and 5 with a gap of two (one column narrower) also routed, in

@@ -26,7 +26,7 @@ class Topology:
     # extra supplies, each drawn as a vertical Metal2 pin
     supplies: tuple = ()
     clock: str = ""
-    # groups placed apart by tech/place_in_parts.py: (name, device names)
+    # groups placed apart by nimbleswing.placement: (name, device names)
     parts: tuple = ()
 
 

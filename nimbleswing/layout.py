@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, netlist, views
+from . import ROOT, finish, netlist, views
 from .cells import TOPOLOGIES
 
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
@@ -73,9 +73,6 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
     raw = work / f"{cell}.gds"
     if result.returncode != 0 or not raw.is_file():
         raise LayoutError(f"{cell}: lclayout failed (exit {result.returncode}), see {work / 'lclayout.log'}")
-
-    sys.path.insert(0, str(ROOT / "tech"))
-    import finish
 
     start = time.perf_counter()
     topology = TOPOLOGIES[cell]

@@ -1,12 +1,11 @@
 """Width vectors to transistor netlists: the CDL schematic and lclayout's input."""
 
-import importlib.util
 import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, load_module
 from .cells import TOPOLOGIES
 
 GRID_UM = 0.005
@@ -32,11 +31,7 @@ class Finger:
 
 
 def load_tech(path=None):
-    path = Path(path or ROOT / "tech" / "sg13g2_lclayout.py")
-    spec = importlib.util.spec_from_file_location("sg13g2_lclayout", path)
-    tech = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(tech)
-    return tech
+    return load_module(path or ROOT / "tech" / "sg13g2_lclayout.py")
 
 
 def finger_limits(tech=None):

@@ -25,8 +25,8 @@ metal2 = (10, 0)
 metal2_pin = (10, 2)
 metal2_label = (10, 25)
 
-# Wells, implants and the boundary come from tech/finish.py, so lclayout's
-# own wells and abutment box are not written.
+# Wells, implants and the boundary come from nimbleswing/finish.py, so
+# lclayout's own wells and abutment box are not written.
 output_map = {
     l_ndiffusion: activ,
     l_pdiffusion: activ,

@@ -3,6 +3,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+# pitch_search and sg13g2_rules
 sys.path.insert(0, str(ROOT / "tech"))
 
 from concurrent.futures import ThreadPoolExecutor

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-import finish
+from nimbleswing import finish
 
 KEEP_NONE = db.Region()
 

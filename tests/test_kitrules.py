@@ -81,7 +81,7 @@ def test_technology_file_takes_its_values_from_the_rules():
 
 
 def test_gate_pitch_is_the_kits_measured_one():
-    import finish
+    from nimbleswing import finish
     from nimbleswing.netlist import load_tech
 
     assert load_tech().unit_cell_width == finish.load_template()["gate_pitch"]

@@ -6,13 +6,12 @@ doc/klayout_fixes.rst.
 
 import argparse
 import tomllib
-from pathlib import Path
 
 import klayout.db as db
 
-from sg13g2_rules import RULES
+from . import ROOT, load_module
 
-HERE = Path(__file__).resolve().parent
+RULES = load_module(ROOT / "tech" / "sg13g2_rules.py").RULES
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -63,7 +62,7 @@ def _snap_out(box):
                   -(-box.right // GRID) * GRID, -(-box.top // GRID) * GRID)
 
 
-def load_template(path=HERE / "template.toml"):
+def load_template(path=ROOT / "tech" / "template.toml"):
     with open(path, "rb") as handle:
         return tomllib.load(handle)
 

@@ -9,7 +9,7 @@ full-swing `sg13g2_buf` line. The cells sit in the 3.78 um rows of
 Each cell is generated from a width vector: `nimbleswing.netlist` writes the
 CDL schematic and the lclayout netlist, lclayout 0.0.18 places and routes
 the transistors at the kit's 0.51 um gate pitch with `tech/sg13g2_lclayout.py`,
-and `tech/finish.py` adds the row template with klayout.db. The LEF is
+and `nimbleswing.finish` adds the row template with klayout.db. The LEF is
 written from the finished GDS.
 
 ## Cells
@@ -62,8 +62,8 @@ lsrx_slc_1 receives no bit at any load or corner (`cells/lsrx_slc_1/rating.md`).
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, LEF and Verilog writers, kit rule comparison, extraction, benchmark decks, measurements and tables |
-| tech/ | lclayout technology file, kit rule values, row template and its measuring script, finish.py, gate pitch search, placement in groups |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, extraction, benchmark decks, measurements and tables |
+| tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
 | lef/ | committed LEF, equal to the rebuilt one |

@@ -69,4 +69,4 @@ lclayout's time moves with the load on the machine: the same cells took
 30 s and 58 s in the CI run above, and 27 s and 50 s on an idle machine
 before the commit. All of it is routing, since the placements are read
 from the committed files. The placement of lsrx_pdiff_1 itself
-(`tech/place_in_parts.py`, about 70 s) is not part of CI.
+(`nimbleswing.placement`, about 70 s) is not part of CI.
