@@ -62,7 +62,7 @@ lsrx_slc_1 receives no bit at any load or corner (`cells/lsrx_slc_1/rating.md`).
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, extraction, benchmark decks, measurements and tables |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
