@@ -52,11 +52,14 @@ line, the pattern, the clock bisection of the pseudodifferential receiver and
 how every figure is taken. The same decks run in signoff as the `ssdlc` and
 `pdiff` benches of `signoff/lowswing.toml`.
 
-In the run recorded in `runs/bench/`, lsdrv_lv_2 with lsrx_pdiff_1 receives
-every bit at every load from 0.5 pF to 3.0 pF at tt, ss and ss_cold. At 1.0 pF
-and tt the pair draws 0.152 of sg13g2_buf_4's energy, inside the plan's budget
-of 1/6, with a delay of 1.75 ns against buf_4's 1.53 ns. lsdrv_ssd_2 with
-lsrx_slc_1 receives no bit at any load or corner (`cells/lsrx_slc_1/rating.md`).
+In the run recorded in `runs/bench/` (`make bench JOBS=8` at 5feeaa4),
+lsdrv_lv_2 with lsrx_pdiff_1 receives every bit at every load from 0.5 pF
+to 3.0 pF at tt, ss and ss_cold, with CLK rising once every bit at one
+bisected offset for the lone bits and the periodic part alike. At 1.0 pF and
+tt the pair draws 0.152 of sg13g2_buf_4's energy of one rise and one fall,
+inside the plan's budget of 1/6, with a delay of 1.75 ns against buf_4's
+1.53 ns. lsdrv_ssd_2 with lsrx_slc_1 receives no bit at any load or corner
+(`cells/lsrx_slc_1/rating.md`), so its energy budget is not judged.
 
 ## Layout
 
