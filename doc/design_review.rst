@@ -201,8 +201,8 @@ Review of the benchmark's code after the first four cells
 
 After the benchmark landed, its code, tests and reports were read again.
 Each case below was shown by a change or a run, and each now has a test
-that failed on the code before the repair (the closing note of the repair
-names the runs).
+that failed on the code before the repair, or on that code planted back
+into the repaired tree (``runs/bench_review.md`` lists the runs).
 
 .. list-table::
    :header-rows: 1

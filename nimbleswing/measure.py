@@ -245,7 +245,7 @@ def measure_run(waves, pair, load_pf):
     for cell_role, role in roles.items():
         supplies = cell_supplies(pair, role)
         if not supplies:
-            raise MeasureError(f"the {cell_role} {pair.cells[0] if role == 'd' else pair.receiver} has no supply port")
+            raise MeasureError(f"the {cell_role} of {pair.name} has no supply port")
         power = {copy: sum(-float(waves[f"v({copy}_{name})"][0] * waves[f"i(v{copy}_{name})"][0])
                            for name in supplies) for copy in benchmark.COPIES}
         static[cell_role] = sum(power.values()) / len(power)
