@@ -51,6 +51,30 @@ spec check fits its share of 10.
 (267 s at 2991592), most of it the three pdiff runs of 6 loads with 8
 transients each.
 
+## Run after the benchmark repair
+
+Commit 4ee9b7e, with one clock offset for every bit of the pdiff deck, was
+cloned afresh with a copy of shared/ beside it and run with an empty HOME
+and CI=true, not pinned to cores, on the 8-core machine with nothing else
+running:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run < /dev/null
+
+| figure | value |
+|---|---|
+| wall time | 11.0 minutes, of which `make check` took 662 s |
+| CPU time | user 1292 s, sys 22 s: 21.9 core-minutes |
+| pytest | 225 s, 186 tests passed |
+| cell rebuild, two at a time | lclayout 43 s (lsdrv_lv_2), 14 s (lsdrv_ssd_2), 64 s (lsrx_pdiff_1), 42 s (lsrx_slc_1) |
+| signoff's spec check | 252 s |
+| largest resident set | 0.41 GB |
+| exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
+
+The job averaged 198% of one core, because the cells build two at a time
+and every ngspice run has one thread, so its wall time is close to that of
+a 2-core run. pytest took 225 s against 187 s in the run of bf7e762, and is
+still over its share of 5 core-minutes.
+
 ## Build and DRC of lsdrv_lv_2 and lsrx_pdiff_1
 
 Commit acb31d1, each cell alone on one core, from the project's root:
