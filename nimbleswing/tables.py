@@ -187,6 +187,7 @@ def plot(pair, corner, results, references, path):
     import matplotlib.pyplot as plt
 
     loads = [result.load_pf for result in results]
+    references = [reference for _, reference in by_load(results, references)]
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
     delays = [result.delay * 1e9 if result.delay is not None else float("nan") for result in results]
     left.plot(loads, delays, "o-", label=f"{pair.driver} + {pair.receiver}")

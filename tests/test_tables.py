@@ -79,6 +79,16 @@ def test_references_are_paired_by_load_in_either_order():
         _table(pair, results, references[:1])
 
 
+def test_plot_pairs_references_by_load(tmp_path):
+    pair = benchmark.PAIRS["pdiff"]
+    results = [_result(pair, 0.5), _result(pair, 3.0)]
+    references = [_result(benchmark.BUF4, 3.0), _result(benchmark.BUF4, 0.5)]
+    tables.plot(pair, "tt", results, references, tmp_path / "ordered.png")
+    assert (tmp_path / "ordered.png").stat().st_size > 0
+    with pytest.raises(tables.TableError):
+        tables.plot(pair, "tt", results, references[:1], tmp_path / "short.png")
+
+
 def test_energy_is_named_as_one_rise_and_one_fall():
     pair = benchmark.PAIRS["pdiff"]
     text = _table(pair, [_result(pair, 1.0)], [_result(benchmark.BUF4, 1.0)])
