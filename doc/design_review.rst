@@ -303,9 +303,11 @@ into the repaired tree (``runs/bench_review.md`` lists the runs).
    * - 12
      - ``pair_table`` paired results with sg13g2_buf_4 by order, not by
        load.
-     - Results are paired by load, and a load without a reference fails.
+     - Results are paired by load in the tables and the plots, and a load
+       without a reference fails.
      - ``tests/test_tables.py``
-       (``test_references_are_paired_by_load_in_either_order``)
+       (``test_references_are_paired_by_load_in_either_order``,
+       ``test_plot_pairs_references_by_load``)
    * - 13
      - ``extract()`` checked only that the netlists existed, in a folder
        that ``make bench`` reuses.
