@@ -105,7 +105,8 @@ def clock_edges(clocked=True):
 
 def checks():
     """(name, copy, slot) of each bit that the clock bisection tests: every clocked bit of both copies."""
-    return [(f"c{copy}{slot}", copy, slot) for copy in COPIES for slot in range(LONE, SLOTS - 1)]
+    clocked = [slot for slot, offset, _ in clock_edges() if offset == "toff"]
+    return [(f"c{copy}{slot}", copy, slot) for copy in COPIES for slot in clocked]
 
 
 # ports

@@ -350,6 +350,7 @@ class Charge:
 
 
 DATA_INPUTS = ("A", "D")
+INPUTS = (*DATA_INPUTS, "CLK")
 
 
 def _channels(body):
@@ -462,7 +463,7 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
     for role, cell in roles:
         ports, body = library[cell]
         nodes = {copy: cell_nodes(pair, role, copy, pdk_root) for copy in benchmark.COPIES}
-        inputs = [port for port in ports if port.upper() in ("A", "D", "CLK")]
+        inputs = [port for port in ports if port.upper() in INPUTS]
         outputs = [port.upper() for port in ports if port.upper() in ("Y", "X", "Q")]
         for net in [*benchmark.inner_nets(cell, pdk_root), *outputs]:
             low, high, rises = span(nodes["l"][net])
@@ -495,7 +496,7 @@ def hand_charges(waves, pair, result, library, pdk_root=None):
                 rx_ports, rx_body = library[pair.receiver]
                 rx_nodes = {copy: cell_nodes(pair, "r", copy, pdk_root) for copy in benchmark.COPIES}
                 rx_input = next(p.upper() for p in rx_ports if p.upper() in DATA_INPUTS)
-                free = input_fed(rx_body, [p for p in rx_ports if p.upper() in ("A", "D", "CLK")])
+                free = input_fed(rx_body, [p for p in rx_ports if p.upper() in INPUTS])
                 held = tuple((node, volts) for node, volts in _held(waves, rx_nodes, rx_input)
                              if node.upper() not in free)
                 far.ramps = [benchmark.Ramp(pair.receiver, rx_input, low, high, held)]
