@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv cells decks views bench test signoff pending check clean
+.PHONY: all venv cells decks views bench study test signoff pending check clean
 
 all: cells
 
@@ -29,6 +29,10 @@ decks: venv
 # the review's benchmark on extracted netlists at tt, ss and ss_cold into runs/bench
 bench: cells
 	$(PYTHON) -m nimbleswing.bench run --jobs $(JOBS)
+
+# the SSDLC pair's DC levels, thresholds and slow-corner bit times into runs/ssdlc
+study: cells
+	$(PYTHON) -m nimbleswing.study --jobs $(JOBS)
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: cells

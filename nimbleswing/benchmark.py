@@ -36,7 +36,7 @@ SUPPLY_PARAMS = {"VDD": "vdd", "VDDL": "vddl", "REF": "vref", "VREFL": "vrefl"}
 # The receivers' state nets and their level while the driver's input idles
 # high. Their DC solution is not unique with the wire between levels, so the
 # DC start holds them at the state that matches the idle input.
-HOLD = {"lsrx_slc_1": {"xb": 0}, "lsrx_pdiff_1": {"lq": 1, "lqb": 0}}
+HOLD = {"lsrx_pdiff_1": {"lq": 1, "lqb": 0}}
 
 # the study corner beside the two of the locked limits file
 STUDY_CORNERS = ({"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40,
@@ -52,6 +52,17 @@ class Pair:
     name: str
     driver: str
     receiver: str = ""
+    loads: tuple = LOADS_PF
+    # (load in pF, bit time in s) where the pair runs slower than bit_time()
+    bits: tuple = ()
+
+    def bit_time(self, load_pf):
+        for load, tbit in self.bits:
+            if abs(load - load_pf) < 1e-9:
+                return tbit
+        if self.bits:
+            raise BenchError(f"{self.name} has no bit time at {load_pf:g} pF")
+        return bit_time(load_pf * 1e-12)
 
     @property
     def clocked(self):
@@ -68,7 +79,14 @@ PAIRS = {
 }
 # sg13g2_buf_4 alone on the same line between the same inverters
 BUF4 = Pair("buf4", REFERENCE)
-DECKS = (*PAIRS.values(), BUF4)
+# The SSDLC pair's rated region: 20 ns of bit per pF of wire and at least
+# 10 ns, the bit times at which the DC study and the ss runs leave margin
+RATED = {
+    "ssdlc_rated": Pair("ssdlc_rated", "lsdrv_ssd_2", "lsrx_slc_1", loads=(0.5, 1.0, 3.0),
+                        bits=((0.5, 10e-9), (1.0, 20e-9), (3.0, 60e-9))),
+}
+DECKS = (*PAIRS.values(), BUF4, *RATED.values())
+BENCHES = {pair.name: pair for pair in DECKS}
 
 
 def wire(cap):

@@ -53,20 +53,17 @@ SSD = Topology(
     ),
 )
 
-# symmetric level converter: pass devices N3 and P3 copy the wire onto the
-# gates of P2 and N2, the weak P1 and N1 finish the swing, and the output
-# inverter restores the polarity so that X follows A
+# level converter of the SSDLC pair: the review's converter without its
+# feedback pair P1, N1 and the pass devices N3, P3 that served it, so the
+# wire drives P2 and N2 directly and the output inverter restores the
+# polarity (X follows A)
 SLC = Topology(
     ports=("A", "X", "VDD", "VSS"),
     inputs=("A",),
     outputs=("X",),
     devices=(
-        _n("MN3", "na", "VDD", "A"),
-        _p("MP3", "nb", "VSS", "A"),
-        _p("MP2", "xb", "na", "VDD"),
-        _n("MN2", "xb", "nb", "VSS"),
-        _p("MP1", "na", "xb", "VDD"),
-        _n("MN1", "nb", "xb", "VSS"),
+        _p("MP2", "xb", "A", "VDD"),
+        _n("MN2", "xb", "A", "VSS"),
         _n("MNX", "X", "xb", "VSS"),
         _p("MPX", "X", "xb", "VDD"),
     ),

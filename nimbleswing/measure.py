@@ -175,7 +175,7 @@ def cell_supplies(pair, role, pdk_root=None):
 
 def measure_run(waves, pair, load_pf):
     """Every figure of one load's run of PAIR."""
-    tbit = benchmark.bit_time(load_pf * 1e-12)
+    tbit = pair.bit_time(load_pf)
     time = waves.time
     vdd = float(waves["v(l_vout)"][0])
     half = vdd / 2
@@ -266,9 +266,9 @@ def measure_run(waves, pair, load_pf):
                   by_supply, peak, offset)
 
 
-def measure_folder(folder, pair, loads=benchmark.LOADS_PF):
+def measure_folder(folder, pair, loads=None):
     results = []
-    for load in loads:
+    for load in loads or pair.loads:
         waves = read_wrdata(Path(folder) / f"bench_{benchmark.load_tag(load)}.txt")
         results.append(measure_run(waves, pair, load))
     return results
@@ -299,7 +299,7 @@ def summary(results):
 
 def post(pair_name, folder=None):
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
-    pair = benchmark.PAIRS[pair_name]
+    pair = benchmark.BENCHES[pair_name]
     results = measure_folder(folder, pair)
     named = {}
     for result in results:
@@ -313,7 +313,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the benchmark")
     sub = parser.add_subparsers(dest="command", required=True)
     run = sub.add_parser("post", help="print the figures of one run for signoff")
-    run.add_argument("pair", choices=sorted(benchmark.PAIRS))
+    run.add_argument("pair", choices=sorted(benchmark.BENCHES))
     run.add_argument("--folder")
     args = parser.parse_args(argv)
     try:

@@ -242,22 +242,40 @@ def hand_table(rows, command, revision):
     return "\n".join(text) + "\n"
 
 
-def rating(pair, by_corner, command, revision, corner="ss"):
-    """The loads at which the pair works at CORNER, for the cells' folders."""
-    results = by_corner[corner]
-    good = [r for r in results if working(r)]
+def rating(pair, by_corner, command, revision, signed=("tt", "ss")):
+    """The loads at which the pair receives every bit, lone ones included, at every corner of SIGNED."""
+    missing = [name for name in signed if name not in by_corner]
+    if missing:
+        raise TableError(f"no run of {pair.name} at {', '.join(missing)}")
+    loads = [r.load_pf for r in by_corner[signed[0]]]
+    for name in signed:
+        if [r.load_pf for r in by_corner[name]] != loads:
+            raise TableError(f"the runs of {pair.name} at {signed[0]} and {name} have other loads")
+
+    def passes(name, load):
+        result = next(r for r in by_corner[name] if r.load_pf == load)
+        return result.received and result.first_bit
+
+    good = [load for load in loads if all(passes(name, load) for name in signed)]
+    first = by_corner[signed[0]]
     lines = [GENERATED, f"# Rated region of {pair.driver} with {pair.receiver}", "",
-             f"Made by `{command}` at commit {revision} from the benchmark at {corner}.", ""]
+             f"Made by `{command}` at commit {revision} from the {pair.name} deck.", ""]
+    corners_named = " and ".join(signed)
     if good:
-        lines.append("The pair has a working eye at " + ", ".join(
-            f"{r.load_pf:.1f} pF with {r.tbit * 1e9:.2f} ns bits" for r in good) + ".")
+        lines.append(f"The pair receives every bit at {corners_named} at " + ", ".join(
+            f"{r.load_pf:.1f} pF with {r.tbit * 1e9:.0f} ns bits" for r in first if r.load_pf in good) + ".")
     else:
-        lines.append(f"The pair has no working eye at {corner} at any load of the benchmark "
-                     f"({', '.join(f'{r.load_pf:.1f}' for r in results)} pF) at the plan's bit times.")
-    lines += ["", "| corner | load (pF) | bit time (ns) | swing (V) | every bit received | first bits received |",
-              "|---|---|---|---|---|---|"]
+        lines.append(f"The pair misses a bit at {corners_named} at every load of the deck.")
+    outside = [r for r in first if r.load_pf not in good]
+    if good and outside:
+        lines.append("It is not rated at " + ", ".join(f"{r.load_pf:.1f} pF" for r in outside) + ".")
+    lines += ["", "Energy is that of one rise and one fall in the periodic part, less leakage.", "",
+              "| corner | load (pF) | bit time (ns) | swing (V) | every bit received | first bits received "
+              "| driver energy (fJ) | receiver energy (fJ) |",
+              "|---|---|---|---|---|---|---|---|"]
     for name, rows in by_corner.items():
         for r in rows:
             lines.append(f"| {name} | {r.load_pf:.1f} | {r.tbit * 1e9:.2f} | {r.swing:.3f} | "
-                         f"{'yes' if r.received else 'no'} | {'yes' if r.first_bit else 'no'} |")
+                         f"{'yes' if r.received else 'no'} | {'yes' if r.first_bit else 'no'} | "
+                         f"{r.energy['driver'] * 1e15:.1f} | {r.energy['receiver'] * 1e15:.1f} |")
     return "\n".join(lines) + "\n"

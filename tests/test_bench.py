@@ -118,7 +118,41 @@ def test_a_device_line_that_cannot_be_read_fails():
 
 
 def test_receiver_state_matches_the_idle_input():
-    low = [row for row in bench.line("l", 0, "lsdrv_ssd_2", "lsrx_slc_1") if row.startswith(".ic")]
-    high = [row for row in bench.line("h", 1, "lsdrv_ssd_2", "lsrx_slc_1") if row.startswith(".ic")]
-    assert low == [".ic v(xl_rx.xb)={vdd}"]
-    assert high == [".ic v(xh_rx.xb)=0"]
+    low = [row for row in bench.line("l", 0, "lsdrv_lv_2", "lsrx_pdiff_1") if row.startswith(".ic")]
+    high = [row for row in bench.line("h", 1, "lsdrv_lv_2", "lsrx_pdiff_1") if row.startswith(".ic")]
+    assert low == [".ic v(xl_rx.lq)=0", ".ic v(xl_rx.lqb)={vdd}"]
+    assert high == [".ic v(xh_rx.lq)={vdd}", ".ic v(xh_rx.lqb)=0"]
+
+
+def test_a_receiver_with_one_dc_solution_is_not_held():
+    assert not [row for row in bench.line("l", 0, "lsdrv_ssd_2", "lsrx_slc_1") if row.startswith(".ic")]
+
+
+# the SSDLC pair's rated bit times
+
+RATED = benchmark.RATED["ssdlc_rated"]
+
+
+def test_rated_pair_runs_its_own_bit_times():
+    assert RATED.loads == (0.5, 1.0, 3.0)
+    assert [RATED.bit_time(load) for load in RATED.loads] == [10e-9, 20e-9, 60e-9]
+    text = bench.deck(RATED)
+    for load, tbit in RATED.bits:
+        assert f"alterparam tbit = {tbit:.12g}" in text
+        assert f"wrdata bench_{benchmark.load_tag(load)}.txt" in text
+    assert "bench_1p5.txt" not in text
+
+
+def test_rated_pair_has_no_bit_time_off_its_loads():
+    with pytest.raises(benchmark.BenchError, match="no bit time at 1.5 pF"):
+        RATED.bit_time(1.5)
+
+
+def test_benchmark_pairs_keep_the_plan_bit_time():
+    pair = benchmark.PAIRS["ssdlc"]
+    assert pair.bit_time(1.0) == benchmark.bit_time(1.0e-12)
+    assert pair.bit_time(3.0) == benchmark.bit_time(3.0e-12)
+
+
+def test_every_deck_has_a_post_name():
+    assert set(benchmark.BENCHES) == {"ssdlc", "pdiff", "buf4", "ssdlc_rated"}

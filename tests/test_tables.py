@@ -112,3 +112,48 @@ def test_swing_floor_of_a_garbled_configuration_fails(tmp_path):
         tables.swing_floor("pdiff", configs=[tmp_path / "bad.toml"])
     with pytest.raises(tables.TableError):
         tables.swing_floor("pdiff", configs=[tmp_path / "none.toml"])
+
+
+# rated region
+
+def _rated(load_pf, received=True, first_bit=True):
+    pair = benchmark.RATED["ssdlc_rated"]
+    bits = [measure.Bit(copy, slot, 1, "rise", 0.0, 1.0,
+                        (first_bit if slot in (benchmark.LONE, benchmark.LONE + 1) else received))
+            for copy in benchmark.COPIES for slot in range(benchmark.LONE, benchmark.SLOTS - 1)]
+    return measure.Result(pair.name, load_pf, pair.bit_time(load_pf), 1.2, bits, 0.15, 0.0,
+                          {"driver": 180e-15, "receiver": 60e-15}, {}, {}, {})
+
+
+def _rating(by_corner):
+    return tables.rating(benchmark.RATED["ssdlc_rated"], by_corner, "make bench", "abc1234")
+
+
+@pytest.mark.parametrize("failing", ["tt", "ss"])
+def test_a_load_missed_at_either_corner_is_not_rated(failing):
+    by_corner = {name: [_rated(0.5), _rated(1.0), _rated(3.0, received=name != failing)] for name in ("tt", "ss")}
+    text = _rating(by_corner)
+    assert "at 0.5 pF with 10 ns bits, 1.0 pF with 20 ns bits." in text
+    assert "not rated at 3.0 pF" in text
+
+
+def test_a_lost_lone_bit_is_not_rated():
+    by_corner = {"tt": [_rated(1.0)], "ss": [_rated(1.0, first_bit=False)]}
+    assert "misses a bit at tt and ss at every load" in _rating(by_corner)
+
+
+def test_the_study_corner_does_not_rate():
+    by_corner = {"tt": [_rated(1.0)], "ss": [_rated(1.0)], "ss_cold": [_rated(1.0, received=False)]}
+    text = _rating(by_corner)
+    assert "at 1.0 pF with 20 ns bits." in text
+    assert "| ss_cold | 1.0 | 20.00 | 0.150 | no | yes | 180.0 | 60.0 |" in text
+
+
+def test_rating_needs_both_signed_corners():
+    with pytest.raises(tables.TableError, match="no run of ssdlc_rated at ss"):
+        _rating({"tt": [_rated(1.0)]})
+
+
+def test_rating_needs_the_same_loads_at_both_corners():
+    with pytest.raises(tables.TableError, match="other loads"):
+        _rating({"tt": [_rated(1.0)], "ss": [_rated(0.5)]})
