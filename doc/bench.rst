@@ -49,12 +49,14 @@ The line, the loads, the pattern, the pairs, the bit time and the clock
 edges are defined once, in ``nimbleswing/benchmark.py``, which the deck
 writer, the measurements and the tables all read.
 ``nimbleswing/bench.py`` writes one deck per pair (``benches/bench_ssdlc.sp``,
-``benches/bench_pdiff.sp``) and one for sg13g2_buf_4
-(``benches/bench_buf4.sp``). A deck holds the line twice, once starting from
+``benches/bench_pdiff.sp``), one for sg13g2_buf_4
+(``benches/bench_buf4.sp``), and one for the SSDLC pair's rated region
+(``benches/bench_ssdlc_rated.sp``: 0.5, 1.0 and 3.0 pF at 10, 20 and 60 ns
+bits, ``doc/ssdlc.rst``). A deck holds the line twice, once starting from
 the DC operating point with the driver's input low (copy ``l``) and once
 with it high (copy ``h``). Each cell and each bench inverter has its own
 supply sources, so the energy of every cell is measured apart. The control
-section runs the six loads one after another in the same ngspice process
+section runs the loads one after another in the same ngspice process
 (``alterparam`` and ``reset``), with one thread, and writes each load's
 waveforms with ``wrdata``. ``make decks`` regenerates the decks, and signoff's
 ``[[rebuilt]]`` entry compares them with the committed ones.
@@ -64,7 +66,8 @@ extract`` into ``build/bench/extract`` (a netlist left there by an earlier
 run is removed first, and each new one must hold its cell's subcircuit), runs every deck at tt, ss and ss_cold
 (``--jobs`` runs at once), and writes ``runs/bench/``: one table and one plot
 per pair and corner, the hand-energy table, and the rated region of the SSDLC
-pair into ``cells/lsdrv_ssd_2/rating.md`` and ``cells/lsrx_slc_1/rating.md``.
+pair from its rated deck into ``cells/lsdrv_ssd_2/rating.md`` and
+``cells/lsrx_slc_1/rating.md``.
 Our runs take the bench inverters from the kit's SPICE netlist and
 sg13g2_buf_4 from its extraction. signoff's own runs of the same decks
 supply its extracted sg13g2_inv_1 instead.
@@ -73,11 +76,10 @@ The pattern
 -----------
 
 Each copy idles for one bit, sends a lone bit of the other polarity, idles
-for two bits, then runs four periods of 1010 and a final idle bit. The
-receivers' state nets (``xb`` in lsrx_slc_1, ``lq`` and ``lqb`` in
-lsrx_pdiff_1) are held by ``.ic`` at the state that matches the idle input
-while the DC point is solved, since with the wire between levels the DC
-solution is not unique.
+for two bits, then runs four periods of 1010 and a final idle bit. The latch
+nets of lsrx_pdiff_1 (``lq`` and ``lqb``) are held by ``.ic`` at the state
+that matches the idle input while the DC point is solved, since the DC
+solution of a latch is not unique.
 
 A bit is received when the load inverter's output lies on the right side of
 VDD/2 at the end of the bit: at the next input edge for the static pairs, and
@@ -163,9 +165,11 @@ four capacitors of the wire, each with the swing of its own node, and the
 receiver's input with the far end's swing (for sg13g2_buf_4, the load
 inverter's input). A receiver's output adds the load inverter's input.
 
-Some of a receiver's nets are charged by no supply of its own, only from
-its input through a channel: in lsrx_slc_1, ``nb`` behind the pass device
-MP3 and the nets ``mn1_1`` to ``mn1_3`` of the MN1 stack below it. The
+Some of a receiver's nets can be charged by no supply of its own, only from
+its input through a channel. In the first lsrx_slc_1 these were ``nb``
+behind the pass device MP3 and the nets ``mn1_1`` to ``mn1_3`` of the MN1
+stack below it (``tests/cases/lsrx_slc_1_first_pair.cdl``). The present
+receivers have none. The
 driver charges these through the wire, so they are left free while the
 receiver's input is ramped, and their charge counts in the driver's hand
 energy. Any other net that swings with neither a supply nor a data input

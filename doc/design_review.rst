@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read by three reviewers before any design work, a second
-review added four cases later, and the benchmark's code was read again once
-it had landed. These tables keep each finding in our words,
+review added four cases later, the benchmark's code was read again once
+it had landed, and the SSDLC redesign was reviewed before it was drawn.
+These tables keep each finding in our words,
 with the test or run that covers it. A finding marked "not yet" names the
 step of the plan's order of work that will cover it, and its open item stands
 in ``signoff/pending``.
@@ -319,3 +320,71 @@ into the repaired tree (``runs/bench_review.md`` lists the runs).
      - The benchmark's definition is one module, ``nimbleswing/benchmark.py``,
        that the deck writer, the measurements and the tables read.
      - ``tests/test_imports.py``
+
+Review of the SSDLC redesign
+----------------------------
+
+One reviewer who had no part in the redesign got the requirements and the
+first version of ``doc/ssdlc.rst``, before the cells were drawn, and tried
+to break the design with schematic runs on the benchmark line (typical
+wire at every corner, a 32-bit pattern of runs and lone bits, both DC
+starts). It confirmed every rated point at tt and ss, the thresholds, the
+levels after 20 ns and 40 ns, and the receiver's current at the wire's
+levels and after idle. The five findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - case
+     - what we did
+     - covered by
+   * - 1
+     - The ss rating holds only for a hot die.
+     - mos_ss at 25 C, 1.0 pF and 20 ns: 22 of 24 edges, the first bit
+       after an idle high lost. 0 C needed 40 ns in that run.
+     - Measured on the extracted pair across temperature at mos_ss: 1.0 pF
+       needs 40 ns at 25 C, 60 ns at 0 C and 100 ns at -40 C. The rating
+       states it, and two rows run the rated deck at 25 C and -40 C.
+     - ``runs/ssdlc/bit_time.md``; rows ``ssdlc_function_cold`` and
+       ``ssdlc_first_bit_cold``, open in ``signoff/pending``
+   * - 2
+     - The receiver has no hysteresis, so noise on a slowly crossing wire
+       makes runt pulses.
+     - ss, 3.0 pF, 60 ns: 10 mV at 100 MHz in series with the receiver's
+       input gave 36 output edges for 24.
+     - Not fixed. A keeper or a Schmitt stage that gives 20 mV to 30 mV must
+       stay below about 1 uA, far weaker than a 0.3 um device of four
+       segments, which already lost bits. The rating says that the wire
+       must be quiet, and the noise budget belongs to the SNR study.
+     - ``nimble:ssdlc:noise`` in ``signoff/pending``
+   * - 3
+     - A drop of the driver's VDD alone closes the eye, because the high
+       level follows the driver's supply and the threshold does not.
+     - ss, 1.0 pF, 20 ns with the driver at 1.02 V and the receiver at
+       1.08 V: 20 of 24 edges from the high start.
+     - Not fixed. The rating assumes one VDD for both cells.
+     - ``nimble:ssdlc:supply_offset`` in ``signoff/pending``
+   * - 4
+     - The energy stays within budget only near the rated bit time, and
+       the receiver's first stage conducts while its input crosses.
+     - tt, 1.0 pF: 0.474 pJ at 20 ns and 0.618 pJ at 40 ns for the pair.
+     - MP2 and MN2 got two-segment gates, which halved the receiver's
+       energy in schematic runs. The extracted pair draws 372 fJ at 1.0 pF,
+       tt and 20 ns, and the rating table gives the energy at every rated
+       point.
+     - ``cells/lsrx_slc_1/rating.md``
+   * - 5
+     - The threshold and the middle of the levels do not move together at
+       the skew corners.
+     - sf at 1.20 V and 25 C: threshold 0.643 V, middle of the levels
+       0.582 V.
+     - The page's sentence was corrected, and the study has sf and fs rows
+       (margins down to 40 mV and 44 mV).
+     - ``runs/ssdlc/levels.md``
+
+The reviewer also found the study's first thresholds split by the ramp's
+lag rather than by hysteresis. The ramps are now 20 us long, and the two
+thresholds lie within 2 mV of each other.
+

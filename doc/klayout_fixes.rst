@@ -112,8 +112,8 @@ and routes.
 * lclayout widens the diffusion of a gate longer than 0.13 um past the pitch,
   into its neighbours' gates. ``nimbleswing.netlist`` therefore splits a
   longer gate into a series stack of 0.13 um segments, rounded up to whole
-  segments, and the CDL holds the stack. lsrx_slc_1's 0.52 um keepers are four
-  segments each.
+  segments, and the CDL holds the stack. the first lsrx_slc_1's 0.52 um keepers were four
+  segments each, and the present one's 0.26 um first stage is two.
 * Metal1 wires are 0.26 um wide, the width of a contact with its M1.c1
   endcaps, so that the router spaces a pad from a wire on the next track as
   it spaces two pads.
@@ -129,8 +129,8 @@ and routes.
   rows, 0.10 um past the top and bottom edges, and signoff's abutment check
   found an M2.b fault where a mirrored row above met lsdrv_lv_2 and
   lsrx_slc_1. lsdrv_ssd_2 and lsdrv_lv_2 routed again with their committed
-  placements. lsrx_slc_1 did not route within 1000 iterations with its old
-  placement, so it has a placement set column by column (``doc/layout.rst``).
+  placements. the first lsrx_slc_1 did not route within 1000 iterations with its old
+  placement, so it had a placement set column by column (``doc/layout.rst``).
 * lsrx_pdiff_1 is placed in two groups, amplifier and latch, by
   ``nimbleswing.placement``, with spare empty columns, and lclayout routes
   the joined placement as one cell (``doc/layout.rst``). The issue that
@@ -221,7 +221,8 @@ and lsrx_slc_1 did not come out clean at any of those pitches.
 
 At 0.51 um both cells are clean and within their area budgets, so the
 technology file uses the kit's pitch. lsdrv_ssd_2 went from 5.76 um to
-3.36 um and lsrx_slc_1 from 6.72 um to 5.28 um. In the CI run of
+3.36 um and lsrx_slc_1 from 6.72 um to 5.28 um (both before the redesign
+of ``doc/ssdlc.rst``). In the CI run of
 ``runs/ci_time.md``, ``signoff run signoff/lowswing.toml`` passed drc, lvs,
 pex, lef, original, logic and rebuilt for both cells, and the abutment rows.
 

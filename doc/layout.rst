@@ -60,8 +60,8 @@ lclayout reads a placement file in place of running its placer, so a
 placement can also be set directly in that format: each transistor's
 column and row (0 for NMOS, 1 for PMOS) and its nets from left to right.
 Neighbours in a row must share the net between them, and any other change
-of net needs an empty column. lsrx_slc_1 has such a placement. Once Metal2
-had to stay inside the cell, its old placement from the SMT placer did not
+of net needs an empty column. The first lsrx_slc_1 had such a placement.
+Once Metal2 had to stay inside the cell, its old placement from the SMT placer did not
 route within 1000 iterations, and a fresh SMT placement had not routed
 after 350 iterations when it was stopped. Two rules came out of the
 attempts:
@@ -74,7 +74,13 @@ attempts:
   that crosses between the rows (A, between MN3 and MP3) on one vertical
   line.
 
-The committed placement routes in about 45 s.
+That placement routed in about 45 s. The present lsrx_slc_1, four devices
+after the redesign of ``doc/ssdlc.rst``, has an SMT placement again. With
+its committed seed and placement it routes in about 4 s. Seeds 0 to 12
+were tried, and 9 of them stopped in lclayout's minimum-area fixing (the
+SMT solver found its constraints unsatisfiable). The three-finger
+lsdrv_ssd_2 stopped there with 4 of seeds 0 to 5 and routes in about 13 s
+with the committed seed 4.
 
 Placement in groups
 -------------------

@@ -17,17 +17,125 @@ Static levels and thresholds
 
 We judge the pair by two DC properties. The driver's levels are Y with A
 held high and held low. A follower never stops conducting, so Y keeps
-creeping towards the rail and its true DC level says little about a bit.
-The study therefore gives Y after a stated settling time into 1.0 pF,
-starting from the DC point of the opposite input, and the DC level beside
-it. The receiver's thresholds are the values of A at which X crosses VDD/2
-on a slow rising ramp and on a slow falling one.
+creeping towards the rail, and its true DC level says little about a bit.
+The study therefore gives Y 20 ns after a step of A into 1.0 pF, starting
+from the DC point of the opposite input, beside the DC level. The 20 ns
+is the rated bit time at 1.0 pF. The receiver's thresholds are the values
+of A at which X crosses VDD/2 on a 20 us rising ramp and on a falling one.
 
 A pair works when the receiver's rising threshold lies below the driver's
 high level and its falling threshold above the low level, each with a
-margin for noise. In the first pair this failed at the rising threshold.
-Its receiver switched up at 0.763 V at tt, while the driver reached
-0.706 V after 20 ns and 0.740 V after 40 ns.
+margin for noise. ``make study`` (``nimbleswing/study.py``) runs both
+benches on the netlists that ``signoff extract`` writes. The table is
+``runs/ssdlc/levels.md`` from ``make study`` at commit 619fc83.
+
+.. list-table:: Redesigned pair, 20 ns into 1.0 pF
+   :header-rows: 1
+
+   * - corner
+     - low (V)
+     - high (V)
+     - DC low (V)
+     - DC high (V)
+     - falling threshold (V)
+     - rising threshold (V)
+     - margin below (V)
+     - margin above (V)
+   * - tt
+     - 0.503
+     - 0.715
+     - 0.087
+     - 1.098
+     - 0.608
+     - 0.610
+     - 0.106
+     - 0.105
+   * - ss
+     - 0.492
+     - 0.609
+     - 0.142
+     - 0.986
+     - 0.554
+     - 0.556
+     - 0.062
+     - 0.053
+   * - ss_cold
+     - 0.582
+     - 0.518
+     - 0.044
+     - 1.020
+     - 0.543
+     - 0.549
+     - -0.039
+     - -0.031
+   * - sf
+     - 0.474
+     - 0.689
+     - 0.046
+     - 1.059
+     - 0.643
+     - 0.645
+     - 0.169
+     - 0.044
+   * - fs
+     - 0.533
+     - 0.741
+     - 0.124
+     - 1.134
+     - 0.573
+     - 0.574
+     - 0.040
+     - 0.167
+
+sf and fs are mos_sf and mos_fs at 1.20 V and 25 C. At those skew corners
+the receiver's threshold and the middle of the driver's levels move apart,
+because one threshold of the pair rises while the other falls, and the
+margin on one side drops to about 40 mV.
+
+The first pair, run through the same benches with 2 us ramps
+(``runs/ssdlc/levels_first_pair.md``), failed at the rising threshold.
+
+.. list-table:: First pair, 20 ns into 1.0 pF
+   :header-rows: 1
+
+   * - corner
+     - low (V)
+     - high (V)
+     - falling threshold (V)
+     - rising threshold (V)
+   * - tt
+     - 0.525
+     - 0.694
+     - 0.545
+     - 0.762
+   * - ss
+     - 0.518
+     - 0.585
+     - 0.475
+     - 0.695
+   * - ss_cold
+     - 0.600
+     - 0.500
+     - 0.396
+     - 0.780
+
+Hand level
+~~~~~~~~~~
+
+An NMOS follower with its gate at VDD stops near V = VDD - Vth(Vsb = V).
+The study reads Vth from the model (PSP's ``vth`` of one 0.96 um follower
+finger, gate and drain at VDD) over a sweep of the source voltage and
+solves that equation. At tt it gives 0.676 V against the 0.715 V that the
+extracted driver reaches after 20 ns, and at ss 0.557 V against 0.609 V.
+The driver sits above the hand level because the follower keeps
+conducting below threshold. ``tests/test_bench_sim.py`` runs the study at
+tt on freshly built cells and requires the settled level to lie at most
+0.10 V above the hand level. A swapped level (0.503 V) would fall outside
+that, and so would a hand level without body effect (Vth = 0.456 V at
+Vsb = 0 gives 0.744 V, above the driver).
+
+Why the first pair failed
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The threshold was not the only problem. The level converter's feedback
 devices MN1 and MP1 hold the state through the pass devices MP3 and MN3,
@@ -36,10 +144,10 @@ run of the converter with six-segment feedback devices, that input current
 peaked at 17 uA at tt and 9 uA at ss on the way to the threshold. The NMOS
 follower of a 2.88 um driver sources only 5.3 uA at ss with Y at 0.60 V,
 and 1.6 uA at 0.65 V. On the benchmark line the wire therefore settled
-where the follower's current equalled the receiver's, below the threshold,
-and no bit got through at tt, ss or ss_cold. The review notes that P1 and
-N1 can be very weak. Here they would have to hold below about 1 uA, which
-takes a 0.3 um device about a hundred gate segments long at tt.
+where the follower's current equalled the receiver's, below the threshold.
+The review notes that P1 and N1 can be very weak. Here they would have to
+hold below about 1 uA, which takes a 0.3 um device about a hundred gate
+segments long at tt.
 
 The chosen circuit
 ------------------
@@ -52,7 +160,7 @@ keep P2 partly on when an idle wire creeps above VDD - Vtn. So they are
 dropped as well, and the wire drives P2 and N2 directly. The input is then
 a gate load only, with no DC current from the wire.
 
-.. list-table:: lsrx_slc_1
+.. list-table:: lsrx_slc_1, 2.40 um wide
    :header-rows: 1
 
    * - device
@@ -64,12 +172,12 @@ a gate load only, with no DC current from the wire.
      - xb
      - A
      - VDD
-     - 0.50/0.13
+     - 0.50/0.26 (two 0.13 um segments)
    * - MN2
      - xb
      - A
      - VSS
-     - 0.30/0.13
+     - 0.30/0.26 (two 0.13 um segments)
    * - MPX
      - X
      - xb
@@ -82,13 +190,14 @@ a gate load only, with no DC current from the wire.
      - 0.74/0.13
 
 P2 and N2 are ratioed so that their trip point sits at the middle of the
-driver's levels. Both the trip point and that middle are set by Vtn and
-|Vtp| of the same devices, so they move together from corner to corner.
-The narrow first stage also limits the current that flows through it while
-A sits between the rails. The output inverter is an sg13g2_inv_1 and drives
-the next gate.
+driver's levels. At tt and ss both move with the thresholds of the same
+kind of devices, so they stay together. While A sits between the rails,
+P2 and N2 conduct together, and their doubled gate length halves that
+current. In schematic runs at 1.0 pF, tt and 20 ns bits, it cut the
+receiver's energy of one rise and one fall from 183 fJ to 93 fJ. The
+output inverter is an sg13g2_inv_1 and drives the next gate.
 
-.. list-table:: lsdrv_ssd_2
+.. list-table:: lsdrv_ssd_2, 3.84 um wide
    :header-rows: 1
 
    * - device
@@ -121,14 +230,7 @@ The followers are widened from two fingers to three. Their current near
 the levels sets how far the wire moves in a bit, so the wider followers
 widen the eye at a given bit time. A fourth finger would still fit the
 4.80 um budget, but it adds gate load on ``g`` and energy for a small gain.
-
-In schematic runs of this pair on the benchmark line, the receiver switches
-at 0.606 V falling and 0.612 V rising at tt, and at 0.549 V and 0.557 V at
-ss. The far-end eye in the periodic part at 1.0 pF and 20 ns bits runs from
-0.501 V to 0.732 V at tt and from 0.483 V to 0.634 V at ss, so the margins
-at ss are 66 mV below and 77 mV above. The first stage draws about 1.8 uA
-at tt and 1.1 uA at ss with A at the wire's levels, and under 0.05 uA once an
-idle wire has crept below 0.3 V or above 0.9 V.
+Each cell's ``sizes.toml`` records the calculation behind its sizes.
 
 Options we did not take
 -----------------------
@@ -146,28 +248,87 @@ the island in the PMOS half, and its width alone would exceed the driver's
 Stronger feedback with wider pass devices narrows the hysteresis, but the
 input current grows with it, as above. A Schmitt trigger first stage keeps
 the input a gate load, but in schematic runs its hysteresis stayed at
-0.14 V or more even with 0.3 um feedback devices, close to the whole eye at ss.
+0.14 V or more even with 0.3 um feedback devices, close to the whole eye
+at ss. A keeper inverter from X back to ``xb`` has the same problem. With
+a four-segment 0.3 um keeper the schematic pair lost ten of its 22 bits at
+1.0 pF and 3.0 pF, at tt and at ss.
 
 Rated region
 ------------
 
 The pair is rated where every bit of the benchmark pattern is received at
-tt and ss, from both DC starts, lone bits included. The schematic runs
-support a bit time of 20 ns per pF of wire, and at least 10 ns.
+tt and ss, from both DC starts, lone bits included. The signoff rows
+``ssdlc_function_*`` and ``ssdlc_first_bit_*`` judge these points on the
+``ssdlc_rated`` deck. The figures are from ``cells/lsrx_slc_1/rating.md``,
+written by ``make bench``.
 
 .. list-table::
    :header-rows: 1
 
    * - wire (pF)
      - bit time (ns)
+     - eye at tt (V)
+     - eye at ss (V)
+     - pair energy at tt (fJ)
    * - 0.5
      - 10
+     - 0.215
+     - 0.133
+     - 206
    * - 1.0
      - 20
+     - 0.212
+     - 0.132
+     - 372
    * - 3.0
      - 60
+     - 0.198
+     - 0.123
+     - 1012
 
-At ss_cold the followers' levels cross (VDD - Vtn below |Vtp| with body
-effect at -40 C and 1.08 V), and no bit time in the schematic runs up to
-60 ns opened the eye. ss_cold is a study corner, and the datasheet states
-that the pair does not work there.
+The energy is that of one rise and one fall, driver and receiver
+together. At 1.0 pF it is 0.25 of sg13g2_buf_4's 1469 fJ, inside the plan's
+1/3, although buf_4 runs at 5 ns and the pair at 20 ns. The energy grows
+with the bit time, because the followers keep charging the wire and the
+receiver's first stage conducts while the input crosses slowly.
+
+At the benchmark's own bit times (5 ns up to 1.0 pF) the pair works at
+0.5 pF at tt and loses bits at 1.0 pF, so the benchmark's rows
+``ssd_2_swing``, ``slc_1_function`` and ``ssdlc_first_bit`` stay in
+``signoff/pending``.
+
+Limits of the rating
+~~~~~~~~~~~~~~~~~~~~
+
+The signed ss corner is hot (125 C). At mos_ss the followers' thresholds
+rise as the die cools, and the pair needs longer bits
+(``runs/ssdlc/bit_time.md``, ``make study`` at commit 619fc83, 1.0 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature at mos_ss, 1.08 V
+     - shortest bit time that passed (ns)
+   * - 125 C
+     - 20
+   * - 25 C
+     - 40
+   * - 0 C
+     - 60
+   * - -40 C (ss_cold)
+     - 100
+
+So the rating holds at ss only for a hot die. The rows
+``ssdlc_function_cold`` and ``ssdlc_first_bit_cold`` run the rated deck at
+25 C and -40 C, and they stay in ``signoff/pending`` while it fails there.
+At tt the rated deck passed at -40 C and 25 C as well. At ss_cold the
+followers' levels cross after 20 ns, and no rated point works.
+
+The rating also assumes that the driver and the receiver share one VDD
+and that the wire is quiet. The receiver has no hysteresis, and the far
+end crosses its threshold at a few mV per ns. Noise of 10 mV on the wire
+at 3.0 pF and ss gave runt pulses at X in a schematic run, and a driver
+supply 60 mV below the receiver's lost bits at 1.0 pF and ss. Both cases
+come from the review of this design (``doc/design_review.rst``) and stand
+in ``signoff/pending``. A receiver read by a capture flop at the end of the
+bit still sees the settled level.

@@ -241,7 +241,8 @@ def hand_run(folder, pair, result, corner):
     charges = measure.hand_charges(waves, pair, result, library)
     ramps = [ramp for charge in charges for ramp in charge.ramps]
     ramp_waves = measure.read_wrdata(run_ramps(ramps, library, corner, folder / "ramps"))
-    return charges, measure.hand_energy(charges, ramp_waves)
+    roles = ("d", "r") if pair.receiver else ("d",)
+    return charges, measure.hand_energy(charges, ramp_waves, roles)
 
 
 # running

@@ -521,14 +521,18 @@ def ramp_capacitance(waves, ramps):
     return caps
 
 
-def hand_energy(charges, ramp_waves):
-    """Fill in each Charge's Ctot and return the hand energy of each cell role."""
+def hand_energy(charges, ramp_waves, roles=()):
+    """Fill in each Charge's Ctot and return the hand energy of each cell role.
+
+    A role in ROLES with no swinging net gets 0, as a cell whose nets stay put
+    charges nothing.
+    """
     ramps = [ramp for charge in charges for ramp in charge.ramps]
     caps = iter(ramp_capacitance(ramp_waves, ramps))
     for charge in charges:
         if charge.ramps:
             charge.ctot = sum(next(caps) for _ in charge.ramps)
-    totals = {}
+    totals = dict.fromkeys(roles, 0.0)
     for charge in charges:
         totals[charge.role] = totals.get(charge.role, 0.0) + charge.energy
     return totals

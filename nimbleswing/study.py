@@ -29,7 +29,7 @@ SLOW_BITS = (20e-9, 30e-9, 40e-9, 60e-9, 100e-9)
 # source voltages at which the follower's threshold is read, in V
 VTH_SWEEP = (0.3, 1.0, 0.01)
 # the hand level leaves out the follower's conduction below threshold, which
-# lifts the wire over one bit by some tens of mV
+# lifts the wire over one bit by some tens of mV, never lowers it
 HAND_TOLERANCE = 0.10
 
 
@@ -60,6 +60,11 @@ class Levels:
     @property
     def margin(self):
         return min(self.margins)
+
+    @property
+    def hand_agrees(self):
+        """The settled high level lies within HAND_TOLERANCE above the hand level."""
+        return 0 <= self.high - self.hand_high <= HAND_TOLERANCE
 
 
 def deck(corner, follower_width):

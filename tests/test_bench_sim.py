@@ -149,3 +149,24 @@ def test_static_power_against_an_operating_point(netlists, pdiff, tmp_path):
     leak = _ngspice(tmp_path, "leak.sp")["leak"]
     assert leak > 0
     assert result.static["driver"] == pytest.approx(leak, rel=0.05, abs=0)
+
+
+# the SSDLC pair's DC study against the hand level
+
+@pytest.fixture(scope="module")
+def ssdlc_levels(builds, tmp_path_factory):
+    from nimbleswing import study
+    first, _ = builds
+    netlists = extract.extract([study.DRIVER, study.RECEIVER], tmp_path_factory.mktemp("ssdlc_extract"),
+                               layout=str(first / "gds" / "{cell}.gds"),
+                               schematic=str(first / "cells" / "{cell}" / "{cell}.cdl"))
+    return study.run_corner(TT, netlists, tmp_path_factory.mktemp("ssdlc_study"), study.follower_finger())
+
+
+def test_ssdlc_high_level_against_the_hand_level(ssdlc_levels):
+    assert ssdlc_levels.hand_agrees, ssdlc_levels
+
+
+def test_ssdlc_thresholds_lie_inside_the_levels_at_tt(ssdlc_levels):
+    # the margin that doc/ssdlc.rst states for tt
+    assert ssdlc_levels.margin >= 0.05, ssdlc_levels

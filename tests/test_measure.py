@@ -1,9 +1,13 @@
+import shutil
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from nimbleswing import ROOT, benchmark, measure
+
+CASES = Path(__file__).parent / "cases"
 
 VDD = 1.2
 TBIT = 5e-9
@@ -389,8 +393,17 @@ def test_hand_charges_take_the_last_period():
     assert wire.ctot * 1e15 == pytest.approx(1000 / 3, rel=1e-9, abs=0)
 
 
-def test_nets_fed_from_the_receiver_input_move_with_its_ramp():
-    library = _library("lsdrv_ssd_2", "lsrx_slc_1")
+def test_nets_fed_from_the_receiver_input_move_with_its_ramp(tmp_path, monkeypatch):
+    # the first lsrx_slc_1, whose nets behind the pass devices only its input charges
+    for cell in ("lsdrv_ssd_2", "lsrx_slc_1"):
+        (tmp_path / "cells" / cell).mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "lsdrv_ssd_2" / "lsdrv_ssd_2.cdl", tmp_path / "cells" / "lsdrv_ssd_2")
+    shutil.copy(CASES / "lsrx_slc_1_first_pair.cdl", tmp_path / "cells" / "lsrx_slc_1" / "lsrx_slc_1.cdl")
+    monkeypatch.setattr(benchmark, "ROOT", tmp_path)
+    library = {}
+    for cell in ("lsdrv_ssd_2", "lsrx_slc_1"):
+        library |= benchmark.subckts((tmp_path / "cells" / cell / f"{cell}.cdl").read_text())
+
     _, body = library["lsrx_slc_1"]
     assert measure.input_fed(body, ["A"]) == {"NB", "MN1_1", "MN1_2", "MN1_3"}
     time = np.linspace(0, (benchmark.SLOTS + 0.5) * TBIT, 2001)
@@ -402,6 +415,11 @@ def test_nets_fed_from_the_receiver_input_move_with_its_ramp():
     held = {net for net, _ in far.ramps[0].held}
     assert far.ramps[0].net == "A" and "xb" in held
     assert not held & {"nb", "mn1_1", "mn1_2", "mn1_3"}
+
+
+def test_the_redesigned_receiver_has_no_input_fed_net():
+    _, body = _library("lsrx_slc_1")["lsrx_slc_1"]
+    assert measure.input_fed(body, ["A"]) == set()
 
 
 def test_a_swinging_net_with_no_supply_and_no_input_fails():
@@ -420,3 +438,10 @@ def test_hand_energy_is_ctot_vdd_vs_for_each_rise():
     totals = measure.hand_energy([output, wire, inside], measure.Waves(np.array([0.0, 1e-9]), {}))
     assert totals["d"] * 1e15 == pytest.approx(10 * 0.3 * 0.25 * 2 + 100 * 0.3 * 0.2, rel=1e-9)
     assert totals["r"] * 1e15 == pytest.approx(2 * 1.2 * 1.2, rel=1e-9)
+
+
+def test_a_role_with_no_swinging_net_has_zero_hand_energy():
+    output = measure.Charge("d", "Y", "VDD", 1.2, 0.2, 1, ctot=10e-15)
+    totals = measure.hand_energy([output], measure.Waves(np.array([0.0, 1e-9]), {}), ("d", "r"))
+    assert totals["r"] == 0.0
+    assert totals["d"] * 1e15 == pytest.approx(10 * 1.2 * 0.2, rel=1e-9)

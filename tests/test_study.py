@@ -110,3 +110,10 @@ def test_slow_table_fails_on_a_missing_run():
 def test_slow_pair_runs_one_load_at_its_bit_time():
     pair = study.slow_pair(40e-9)
     assert pair.loads == (1.0,) and pair.bit_time(1.0) == 40e-9
+
+
+@pytest.mark.parametrize("high, agrees", [(0.70, True), (0.7999, True), (0.8001, False), (0.6999, False),
+                                          (0.55, False)])
+def test_hand_level_agrees_only_just_above_it(high, agrees):
+    row = study.Levels("tt", 1.2, 0.5, high, 0.0, 1.2, 0.6, 0.61, 0.70)
+    assert row.hand_agrees is agrees

@@ -16,8 +16,8 @@ written from the finished GDS.
 
 | cell | circuit | ports | state |
 |---|---|---|---|
-| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks |
-| lsrx_slc_1 | symmetric level converter, X follows A | A, X | drawn, clean in the drawn checks |
+| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks, rated with lsrx_slc_1 (`doc/ssdlc.rst`) |
+| lsrx_slc_1 | level converter of the SSDLC pair without its feedback pair, X follows A | A, X | drawn, clean in the drawn checks, rated with lsdrv_ssd_2 |
 | lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V |
 | lsrx_pdiff_1 | pseudodifferential sense amplifier and SR latch, Q takes D on the rising edge of CLK | CLK, D, Q, REF (Metal2) | drawn, clean in the drawn checks |
 
@@ -32,6 +32,7 @@ sign-off command `signoff`. On a fresh machine:
     make cells     # builds the Python environment in .venv and every cell into build/
     make check     # the test command: pytest, make cells, make signoff, then signoff/pending
     make bench     # the review's benchmark at tt, ss and ss_cold into runs/bench/ (JOBS=8 on 8 cores)
+    make study     # the SSDLC pair's DC levels, thresholds and slow-corner bit times into runs/ssdlc/
 
 `bash .ci/run` runs the same test command after installing what it needs.
 
@@ -49,8 +50,8 @@ reason, and `make check` prints that list at the end of every run.
 `sg13g2_buf_4` on the same wire beside every pair, and writes one table and
 one plot per pair and corner into `runs/bench/`. `doc/bench.rst` describes the
 line, the pattern, the clock bisection of the pseudodifferential receiver and
-how every figure is taken. The same decks run in signoff as the `ssdlc` and
-`pdiff` benches of `signoff/lowswing.toml`.
+how every figure is taken. The same decks run in signoff as the `ssdlc`,
+`pdiff` and `ssdlc_rated` benches of `signoff/lowswing.toml`.
 
 In the run recorded in `runs/bench/` (`make bench JOBS=8` at 5feeaa4),
 lsdrv_lv_2 with lsrx_pdiff_1 receives every bit at every load from 0.5 pF
@@ -58,18 +59,26 @@ to 3.0 pF at tt, ss and ss_cold, with CLK rising once every bit at one
 bisected offset for the lone bits and the periodic part alike. At 1.0 pF and
 tt the pair draws 0.152 of sg13g2_buf_4's energy of one rise and one fall,
 inside the plan's budget of 1/6, with a delay of 1.75 ns against buf_4's
-1.53 ns. lsdrv_ssd_2 with lsrx_slc_1 receives no bit at any load or corner
-(`cells/lsrx_slc_1/rating.md`), so its energy budget is not judged.
+1.53 ns.
+
+lsdrv_ssd_2 with lsrx_slc_1 was redesigned from a DC study of the driver's
+levels and the receiver's thresholds (`doc/ssdlc.rst`, `runs/ssdlc/`). It
+is rated at 0.5, 1.0 and 3.0 pF with 10, 20 and 60 ns bits, where it
+receives every bit at tt and ss (`cells/lsrx_slc_1/rating.md`), drawing
+372 fJ for one rise and one fall at 1.0 pF and tt. The rating holds at ss
+only for a hot die: at mos_ss and 25 C the pair needs 40 ns bits at
+1.0 pF. At the benchmark's own 5 ns bits it loses bits at 1.0 pF, so its
+energy budget there is not judged.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
 | lef/ | committed LEF, equal to the rebuilt one |
 | signoff/ | configurations, locked limits files, pending list |
-| doc/ | design review table, finishing fixes, layout notes, the benchmark |
+| doc/ | design review table, finishing fixes, layout notes, the benchmark, the SSDLC pair's study and rating |
 | runs/ | short reports with the commands that made them |
