@@ -3,7 +3,8 @@ Design review
 
 The plan was read by three reviewers before any design work, a second
 review added four cases later, the benchmark's code was read again once
-it had landed, and the SSDLC redesign was reviewed before it was drawn.
+it had landed, and one reviewer tried to break the SSDLC redesign before it
+was drawn.
 These tables keep each finding in our words,
 with the test or run that covers it. A finding marked "not yet" names the
 step of the plan's order of work that will cover it, and its open item stands
