@@ -260,7 +260,7 @@ The pair is rated where every bit of the benchmark pattern is received at
 tt and ss, from both DC starts, lone bits included. The signoff rows
 ``ssdlc_function_*`` and ``ssdlc_first_bit_*`` judge these points on the
 ``ssdlc_rated`` deck. The figures are from ``cells/lsrx_slc_1/rating.md``,
-written by ``make bench``.
+written by ``make bench JOBS=8`` at commit cf0b8fd.
 
 .. list-table::
    :header-rows: 1

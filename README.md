@@ -53,7 +53,7 @@ line, the pattern, the clock bisection of the pseudodifferential receiver and
 how every figure is taken. The same decks run in signoff as the `ssdlc`,
 `pdiff` and `ssdlc_rated` benches of `signoff/lowswing.toml`.
 
-In the run recorded in `runs/bench/` (`make bench JOBS=8` at 5feeaa4),
+In the run recorded in `runs/bench/` (`make bench JOBS=8` at cf0b8fd),
 lsdrv_lv_2 with lsrx_pdiff_1 receives every bit at every load from 0.5 pF
 to 3.0 pF at tt, ss and ss_cold, with CLK rising once every bit at one
 bisected offset for the lone bits and the periodic part alike. At 1.0 pF and
