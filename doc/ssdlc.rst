@@ -139,15 +139,16 @@ Why the first pair failed
 
 The threshold was not the only problem. The level converter's feedback
 devices MN1 and MP1 hold the state through the pass devices MP3 and MN3,
-so the receiver draws its holding current from the wire. In a schematic
-run of the converter with six-segment feedback devices, that input current
-peaked at 17 uA at tt and 9 uA at ss on the way to the threshold. The NMOS
+so the receiver draws its holding current from the wire. The schematic
+runs of ``benches/study/ssdlc_options.py`` (``runs/ssdlc/options.md``) put
+numbers on it. With six-segment feedback devices, the converter's input
+current peaked at 17 uA at tt and 9 uA at ss on the way to the threshold. The NMOS
 follower of a 2.88 um driver sources only 5.3 uA at ss with Y at 0.60 V,
 and 1.6 uA at 0.65 V. On the benchmark line the wire therefore settled
 where the follower's current equalled the receiver's, below the threshold.
 The review notes that P1 and N1 can be very weak. Here they would have to
-hold below about 1 uA, which takes a 0.3 um device about a hundred gate
-segments long at tt.
+hold below about 1 uA. Scaling the six-segment figure, that takes a
+0.3 um device about a hundred gate segments long at tt.
 
 The chosen circuit
 ------------------
@@ -193,8 +194,9 @@ P2 and N2 are ratioed so that their trip point sits at the middle of the
 driver's levels. At tt and ss both move with the thresholds of the same
 kind of devices, so they stay together. While A sits between the rails,
 P2 and N2 conduct together, and their doubled gate length halves that
-current. In schematic runs at 1.0 pF, tt and 20 ns bits, it cut the
-receiver's energy of one rise and one fall from 183 fJ to 93 fJ. The
+current. In schematic runs at 1.0 pF, tt and 20 ns bits
+(``runs/ssdlc/options.md``), it cut the receiver's energy of one rise and
+one fall from 183 fJ to 93 fJ. The
 output inverter is an sg13g2_inv_1 and drives the next gate.
 
 .. list-table:: lsdrv_ssd_2, 3.84 um wide
@@ -235,9 +237,12 @@ Each cell's ``sizes.toml`` records the calculation behind its sizes.
 Options we did not take
 -----------------------
 
+The figures below are from the same schematic runs
+(``runs/ssdlc/options.md``).
+
 A PMOS follower in an NWell of its own, tied to Y, has no body effect and
-lowers the low level. In a schematic run it moved the low level after
-20 ns at tt from 0.524 V to 0.446 V. The kit's rule NW.b1 asks for 1.80 um
+lowers the low level. It moved the first driver's low level after 20 ns at
+tt from 0.523 V to 0.446 V. The kit's rule NW.b1 asks for 1.80 um
 of PWell between NWells on different nets. The island would need that
 clearance from the cell's own NWell, from both neighbours' NWells at the
 cell edges and from the NWell of the row above, which reaches within
@@ -247,11 +252,11 @@ the island in the PMOS half, and its width alone would exceed the driver's
 
 Stronger feedback with wider pass devices narrows the hysteresis, but the
 input current grows with it, as above. A Schmitt trigger first stage keeps
-the input a gate load, but in schematic runs its hysteresis stayed at
-0.14 V or more even with 0.3 um feedback devices, close to the whole eye
+the input a gate load, but with two-segment 0.3 um feedback devices its
+hysteresis was 0.139 V at tt and 0.127 V at ss, close to the whole eye
 at ss. A keeper inverter from X back to ``xb`` has the same problem. With
-a four-segment 0.3 um keeper the schematic pair lost ten of its 22 bits at
-1.0 pF and 3.0 pF, at tt and at ss.
+a four-segment 0.3 um keeper the pair lost ten of its 22 bits at 1.0 pF
+and 20 ns, at tt and at ss.
 
 Rated region
 ------------
