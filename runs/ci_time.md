@@ -75,6 +75,28 @@ and every ngspice run has one thread, so its wall time is close to that of
 a 2-core run. pytest took 225 s against 187 s in the run of bf7e762, and is
 still over its share of 5 core-minutes.
 
+## Run after the SSDLC redesign
+
+Commit 086ff0b, with the redesigned SSDLC pair and its rated deck, was
+cloned afresh with a copy of shared/ beside it and run with an empty HOME
+and CI=true, pinned to two cores of the 8-core machine:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null
+
+| figure | value |
+|---|---|
+| wall time | 11.7 minutes, of which `make check` took 703 s |
+| CPU time | user 1153 s, sys 21 s: 19.6 core-minutes |
+| pytest | 196 s, 229 tests passed |
+| cell rebuild, two at a time | lclayout 42 s (lsdrv_lv_2), 12 s (lsdrv_ssd_2), 71 s (lsrx_pdiff_1), 5 s (lsrx_slc_1) |
+| signoff's spec check | 295 s, with the ssdlc_rated deck at tt and ss and at 25 C and -40 C |
+| largest resident set | 0.41 GB |
+| exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
+
+The spec check passed the three locked PDIFF rows and the six rated SSDLC
+rows. The four-device lsrx_slc_1 routes in 5 s against 42 s for the first
+one.
+
 ## Build and DRC of lsdrv_lv_2 and lsrx_pdiff_1
 
 Commit acb31d1, each cell alone on one core, from the project's root:
