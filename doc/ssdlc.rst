@@ -139,16 +139,18 @@ Why the first pair failed
 
 The threshold was not the only problem. The level converter's feedback
 devices MN1 and MP1 hold the state through the pass devices MP3 and MN3,
-so the receiver draws its holding current from the wire. The schematic
-runs of ``benches/study/ssdlc_options.py`` (``runs/ssdlc/options.md``) put
-numbers on it. With six-segment feedback devices, the converter's input
-current peaked at 17 uA at tt and 9 uA at ss on the way to the threshold. The NMOS
-follower of a 2.88 um driver sources only 5.3 uA at ss with Y at 0.60 V,
-and 1.6 uA at 0.65 V. On the benchmark line the wire therefore settled
-where the follower's current equalled the receiver's, below the threshold.
-The review notes that P1 and N1 can be very weak. Here they would have to
-hold below about 1 uA. Scaling the six-segment figure, that takes a
-0.3 um device about a hundred gate segments long at tt.
+so the receiver draws its holding current from the wire. Weaker feedback
+does not remove it. In the schematic runs of
+``benches/study/ssdlc_options.py`` (``runs/ssdlc/options.md``), a converter
+with six-segment feedback devices and wider pass devices still drew up to
+17 uA at tt and 9 uA at ss on the way to its threshold. The NMOS follower
+of the three-finger (2.88 um) driver sources only 5.3 uA at ss with Y at
+0.60 V, and 1.6 uA at 0.65 V. The wire then settles where the follower's
+current equals the receiver's, below the threshold, as the first pair's
+far end did on the benchmark line (between 0.55 V and 0.61 V at tt). The
+review notes that P1 and N1 can be very weak. Here they would have to hold
+below about 1 uA. Scaling the six-segment figure, that takes a 0.3 um
+device about a hundred gate segments long at tt.
 
 The chosen circuit
 ------------------
@@ -196,8 +198,8 @@ kind of devices, so they stay together. While A sits between the rails,
 P2 and N2 conduct together, and their doubled gate length halves that
 current. In schematic runs at 1.0 pF, tt and 20 ns bits
 (``runs/ssdlc/options.md``), it cut the receiver's energy of one rise and
-one fall from 183 fJ to 93 fJ. The
-output inverter is an sg13g2_inv_1 and drives the next gate.
+one fall from 183 fJ to 93 fJ. The output inverter is an sg13g2_inv_1 and
+drives the next gate.
 
 .. list-table:: lsdrv_ssd_2, 3.84 um wide
    :header-rows: 1
@@ -250,8 +252,8 @@ cell edges and from the NWell of the row above, which reaches within
 the island in the PMOS half, and its width alone would exceed the driver's
 4.80 um budget.
 
-Stronger feedback with wider pass devices narrows the hysteresis, but the
-input current grows with it, as above. A Schmitt trigger first stage keeps
+Wider pass devices narrow the hysteresis, but the current drawn from the
+wire at the threshold stays that of the feedback devices, as above. A Schmitt trigger first stage keeps
 the input a gate load, but with two-segment 0.3 um feedback devices its
 hysteresis was 0.139 V at tt and 0.127 V at ss, close to the whole eye
 at ss. A keeper inverter from X back to ``xb`` has the same problem. With
@@ -313,7 +315,7 @@ rise as the die cools, and the pair needs longer bits
    :header-rows: 1
 
    * - temperature at mos_ss, 1.08 V
-     - shortest bit time that passed (ns)
+     - shortest of 20, 30, 40, 60 and 100 ns that passed
    * - 125 C
      - 20
    * - 25 C
@@ -326,7 +328,8 @@ rise as the die cools, and the pair needs longer bits
 So the rating holds at ss only for a hot die. The rows
 ``ssdlc_function_cold`` and ``ssdlc_first_bit_cold`` run the rated deck at
 25 C and -40 C, and they stay in ``signoff/pending`` while it fails there.
-At tt the rated deck passed at -40 C and 25 C as well. At ss_cold the
+At tt the rated deck passed at -40 C and 25 C as well, in signoff's spec
+check of the CI run in ``runs/ci_time.md``. At ss_cold the
 followers' levels cross after 20 ns, and no rated point works.
 
 The rating also assumes that the driver and the receiver share one VDD
@@ -335,5 +338,6 @@ end crosses its threshold at a few mV per ns. Noise of 10 mV on the wire
 at 3.0 pF and ss gave runt pulses at X in a schematic run, and a driver
 supply 60 mV below the receiver's lost bits at 1.0 pF and ss. Both cases
 come from the review of this design (``doc/design_review.rst``) and stand
-in ``signoff/pending``. A receiver read by a capture flop at the end of the
-bit still sees the settled level.
+in ``signoff/pending``. A capture flop that samples X at the end of the
+bit sees the settled level, as long as the noise stays inside the margin
+there.
