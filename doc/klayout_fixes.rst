@@ -112,7 +112,7 @@ and routes.
 * lclayout widens the diffusion of a gate longer than 0.13 um past the pitch,
   into its neighbours' gates. ``nimbleswing.netlist`` therefore splits a
   longer gate into a series stack of 0.13 um segments, rounded up to whole
-  segments, and the CDL holds the stack. the first lsrx_slc_1's 0.52 um keepers were four
+  segments, and the CDL holds the stack. The first lsrx_slc_1's 0.52 um keepers were four
   segments each, and the present one's 0.26 um first stage is two.
 * Metal1 wires are 0.26 um wide, the width of a contact with its M1.c1
   endcaps, so that the router spaces a pad from a wire on the next track as
@@ -129,7 +129,7 @@ and routes.
   rows, 0.10 um past the top and bottom edges, and signoff's abutment check
   found an M2.b fault where a mirrored row above met lsdrv_lv_2 and
   lsrx_slc_1. lsdrv_ssd_2 and lsdrv_lv_2 routed again with their committed
-  placements. the first lsrx_slc_1 did not route within 1000 iterations with its old
+  placements. The first lsrx_slc_1 did not route within 1000 iterations with its old
   placement, so it had a placement set column by column (``doc/layout.rst``).
 * lsrx_pdiff_1 is placed in two groups, amplifier and latch, by
   ``nimbleswing.placement``, with spare empty columns, and lclayout routes
