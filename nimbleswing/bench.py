@@ -221,14 +221,7 @@ def ramp_deck(ramps, library, corner):
 
 def run_ramps(ramps, library, corner, work, pdk_root=None, timeout=1200):
     work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
-    (work / "ramps.sp").write_text(ramp_deck(ramps, library, corner))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with (work / "ramps.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "ramps.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                              env=env, timeout=timeout)
-    if done.returncode != 0:
+    if ngspice(work, "ramps", ramp_deck(ramps, library, corner), pdk_root, timeout).returncode != 0:
         raise BenchError(f"ngspice failed on the charge ramps: see {work / 'ramps.log'}")
     return work / "ramps.txt"
 
@@ -246,6 +239,19 @@ def hand_run(folder, pair, result, corner):
 
 
 # running
+
+def ngspice(work, name, text, pdk_root=None, timeout=3600):
+    """Run deck TEXT as WORK/NAME.sp beside the kit's .spiceinit, its output in NAME.log."""
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
+    (work / f"{name}.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if pdk_root:
+        env["PDK_ROOT"] = str(pdk_root)
+    with (work / f"{name}.log").open("w") as log:
+        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                              env=env, timeout=timeout)
+
 
 def header(corner):
     rows = [f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}",
@@ -267,17 +273,10 @@ def run_corner(pair, corner, netlists, work, loads=None, pdk_root=None, timeout=
     work.mkdir(parents=True, exist_ok=True)
     for old in work.glob("bench_*.txt"):
         old.unlink()
-    shutil.copy(kit_file(MODELS / ".spiceinit", pdk_root), work / ".spiceinit")
     (work / "cells.spice").write_text(cells_spice(netlists, pdk_root))
     body = deck(pair, loads, pdk_root).split("\n")
-    (work / "run.sp").write_text("\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]]))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    if pdk_root:
-        env["PDK_ROOT"] = str(pdk_root)
-    with (work / "run.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                              env=env, timeout=timeout)
-    if done.returncode != 0:
+    text = "\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]])
+    if ngspice(work, "run", text, pdk_root, timeout).returncode != 0:
         raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
     return work
 

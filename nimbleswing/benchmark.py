@@ -33,9 +33,9 @@ KIT_SPICE = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice")
 SUPPLY_PARAMS = {"VDD": "vdd", "VDDL": "vddl", "REF": "vref", "VREFL": "vrefl"}
-# The receivers' state nets and their level while the driver's input idles
-# high. Their DC solution is not unique with the wire between levels, so the
-# DC start holds them at the state that matches the idle input.
+# The latch nets of the clocked receiver and their level while the driver's
+# input idles high. A latch has more than one DC solution, so the DC start
+# holds them at the state that matches the idle input.
 HOLD = {"lsrx_pdiff_1": {"lq": 1, "lqb": 0}}
 
 # the study corner beside the two of the locked limits file

@@ -1,16 +1,13 @@
 """DC study of the SSDLC pair: the driver's levels, the receiver's thresholds and a hand high level."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, bench, extract, measure, tables
-from .benchmark import MODELS, STUDY_CORNERS, BenchError, Pair, corners, kit_file
+from .benchmark import BenchError, Pair, corners
 from .netlist import fold, load_sizes
 
 DRIVER = "lsdrv_ssd_2"
@@ -76,8 +73,8 @@ def deck(corner, follower_width):
             f".lib cornerMOSlv.lib mos_{corner['process']}", f".temp {corner['temp']}", f".param vdd={vdd}",
             ".include cells.spice", "vdd vdd 0 {vdd}",
             "* driver: each input held, for the DC levels",
-            f"vhold_h ah 0 {{vdd}}", f"xdc_h ah ydc_h vdd 0 {DRIVER}",
-            f"vhold_l al 0 0", f"xdc_l al ydc_l vdd 0 {DRIVER}",
+            "vhold_h ah 0 {vdd}", f"xdc_h ah ydc_h vdd 0 {DRIVER}",
+            "vhold_l al 0 0", f"xdc_l al ydc_l vdd 0 {DRIVER}",
             "* driver: a step from the DC point of the other input, into the load",
             f"vstep_h sh 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 50e-12:g} {{vdd}})",
             f"xst_h sh yst_h vdd 0 {DRIVER}", f"cst_h yst_h 0 {LOAD:g}",
@@ -156,12 +153,8 @@ def follower_finger(sizes_path=None):
 def run_corner(corner, netlists, work, follower_width, timeout=1200):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_file(MODELS / ".spiceinit"), work / ".spiceinit")
     (work / "cells.spice").write_text("\n".join(Path(netlists[cell]).read_text() for cell in (DRIVER, RECEIVER)))
-    (work / "study.sp").write_text(deck(corner, follower_width))
-    with (work / "study.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "study.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, PDK="ihp-sg13g2"), timeout=timeout)
+    done = bench.ngspice(work, "study", deck(corner, follower_width), timeout=timeout)
     text = (work / "study.log").read_text()
     if done.returncode != 0 or "timestep too small" in text:
         raise StudyError(f"ngspice failed at {corner['name']}: see {work / 'study.log'}")
@@ -221,7 +214,7 @@ def run_all(jobs=3, build=None, out=None, command="make study"):
     revision = tables.commit()
     build = Path(build or ROOT / "build" / "study")
     netlists = extract.extract([DRIVER, RECEIVER], build / "extract")
-    known = corners() | {corner["name"]: corner for corner in (*STUDY_CORNERS, *SKEW_CORNERS)}
+    known = corners() | {corner["name"]: corner for corner in SKEW_CORNERS}
     width = follower_finger()
     slow = [dict(known["ss"], name=f"ss_{temp}", temp=temp) for temp in SLOW_TEMPS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -10,8 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from nimbleswing.benchmark import SLOTS, pattern, wire  # noqa: E402
+
 CORNERS = {"tt": ("tt", 1.2, 25), "ss": ("ss", 1.08, 125)}
-SLOTS = 13
 
 # the first pair's driver, the redesigned one, and the receivers compared
 FIRST_DRIVER = {"wn": 1.92, "wp": 2.40}
@@ -120,18 +122,11 @@ def thresholds(corner, sizes):
     return (40e-6 - figure(text, "down")) / 20e-6 * vdd, figure(text, "up") / 20e-6 * vdd
 
 
-def pattern(idle):
-    bits = [idle] * SLOTS
-    bits[1] = 1 - idle
-    for slot in range(4, 12):
-        bits[slot] = 1 - idle if (slot - 4) % 2 == 0 else idle
-    return bits
-
-
 def pair(corner, drive, sizes, load_pf, tbit):
     """(bits lost of 22, receiver energy of the last period in fJ) on the review's line, both DC starts."""
     vdd = CORNERS[corner][1]
-    cap, res = load_pf * 1e-12, 300 * load_pf / 0.23
+    cap = load_pf * 1e-12
+    res = wire(cap)[1]
     body = driver(drive) + receiver(sizes)
     control = [f"tran {tbit / 100:g} {SLOTS * tbit:g}"]
     for idle in (0, 1):
