@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv cells decks views bench study test signoff pending check clean
+.PHONY: all venv loop cells decks views bench study test signoff pending check clean
 
 all: cells
 
@@ -16,6 +16,11 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -c constraints.txt -e '.[test]'
 	touch $@
+
+# the sizing loop: N candidates of CELL, JOBS at once, into build/loop, runs/loop and cells/CELL
+loop: venv
+	@test -n "$(CELL)" -a -n "$(N)" || { echo "make loop needs CELL=... and N=..." >&2; exit 2; }
+	$(PYTHON) -m nimbleswing.loop $(CELL) --count $(N) --jobs $(JOBS)
 
 # every cell with a sizes.toml, rebuilt into build/
 JOBS ?= 2

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import ROOT, extract, measure, tables
 from .benchmark import (BISECT_STEPS, BUF4, COPIES, DECKS, EDGE, HOLD, INVERTER, KIT_SPICE, LOAD_FF,
                         MODELS, PAIRS, RAMP_START, RAMP_TIMES, RATED, REFERENCE, SLOTS,
-                        STEPS_PER_BIT, SUPPLY_PARAMS, BenchError, checks, clock_edges, corners,
+                        STEPS_PER_BIT, SUPPLY_PARAMS, BenchError, base, checks, clock_edges, corners,
                         devices, inner_nets, kit_file, load_tag, pattern, ports, subckt_text, subckts, wire)
 
 
@@ -95,7 +95,7 @@ def line(prefix, idle, driver, receiver, pdk_root=None):
                                        {"Y": f"{prefix}_clk", "A": f"{prefix}_ckin",
                                         "VDD": f"{prefix}_vck", "VSS": "0"}, pdk_root))
         rows.append(_cell_line(f"{prefix}_rx", receiver, nets, pdk_root))
-        for net, level in HOLD.get(receiver, {}).items():
+        for net, level in HOLD.get(base(receiver), {}).items():
             rows.append(f".ic v(x{prefix}_rx.{net})={'{vdd}' if level == idle else '0'}")
         far = f"{prefix}_x"
 
@@ -278,6 +278,9 @@ def run_corner(pair, corner, netlists, work, loads=None, pdk_root=None, timeout=
     text = "\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]])
     if ngspice(work, "run", text, pdk_root, timeout).returncode != 0:
         raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
+    # in batch mode a transient that stops early leaves the run going on to the next load
+    if "timestep too small" in (work / "run.log").read_text(errors="replace").lower():
+        raise BenchError(f"ngspice did not converge at {corner['name']} (timestep too small): see {work / 'run.log'}")
     return work
 
 

@@ -37,6 +37,8 @@ SUPPLY_PARAMS = {"VDD": "vdd", "VDDL": "vddl", "REF": "vref", "VREFL": "vrefl"}
 # input idles high. A latch has more than one DC solution, so the DC start
 # holds them at the state that matches the idle input.
 HOLD = {"lsrx_pdiff_1": {"lq": 1, "lqb": 0}}
+# schematics kept outside cells/, by cell name: the sizing loop's candidates
+SCHEMATICS = {}
 
 # the study corner beside the two of the locked limits file
 STUDY_CORNERS = ({"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40,
@@ -129,6 +131,15 @@ def checks():
 
 # ports
 
+def base(cell):
+    """The library cell of a loop candidate named CELL__ID."""
+    return cell.split("__")[0]
+
+
+def schematic(cell):
+    return Path(SCHEMATICS.get(cell, ROOT / "cells" / cell / f"{cell}.cdl"))
+
+
 def subckt_ports(text, name):
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
     if not match:
@@ -139,7 +150,7 @@ def subckt_ports(text, name):
 def ports(cell, pdk_root=None):
     if cell.startswith("sg13g2_"):
         return subckt_ports(kit_file(KIT_SPICE, pdk_root).read_text(), cell)
-    return subckt_ports((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
+    return subckt_ports(schematic(cell).read_text(), cell)
 
 
 def inner_nets(cell, pdk_root=None):
@@ -147,7 +158,7 @@ def inner_nets(cell, pdk_root=None):
     if cell.startswith("sg13g2_"):
         text = subckt_text(kit_file(KIT_SPICE, pdk_root).read_text(), cell)
     else:
-        text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+        text = schematic(cell).read_text()
     own = {port.upper() for port in ports(cell, pdk_root)}
     nets = []
     for line in text.splitlines():

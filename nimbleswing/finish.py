@@ -368,6 +368,15 @@ def _joins_cleanly(net, addition, metal1, keep1):
     return joined.width_check(M1_WIDTH, False, db.Metrics.Euclidian).interacting(addition).is_empty()
 
 
+def _free_runs(track, blocked):
+    """Boxes of TRACK over which its whole width is clear of BLOCKED."""
+    box = track.bbox()
+    cover = db.Region()
+    for hit in (blocked & track).each():
+        cover.insert(db.Box(box.left, hit.bbox().bottom, box.right, hit.bbox().top))
+    return [run.bbox() for run in (track - cover).each()]
+
+
 def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
     """Join a supply's Metal1 shape to a vertical Metal2 pin on a routing track.
 
@@ -399,7 +408,7 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
         track = db.Region(db.Box(x - M2_WIDTH // 2, span[0], x + M2_WIDTH // 2, span[1]))
         if not (track & keep2).is_empty():
             continue
-        free = [p.bbox() for p in (track - blocked).each()]
+        free = _free_runs(track, blocked)
         for y in rows:
             via = db.Box(x - half, y - half, x + half, y + half)
             ends = via.enlarged(0, V1_M2_ENDCAP)
@@ -435,7 +444,7 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
             if not (track & keep2).is_empty() or not (jog & keep2).is_empty() or \
                     not (blocked & jog).is_empty():
                 continue
-            free = [b.bbox() for b in (track - blocked).each()]
+            free = _free_runs(track, blocked)
             strip = next((b for b in free if b.bottom <= y - M2_WIDTH // 2 and b.top >= y + M2_WIDTH // 2), None)
             if strip is None or strip.height() < shortest:
                 continue

@@ -4,10 +4,8 @@ Run: .venv/bin/python tech/pitch_search.py --pitch 510 570 720 --jobs 6
 """
 
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
 import traceback
 from concurrent.futures import ProcessPoolExecutor
@@ -16,6 +14,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
+
+from nimbleswing.drc import run_drc  # noqa: E402
 
 OUT = ROOT / "build" / "pitch_search"
 CELLS = ["lsdrv_ssd_2", "lsrx_slc_1"]
@@ -39,39 +39,6 @@ def variant_tech(pitch, folder):
     (folder / "sg13g2_lclayout.py").write_text(text)
     shutil.copyfile(HERE / "sg13g2_rules.py", folder / "sg13g2_rules.py")
     return folder / "sg13g2_lclayout.py"
-
-
-def read_drc(lyrdb):
-    """Violation counts by rule from a run_drc.py report."""
-    import klayout.rdb as rdb
-
-    if not Path(lyrdb).is_file():
-        raise SearchError(f"{lyrdb}: no DRC report")
-    report = rdb.ReportDatabase("drc")
-    report.load(str(lyrdb))
-    counts = {}
-    for category in report.each_category():
-        if category.num_items():
-            counts[category.name()] = category.num_items()
-    return counts
-
-
-def run_drc(gds, cell, folder):
-    root = os.environ.get("PDK_ROOT")
-    python = os.environ.get("PYTHON_EXE")
-    if not root or not python:
-        raise SearchError("PDK_ROOT and PYTHON_EXE must be set")
-    script = Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    if folder.exists():
-        shutil.rmtree(folder)
-    command = [python, str(script), f"--path={gds}", f"--topcell={cell}", "--no_density",
-               f"--run_dir={folder}"]
-    with open(folder.parent / f"{cell}.drc.txt", "w") as log:
-        subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, timeout=600)
-    reports = sorted(folder.glob("*_full.lyrdb"))
-    if len(reports) != 1:
-        raise SearchError(f"{folder}: expected one *_full.lyrdb, found {len(reports)}")
-    return read_drc(reports[0])
 
 
 def trial(pitch, cell, placement):

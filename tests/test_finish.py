@@ -321,10 +321,20 @@ def test_supply_pin_at_the_metal2_spacing_and_just_below():
 
 
 def test_supply_pin_takes_the_longest_free_run():
-    # the first track is free only above 1800, the second one whole
-    other = region((300, 1380, 700, 1590))
+    # the first track is free only below 1170 and above 1800, the second one
+    # whole, 220 nm from the other wire
+    other = region((300, 1380, 640, 1590))
     strip = pin(region(WIRE), metal2=other)[3]
     assert strip == db.Box(860, 430, 1060, 3350)
+
+
+@pytest.mark.parametrize("reach", [900, 3350])
+def test_supply_pin_keeps_the_metal2_spacing_to_a_wire_beside_part_of_its_track(reach):
+    # a wire 115 nm right of the first track's pin along part of its length
+    other = region((695, 430, 895, reach))
+    _, _, metal2, strip = pin(region(WIRE), metal2=other)
+    assert (db.Region(strip).sized(209) & other).is_empty()
+    assert metal2.space_check(210).is_empty()
 
 
 def test_supply_pin_shorter_than_the_area_rule_is_refused():

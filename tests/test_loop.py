@@ -1,0 +1,349 @@
+import csv
+import json
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from nimbleswing import ROOT, bench, extract, layout, loop
+
+CELL = "lsrx_slc_1"
+RANGES = """seed = 5
+lclayout_seeds = [3, 0, 1]
+route_max_iter = 60
+
+[[width]]
+devices = ["MP2"]
+min = 0.30
+max = 1.00
+
+[[width]]
+devices = ["MN2", "MNX"]
+min = 0.30
+max = 0.80
+"""
+
+
+def ranges(tmp_path, text=RANGES):
+    path = tmp_path / "ranges.toml"
+    path.write_text(text)
+    return loop.load_ranges(CELL, path)
+
+
+# ranges and width vectors
+
+def test_ranges_are_read_in_order(tmp_path):
+    found = ranges(tmp_path)
+    assert [w.name for w in found.widths] == ["MP2", "MN2+MNX"]
+    assert found.seeds == (3, 0, 1)
+
+
+def test_a_missing_ranges_file_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="missing"):
+        loop.load_ranges(CELL, tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("text, says", [
+    ("seed = 5\nlclayout_seeds = [0]\n[[width]\n", "ranges.toml"),
+    (RANGES.replace("route_max_iter = 60", "route_max_iter = 0"), "route_max_iter"),
+    (RANGES.replace('["MP2"]', '["MQ9"]'), "no devices"),
+    (RANGES.replace("max = 1.00", "max = 0.20"), "min"),
+    (RANGES.replace('["MN2", "MNX"]', '["MN2", "MP2"]'), "two"),
+    (RANGES.replace("seed = 5", 'seed = "five"'), "seed"),
+    ("seed = 5\nlclayout_seeds = [0]\nroute_max_iter = 9\n", "no"),
+])
+def test_garbled_ranges_fail(tmp_path, text, says):
+    with pytest.raises(loop.LoopError, match=says):
+        ranges(tmp_path, text)
+
+
+def test_every_committed_ranges_file_reads():
+    for cell in loop.FAMILIES:
+        assert loop.load_ranges(cell).widths
+
+
+def test_a_vector_at_its_limits_passes_and_just_past_fails(tmp_path):
+    found = ranges(tmp_path)
+    assert loop.check_vector(found, [1.00, 0.30]) == [1.00, 0.30]
+    with pytest.raises(loop.CandidateError, match="outside"):
+        loop.check_vector(found, [1.001, 0.30])
+    with pytest.raises(loop.CandidateError, match="outside"):
+        loop.check_vector(found, [1.00, 0.299])
+
+
+@pytest.mark.parametrize("vector", [[0.5], [0.5, 0.5, 0.5], [0.5, math.nan], [0.5, "wide"], "0.5 0.5", None])
+def test_a_garbled_vector_fails(tmp_path, vector):
+    with pytest.raises(loop.CandidateError):
+        loop.check_vector(ranges(tmp_path), vector)
+
+
+def test_candidate_sizes_change_only_the_ranged_widths(tmp_path):
+    found = ranges(tmp_path)
+    base = {"devices": {"MP2": {"w": 0.5, "l": 0.26}, "MN2": {"w": 0.3, "l": 0.26},
+                        "MNX": {"w": 0.74, "l": 0.13}, "MPX": {"w": 1.12, "l": 0.13}},
+            "layout": {"pythonhashseed": 3}}
+    sizes = loop.candidate_sizes(found, base, [0.61, 0.45])
+    assert sizes["layout"]["route_max_iter"] == 60
+    assert sizes["devices"] == {"MP2": {"w": 0.61, "l": 0.26}, "MN2": {"w": 0.45, "l": 0.26},
+                                "MNX": {"w": 0.45, "l": 0.13}, "MPX": {"w": 1.12, "l": 0.13}}
+    assert base["devices"]["MP2"]["w"] == 0.5
+    # the fixed part ignores the ranged widths, and nothing else
+    moved = loop.candidate_sizes(found, base, [0.9, 0.7])
+    assert loop.fixed_part(found, moved) == loop.fixed_part(found, sizes)
+    moved["devices"]["MPX"]["w"] = 1.5
+    assert loop.fixed_part(found, moved) != loop.fixed_part(found, sizes)
+    moved = loop.candidate_sizes(found, base, [0.9, 0.7])
+    moved["layout"]["pythonhashseed"] = 7
+    assert loop.fixed_part(found, moved) != loop.fixed_part(found, sizes)
+
+
+# draws
+
+def test_the_draws_repeat_and_stay_in_range(tmp_path):
+    found = ranges(tmp_path)
+    first = loop.sobol(found, 6)
+    assert first == loop.sobol(found, 6)
+    assert len(first) == 6 and len({tuple(v) for v in first}) == 6
+    near = loop.refine(found, [[0.30, 0.80]], 20)
+    assert near == loop.refine(found, [[0.30, 0.80]], 20)
+    for vector in first + near:
+        loop.check_vector(found, vector)
+    assert loop.refine(found, [], 4) == [] and loop.sobol(found, 0) == []
+
+
+def test_refine_takes_the_centres_in_turn(tmp_path):
+    found = ranges(tmp_path)
+    near = loop.refine(found, [[0.30, 0.30], [1.00, 0.80]], 10)
+    assert all(v[0] < 0.65 for v in near[0::2]) and all(v[0] > 0.65 for v in near[1::2])
+
+
+# the netlist record
+
+def test_spice_numbers():
+    assert loop.spice_number("1.7535e-16") == 1.7535e-16
+    assert loop.spice_number("95f") * 1e15 == pytest.approx(95, abs=0, rel=1e-12)
+    assert loop.spice_number("0.2p") * 1e15 == pytest.approx(200, abs=0, rel=1e-12)
+    assert loop.spice_number("2meg") == 2e6
+    for bad in ("", "f", "1.2.3", "e5"):
+        with pytest.raises(loop.CandidateError):
+            loop.spice_number(bad)
+
+
+NETLIST = """* other
+.subckt other A Y
+C0 A Y 5f
+.ends other
+.subckt cell A X VDD VSS
+X0 X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Cw0 A VDD 1.5e-16
+Cw1 A X 0.25f
+.ends cell
+"""
+
+
+def test_the_record_sums_only_the_cells_capacitors():
+    record = loop.netlist_record(NETLIST, "cell")
+    assert record["parasitic_fF"] == pytest.approx(0.40, abs=0, rel=1e-9)
+    assert len(record["digest"]) == 64
+    assert record["digest"] != loop.netlist_record(NETLIST.replace("0.25f", "0.26f"), "cell")["digest"]
+
+
+def test_a_missing_cell_or_garbled_capacitor_fails():
+    with pytest.raises(loop.CandidateError):
+        loop.netlist_record(NETLIST, "absent")
+    with pytest.raises(loop.CandidateError):
+        loop.netlist_record(NETLIST.replace("Cw1 A X 0.25f", "Cw1 A X"), "cell")
+    with pytest.raises(loop.CandidateError):
+        loop.netlist_record(NETLIST.replace("0.25f", "wide"), "cell")
+
+
+# working and choosing
+
+def row(received=True, first_bit=True, swing=0.3):
+    return {"received": received, "first_bit": first_bit, "swing_V": swing}
+
+
+def test_works_needs_every_load_and_the_swing_floor():
+    assert loop.works([row(), row()], 0.25)
+    assert not loop.works([row(), row(swing=0.2499)], 0.25)
+    assert loop.works([row(swing=0.25)], 0.25)
+    assert not loop.works([row(received=False), row()], None)
+    assert not loop.works([row(), row(first_bit=False)], None)
+    assert not loop.works([], None)
+
+
+def candidate(ident, energy, delay, area=10.0, peak=1.0):
+    return {"id": ident, "figures": {"energy_fJ": energy, "delay_ns": delay, "area_um2": area, "peak_mA": peak}}
+
+
+def test_choose_takes_the_least_energy_delay_product_in_both_orders():
+    low, high = candidate("a", 100.0, 2.0), candidate("b", 90.0, 2.5)
+    assert loop.choose([low, high])["id"] == "a"
+    assert loop.choose([high, low])["id"] == "a"
+
+
+def test_the_front_skips_candidates_that_do_not_work():
+    results = [candidate("a", 100.0, 2.0), candidate("b", 110.0, 2.1), {"id": "c", "status": "dropped"}]
+    scored, front = loop.front_of(results)
+    assert [r["id"] for r in scored] == ["a", "b"] and [r["id"] for r in front] == ["a"]
+
+
+# one candidate's failures, each marked and the loop going on
+
+def job(tmp_path, vector=(0.50, 0.30, 0.74, 1.12), digest="d1"):
+    return loop.Job(CELL, "s000", tuple(vector), str(tmp_path / "s000"), digest, str(tmp_path / "partner.spice"),
+                    str(ROOT / "cells" / CELL / "ranges.toml"), str(ROOT / "cells" / CELL / "sizes.toml"))
+
+
+def test_a_garbled_vector_marks_the_candidate_failed(tmp_path):
+    result = loop.run_candidate(job(tmp_path, vector=(0.5, 0.3)))
+    assert result["status"] == "failed" and "4 entries" in result["reason"]
+    assert json.loads((tmp_path / "s000" / "result.json").read_text())["status"] == "failed"
+
+
+def test_an_out_of_range_vector_marks_the_candidate_failed(tmp_path):
+    result = loop.run_candidate(job(tmp_path, vector=(5.0, 0.3, 0.74, 1.12)))
+    assert result["status"] == "failed" and "outside" in result["reason"]
+
+
+def test_a_finished_candidate_is_reused_only_while_its_digest_matches(tmp_path):
+    folder = tmp_path / "s000"
+    folder.mkdir()
+    kept = {"id": "s000", "digest": "d1", "status": "scored", "works": True}
+    (folder / "result.json").write_text(json.dumps(kept))
+    (folder / "mark").write_text("")
+    again = loop.run_candidate(job(tmp_path, vector=(0.5,), digest="d1"))
+    assert again["reused"] and again["status"] == "scored" and (folder / "mark").exists()
+    rerun = loop.run_candidate(job(tmp_path, vector=(0.5,), digest="d2"))
+    assert not rerun.get("reused") and rerun["status"] == "failed" and not (folder / "mark").exists()
+
+
+def test_an_lclayout_crash_tries_each_seed_then_fails(tmp_path, monkeypatch):
+    tried = []
+
+    def crash(cell, sizes_path=None, **_):
+        tried.append(loop.netlist.load_sizes(sizes_path)["layout"]["pythonhashseed"])
+        raise layout.LayoutError(f"{cell}: lclayout failed (exit 1)")
+
+    monkeypatch.setattr(loop.layout, "build_cell", crash)
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "failed" and result["reason"].startswith("layout")
+    # the committed placement with its seed, then the placer with each seed of ranges.toml
+    assert tried == [3, 3, 0, 1]
+    assert result["reason"].count("lclayout failed") == 4
+
+
+def test_the_committed_placement_is_tried_only_for_the_same_fingers(tmp_path):
+    found = loop.load_ranges(CELL)
+    base = loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")
+    same = loop.candidate_sizes(found, base, [0.60, 0.40, 0.90, 1.20])
+    attempts = loop._attempts(CELL, found, base, same, ROOT / "cells" / CELL)
+    assert attempts[0] == (ROOT / "cells" / CELL / "placement.json", base["layout"]["pythonhashseed"], None)
+    assert [seed for placed, seed, _ in attempts[1:] if placed is None] == list(found.seeds)
+    # a wider output inverter folds into two fingers, which the committed placement lacks
+    found_wide = loop.Ranges(CELL, found.seed, found.seeds,
+                             found.widths[:3] + (loop.Width(("MPX",), 0.74, 2.00),), found.text)
+    wide = loop.candidate_sizes(found_wide, base, [0.60, 0.40, 0.90, 2.00])
+    attempts = loop._attempts(CELL, found_wide, base, wide, ROOT / "cells" / CELL)
+    assert all(placed is None for placed, _, _ in attempts)
+
+
+def test_a_cell_placed_in_groups_tries_each_spare_set():
+    cell = "lsrx_pdiff_1"
+    found = loop.load_ranges(cell)
+    base = loop.netlist.load_sizes(ROOT / "cells" / cell / "sizes.toml")
+    sizes = loop.candidate_sizes(found, base, [w.low for w in found.widths])
+    attempts = loop._attempts(cell, found, base, sizes, ROOT / "cells" / cell)
+    seed = base["layout"]["pythonhashseed"]
+    assert attempts == [(ROOT / "cells" / cell / "placement.json", seed, None),
+                        (None, seed, 0), (None, seed, 1), (None, seed, 2)]
+
+
+@pytest.fixture
+def laid_out(monkeypatch):
+    """build_cell that writes a stand-in layout instead of running lclayout."""
+    def fake(cell, sizes_path=None, build=None, **_):
+        build = Path(build)
+        for folder in ("gds", "lef", f"cells/{cell}"):
+            (build / folder).mkdir(parents=True, exist_ok=True)
+        shapes = db.Layout()
+        shapes.create_cell(cell).shapes(shapes.layer(8, 0)).insert(db.Box(0, 0, 2400, 3780))
+        shapes.write(str(build / "gds" / f"{cell}.gds"))
+        (build / "lef" / f"{cell}.lef").write_text("MACRO lsrx_slc_1\n  SIZE 2.4 BY 3.78 ;\nEND lsrx_slc_1\n")
+        (build / "cells" / cell / f"{cell}.cdl").write_text((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+        (build / "cells" / cell / "placement.json").write_text("{}\n")
+        return {"netlist": 0.0, "lclayout": 0.0, "finish": 0.0}
+
+    monkeypatch.setattr(loop.layout, "build_cell", fake)
+
+
+def test_a_drc_violation_drops_the_candidate_and_lists_its_rules(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {"M1.b": 2, "Cnt.d": 1})
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "dropped" and result["drc"] == {"M1.b": 2, "Cnt.d": 1}
+    assert len(result["attempts"]) == 4
+    found = loop.load_ranges(CELL)
+    loop.report(CELL, [result], found, 1, tmp_path / "runs", "make loop", "abc1234")
+    text = (tmp_path / "runs" / f"{CELL}.dropped.md").read_text()
+    assert text.count("| s000 |") == 4 and "Cnt.d (1), M1.b (2)" in text
+    assert "no Pareto set" in (tmp_path / "runs" / f"{CELL}.md").read_text()
+    rows = list(csv.DictReader((tmp_path / "runs" / f"{CELL}.csv").open()))
+    assert rows[0]["status"] == "dropped" and rows[0]["pareto"] == "0"
+
+
+def test_a_layout_with_violations_goes_on_to_the_next_attempt(tmp_path, monkeypatch, laid_out):
+    found = iter([{"Gat.b": 1}, {}])
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: next(found))
+
+    def fail(*_, **__):
+        raise extract.ExtractError("stop here")
+
+    monkeypatch.setattr(loop.extract, "extract", fail)
+    result = loop.run_candidate(job(tmp_path))
+    assert [a["drc"] for a in result["attempts"]] == [{"Gat.b": 1}, {}]
+    assert result["attempts"][1]["placement"] == "placer"
+    assert result["status"] == "failed" and result["reason"].startswith("extraction")
+
+
+def test_a_failed_extraction_marks_the_candidate_failed(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+
+    def fail(*_, **__):
+        raise extract.ExtractError("signoff extract failed for ['lsrx_slc_1__s000']")
+
+    monkeypatch.setattr(loop.extract, "extract", fail)
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "failed" and result["reason"].startswith("extraction")
+
+
+def test_ngspice_that_does_not_converge_marks_the_candidate_failed(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+    monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
+
+    def stop(*_, **__):
+        raise bench.BenchError("ngspice did not converge at tt (timestep too small)")
+
+    monkeypatch.setattr(loop.bench, "run_corner", stop)
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "failed" and "timestep too small" in result["reason"]
+
+
+def test_a_run_that_stops_early_is_an_error(tmp_path, monkeypatch):
+    def fake(work, name, text, pdk_root=None, timeout=0):
+        (work / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(bench, "ngspice", fake)
+    monkeypatch.setattr(bench, "cells_spice", lambda netlists, pdk_root=None: "")
+    monkeypatch.setattr(bench, "deck", lambda pair, loads=None, pdk_root=None: "title\n.end\n")
+    corner = {"name": "tt", "process": "tt", "temp": 25, "vdd": 1.2}
+    with pytest.raises(bench.BenchError, match="did not converge"):
+        bench.run_corner(loop.benchmark.BENCHES["pdiff"], corner, [], tmp_path / "run")
+
+
+def test_an_unknown_cell_or_no_count_stops_the_loop(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.run("nokit_cell", 1, build=tmp_path)
+    with pytest.raises(loop.LoopError):
+        loop.run(CELL, 0, build=tmp_path)

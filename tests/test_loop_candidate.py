@@ -1,0 +1,54 @@
+"""One candidate of lsrx_slc_1 through every step of the loop, from an empty loop folder."""
+
+import csv
+import json
+
+import pytest
+
+from nimbleswing import extract, loop
+
+CELL = "lsrx_slc_1"
+
+
+@pytest.fixture(scope="module")
+def ran(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop")
+    results = loop.run(CELL, 1, jobs=1, build=folder / "build", runs_dir=folder / "runs",
+                       cells_dir=folder / "cells", command="pytest tests/test_loop_candidate.py")
+    return folder, results
+
+
+def test_the_candidate_is_scored_and_reported(ran):
+    folder, results = ran
+    assert [r["id"] for r in results] == ["s000"]
+    result = results[0]
+    assert result["status"] == "scored", result.get("reason")
+    assert set(result["runs"]) >= {"screen"}
+    for name in (f"{CELL}.md", f"{CELL}.csv", f"{CELL}.dropped.md", f"{CELL}.png"):
+        assert (folder / "runs" / name).is_file()
+    times = result["times"]
+    for step in ("netlist", "lclayout", "finish", "drc", "extract", "screen"):
+        assert times[step] > 0
+
+
+def test_the_scored_netlist_is_the_extraction_of_the_candidates_layout(ran, tmp_path):
+    folder, results = ran
+    result = results[0]
+    name = f"{CELL}__{result['id']}"
+    candidate = folder / "build" / CELL / result["id"]
+    # extracted again from the candidate's GDS and CDL, in a folder the loop never saw
+    path = extract.extract([name], tmp_path / "again", layout=str(candidate / "gds" / "{cell}.gds"),
+                           schematic=str(candidate / "{cell}.cdl"))[name]
+    expected = loop.netlist_record(path.read_text(), name)
+    assert expected["parasitic_fF"] > 0
+    rows = list(csv.DictReader((folder / "runs" / f"{CELL}.csv").open()))
+    claims = [(f"{label} run", run["netlist"]) for label, run in result["runs"].items()]
+    claims += [(f"csv row {row['id']}", {"digest": row["netlist_sha256"], "parasitic_fF": float(row["parasitic_fF"])})
+               for row in rows]
+    saved = json.loads((candidate / "result.json").read_text())
+    claims += [(f"result.json {label} run", run["netlist"]) for label, run in saved["runs"].items()]
+    for where, claim in claims:
+        assert claim["digest"] == expected["digest"], \
+            f"{where}: the netlist digest differs from the extraction of its layout"
+        assert claim["parasitic_fF"] == pytest.approx(expected["parasitic_fF"], rel=1e-6, abs=0), \
+            f"{where}: the parasitic sum differs from the extraction of its layout"
