@@ -101,8 +101,12 @@ First review
        patched loop. The fault's build starts from an empty loop folder, and
        a folder is reused only while a digest of the loop's code and inputs
        matches.
-     - \-
-     - not yet, step 4
+     - ``tests/faults/pre_layout_scoring.patch`` with ``rm -rf build/loop``
+       as its build, caught by ``tests/test_loop_candidate.py``
+       (``test_the_scored_netlist_is_the_extraction_of_the_candidates_layout``)
+       in signoff's faults check; ``tests/test_loop.py``
+       (``test_a_finished_candidate_is_reused_only_while_its_digest_matches``)
+     - done
    * - 7
      - The Liberty tables stopped short of the cells' range.
      - medium
@@ -143,8 +147,11 @@ First review
        the name CELL__ID, its own configuration and its own folder.
        ``nimbleswing.layout.build_cell`` already writes into a build folder
        of the caller's choice, and the loop will add the renamed cell.
-     - \-
-     - not yet, step 4
+     - ``nimbleswing/loop.py`` renames each layout and CDL to CELL__ID and
+       extracts it under ``build/loop/CELL/ID/extract``;
+       ``tests/test_loop_candidate.py`` extracts the same GDS again in a
+       folder of its own and gets the same netlist
+     - done
 
 Second review
 -------------

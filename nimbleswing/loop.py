@@ -153,6 +153,17 @@ def candidate_sizes(ranges, base, vector):
     return {"cell": ranges.cell, "devices": devices, "layout": settings}
 
 
+def committed_vector(ranges, base):
+    """The width vector of the committed sizes; devices of one range must share a width."""
+    vector = []
+    for width in ranges.widths:
+        found = {base["devices"][name]["w"] for name in width.devices}
+        if len(found) != 1:
+            raise LoopError(f"{ranges.cell}: the committed widths of {width.name} differ: {sorted(found)}")
+        vector.append(float(found.pop()))
+    return vector
+
+
 def fixed_part(ranges, base):
     """What a candidate keeps from the committed sizes: the unranged devices, the lengths and the layout settings."""
     ranged = {name for width in ranges.widths for name in width.devices}
@@ -536,10 +547,10 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
     results, state = [], {"done": 0, "dropped": 0, "failed": 0}
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
-        def draw(phase, vectors):
-            jobs_ = [Job(cell, f"{phase}{index:03d}", tuple(vector), str(build / f"{phase}{index:03d}"),
-                         _digest_with(digest, vector), str(partner_netlist), str(ranges_path), str(sizes_path))
-                     for index, vector in enumerate(vectors)]
+        def draw(named):
+            jobs_ = [Job(cell, ident, tuple(vector), str(build / ident), _digest_with(digest, vector),
+                         str(partner_netlist), str(ranges_path), str(sizes_path))
+                     for ident, vector in named]
             futures = {pool.submit(run_candidate, job): job for job in jobs_}
             for future in as_completed(futures):
                 result = future.result()
@@ -553,11 +564,14 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
                       f"dropped {state['dropped']}, failed {state['failed']}"
                       + (", reused" if result.get("reused") else ""), file=out, flush=True)
 
-        draw("s", sobol(ranges, first))
+        # the committed widths run first, so the Pareto set always holds the cell as it stands
+        draw([("c000", committed_vector(ranges, base))]
+             + [(f"s{index:03d}", vector) for index, vector in enumerate(sobol(ranges, first - 1))])
         _, front = front_of(results)
         if refined and not front:
             print(f"no candidate works at {' and '.join(CORNERS)}, so the second draw is left out", file=out)
-        draw("r", refine(ranges, [r["vector"] for r in sorted(front, key=lambda r: r["id"])], refined))
+        centres = [r["vector"] for r in sorted(front, key=lambda r: r["id"])]
+        draw([(f"r{index:03d}", vector) for index, vector in enumerate(refine(ranges, centres, refined))])
 
     results.sort(key=lambda r: r["id"])
     (build / "run.json").write_text(json.dumps({
@@ -717,7 +731,8 @@ def timing(cells, build=None, cores=8):
         if not run_file.is_file():
             raise LoopError(f"{run_file}: no finished loop run of {cell}")
         run_info = json.loads(run_file.read_text())
-        results = [json.loads(path.read_text()) for path in sorted((build / cell).glob("[sr][0-9][0-9][0-9]/result.json"))]
+        results = [json.loads(path.read_text())
+                   for path in sorted((build / cell).glob("[csr][0-9][0-9][0-9]/result.json"))]
         full = [r for r in results if r["status"] == "scored" and "ss" in r.get("times", {}) and not r.get("reused")]
         if not full:
             raise LoopError(f"{cell}: no candidate of the last run passed every step with fresh times")

@@ -100,6 +100,21 @@ def test_candidate_sizes_change_only_the_ranged_widths(tmp_path):
 
 # draws
 
+def test_the_committed_vector_comes_from_the_sizes(tmp_path):
+    found = ranges(tmp_path)
+    base = {"devices": {"MP2": {"w": 0.5}, "MN2": {"w": 0.3}, "MNX": {"w": 0.3}, "MPX": {"w": 1.12}}}
+    assert loop.committed_vector(found, base) == [0.5, 0.3]
+    base["devices"]["MNX"]["w"] = 0.74
+    with pytest.raises(loop.LoopError, match="differ"):
+        loop.committed_vector(found, base)
+
+
+def test_every_committed_vector_lies_in_its_ranges():
+    for cell in loop.FAMILIES:
+        found = loop.load_ranges(cell)
+        loop.check_vector(found, loop.committed_vector(found, loop.netlist.load_sizes(ROOT / "cells" / cell / "sizes.toml")))
+
+
 def test_the_draws_repeat_and_stay_in_range(tmp_path):
     found = ranges(tmp_path)
     first = loop.sobol(found, 6)

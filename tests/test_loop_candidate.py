@@ -20,7 +20,8 @@ def ran(tmp_path_factory):
 
 def test_the_candidate_is_scored_and_reported(ran):
     folder, results = ran
-    assert [r["id"] for r in results] == ["s000"]
+    # a count of one runs the committed widths
+    assert [r["id"] for r in results] == ["c000"]
     result = results[0]
     assert result["status"] == "scored", result.get("reason")
     assert set(result["runs"]) >= {"screen"}
