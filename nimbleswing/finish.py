@@ -373,8 +373,18 @@ def _free_runs(track, blocked):
     box = track.bbox()
     cover = db.Region()
     for hit in (blocked & track).each():
-        cover.insert(db.Box(box.left, hit.bbox().bottom, box.right, hit.bbox().top))
+        # horizontal trapezoids, so an L-shaped hit blocks only the rows it covers
+        for part in hit.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            cover.insert(db.Box(box.left, part.bbox().bottom, box.right, part.bbox().top))
     return [run.bbox() for run in (track - cover).each()]
+
+
+def _shortened(run, step):
+    """RUN, then RUN cut back from its top or its bottom by whole steps, longest first."""
+    yield run
+    for cut in range(step, run.height(), step):
+        yield db.Box(run.left, run.bottom, run.right, run.top - cut)
+        yield db.Box(run.left, run.bottom + cut, run.right, run.top)
 
 
 def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
@@ -385,7 +395,8 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
     Metal2 leaves free. A Via1 with a horizontal Metal1 pad joins it to net,
     either on the track, through a Metal1 stub along the via's row where the
     pad does not reach, or on net itself, through a Metal2 jog along the
-    via's row to the track. The longest pin wins, then the least added
+    via's row to the track. Where lclayout has already taken the supply to
+    Metal2, the pin may instead overlap that Metal2. The longest pin wins, then the least added
     metal, the lowest track and the lowest row. Returns the new Metal1, Via1
     and Metal2 and the pin's box.
     """
@@ -393,7 +404,13 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
     pad_x = half + V1_M1_ENDCAP
     pad_y = half + V1_M1_ENCLOSURE
     shortest = -(-M2_AREA // M2_WIDTH)
-    blocked = metal2.sized(M2_SPACE)
+    # the supply's own Metal2, where lclayout routed it, may touch the pin
+    own2 = metal2.interacting(via1 & net)
+    blocked = metal2.not_interacting(via1 & net).sized(M2_SPACE)
+
+    def clean(shape):
+        return (metal2 + shape).merged().space_check(M2_SPACE, False, db.Metrics.Euclidian).is_empty()
+
     # rows on the net's own wires first, then every 105 nm
     low, high = span[0] + V1_M2_ENDCAP + half, span[1] - V1_M2_ENDCAP - half
     rows = set(range(-(-low // 105) * 105, high + 1, 105))
@@ -425,7 +442,7 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
                 stub = db.Box(min(pad.left, reach.center().x), pad.bottom,
                               max(pad.right, reach.center().x), pad.top)
                 addition = db.Region(pad) + db.Region(stub)
-                if not _joins_cleanly(net, addition, metal1, keep1):
+                if not _joins_cleanly(net, addition, metal1, keep1) or not clean(db.Region(strip)):
                     continue
                 cost = (-strip.height(), (addition - net).area(), k, y)
                 if best is None or cost < best[0]:
@@ -449,15 +466,32 @@ def supply_pin(net, metal1, via1, metal2, width, span, keep1, keep2, pitch):
             if strip is None or strip.height() < shortest:
                 continue
             shape = (jog + db.Region(strip)).merged()
-            if shape.space_check(M2_SPACE, False, db.Metrics.Euclidian).count():
+            if shape.space_check(M2_SPACE, False, db.Metrics.Euclidian).count() or not clean(shape):
                 continue
             cost = (-strip.height(), added + (jog - db.Region(strip)).area(), k, y)
             if best is None or cost < best[0]:
                 best = (cost, pad, via, shape, strip)
+    # or a pin that overlaps the supply's own Metal2, with no via of its own
+    for k in range(1, width // pitch + 1):
+        x = k * pitch
+        track = db.Region(db.Box(x - M2_WIDTH // 2, span[0], x + M2_WIDTH // 2, span[1]))
+        if not (track & keep2).is_empty():
+            continue
+        for run in _free_runs(track, blocked):
+            # the longest part of the run that joins the supply's Metal2 without a notch
+            for strip in _shortened(run, GRID * 21):
+                shape = db.Region(strip)
+                if strip.height() < shortest or (shape & own2).is_empty() or not clean(shape):
+                    continue
+                cost = (-strip.height(), (shape - own2).area(), k, 0)
+                if best is None or cost < best[0]:
+                    best = (cost, db.Region(), None, shape, strip)
+                break
     if best is None:
         raise FinishError(f"no Metal2 track of the {width} nm cell reaches the supply's Metal1 at {net.bbox()}")
     _, addition, via, shape, strip = best
-    return (metal1 + addition).merged(), via1 + db.Region(via), (metal2 + shape).merged(), strip
+    vias = via1 if via is None else via1 + db.Region(via)
+    return (metal1 + addition).merged(), vias, (metal2 + shape).merged(), strip
 
 
 def _via_sites(net, metal1, via1, keep1):

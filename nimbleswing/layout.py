@@ -39,7 +39,8 @@ def lclayout_command(cell, spice, out_dir, settings, placement=None, tech=TECH):
 def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=False, tech=TECH):
     """Rebuild one cell into build/; returns the step times in seconds."""
     sizes_path = Path(sizes_path or ROOT / "cells" / cell / "sizes.toml")
-    build = Path(build or ROOT / "build")
+    # lclayout runs in the cell's folder, so every path it gets must be absolute
+    build = Path(build or ROOT / "build").resolve()
     name = name or cell
     work = build / "cells" / name
     if work.exists():

@@ -337,6 +337,25 @@ def test_supply_pin_keeps_the_metal2_spacing_to_a_wire_beside_part_of_its_track(
     assert metal2.space_check(210).is_empty()
 
 
+def test_supply_pin_joins_the_supplys_own_metal2():
+    # lsdrv_lv_2 at MNU 1.39, MPU 2.20 and MND 1.44 um: lclayout took VDDL from
+    # its Metal1 pad to Metal2 off the tracks, and a new Via1 on the pad would
+    # crowd that one, so the pin has to overlap the supply's own Metal2
+    net = region((1640, 885, 1930, 1205))
+    via = region((1690, 955, 1880, 1145))
+    own = region((1685, 950, 1885, 2450))
+    other = region((1175, 530, 2905, 730)) + region((2705, 530, 2905, 2450)) + region((1175, 2840, 3415, 3040))
+    # other nets' Metal1 on both sides, so no stub reaches another track
+    walls = region((1300, 700, 1500, 1400)) + region((2100, 700, 2300, 1400))
+    metal1, via1, metal2, strip = finish.supply_pin(
+        net, (net + walls).merged(), via, own + other, 3840, SPAN, finish._outside(3840, 3780, 90),
+        finish._outside(3840, 3780, 105), 480)
+    assert strip.center().x == 1920 and not (db.Region(strip) & own).is_empty()
+    assert (via1 ^ via).is_empty() and (metal1 ^ (net + walls)).is_empty()
+    assert metal2.space_check(210).is_empty()
+    assert (db.Region(strip).sized(209) & other).is_empty()
+
+
 def test_supply_pin_shorter_than_the_area_rule_is_refused():
     # 720 nm of 200 nm wide Metal2 meets Mn.d, 715 nm does not
     net = region((300, 1130, 700, 1390))

@@ -10,7 +10,14 @@ Each cell is generated from a width vector: `nimbleswing.netlist` writes the
 CDL schematic and the lclayout netlist, lclayout 0.0.18 places and routes
 the transistors at the kit's 0.51 um gate pitch with `tech/sg13g2_lclayout.py`,
 and `nimbleswing.finish` adds the row template with klayout.db. The LEF is
-written from the finished GDS.
+written from the finished GDS. The widths themselves are chosen by the sizing
+loop, which lays out, checks, extracts and benchmarks every candidate
+(`doc/loop.rst`):
+
+    make loop CELL=lsrx_slc_1 N=32 JOBS=8   # 32 candidates, 8 at once
+
+It writes the Pareto set, the dropped candidates and a plot into
+`runs/loop/`, and the chosen sizes into `cells/CELL/sizes.toml`.
 
 ## Cells
 
@@ -29,6 +36,7 @@ The project needs the chip tools of this machine (KLayout, Magic, Netgen,
 ngspice 45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.12 and the
 sign-off command `signoff`. On a fresh machine:
 
+    make loop CELL=... N=... JOBS=...   # the sizing loop for one cell (see above)
     make cells     # builds the Python environment in .venv and every cell into build/
     make check     # the test command: pytest, make cells, make signoff, then signoff/pending
     make bench     # the review's benchmark at tt, ss and ss_cold into runs/bench/ (JOBS=8 on 8 cores)
@@ -74,9 +82,9 @@ energy budget there is not judged.
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, DRC runner, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
-| cells/CELL/ | sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
+| cells/CELL/ | ranges.toml of the sizing loop, sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
 | lef/ | committed LEF, equal to the rebuilt one |
 | signoff/ | configurations, locked limits files, pending list |
