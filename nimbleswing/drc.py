@@ -40,8 +40,10 @@ def run_drc(gds, cell, folder, timeout=900):
         shutil.rmtree(folder)
     # run_drc.py makes only the last folder of the path
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = [python, str(script), f"--path={gds}", f"--topcell={cell}", "--no_density",
-               f"--run_dir={folder}"]
+    # one process: in its parallel mode run_drc.py logs a rule table that crashed and
+    # still exits 0 with the other tables' report
+    command = [python, str(script), f"--path={gds}", f"--topcell={cell}", "--no_density", "--antenna",
+               "--mp=1", f"--run_dir={folder}"]
     log = folder.parent / f"{cell}.drc.txt"
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
@@ -49,6 +51,8 @@ def run_drc(gds, cell, folder, timeout=900):
     reports = sorted(folder.glob("*_full.lyrdb"))
     if done.returncode not in (0, 1) or len(reports) != 1:
         raise DrcError(f"run_drc.py exit {done.returncode} with {len(reports)} *_full.lyrdb in {folder}, see {log}")
+    if "generated an exception" in log.read_text(errors="replace"):
+        raise DrcError(f"a rule table of run_drc.py crashed, see {log}")
     counts = read_drc(reports[0])
     if bool(counts) != (done.returncode == 1):
         raise DrcError(f"run_drc.py exit {done.returncode} disagrees with its report of {len(counts)} rules, see {log}")

@@ -9,9 +9,9 @@ class ParetoError(ValueError):
 
 def _table(points):
     table = np.asarray(points, dtype=float)
-    if table.size == 0:
+    if table.size == 0 and len(table) == 0:
         return table.reshape(0, 0)
-    if table.ndim != 2:
+    if table.ndim != 2 or table.shape[1] == 0:
         raise ParetoError(f"points must form a table of rows, not an array of shape {table.shape}")
     if not np.all(np.isfinite(table)):
         rows = sorted({int(row) for row in np.argwhere(~np.isfinite(table))[:, 0]})

@@ -362,3 +362,49 @@ def test_an_unknown_cell_or_no_count_stops_the_loop(tmp_path):
         loop.run("nokit_cell", 1, build=tmp_path)
     with pytest.raises(loop.LoopError):
         loop.run(CELL, 0, build=tmp_path)
+
+
+# the timing table
+
+def timed(folder, ident, status="scored", **times):
+    (folder / ident).mkdir(parents=True)
+    full = {step: 0.0 for step in loop.STEPS} | times
+    (folder / ident / "result.json").write_text(json.dumps({"id": ident, "status": status, "times": full}))
+
+
+def test_timing_takes_the_median_of_full_candidates_and_the_mean_of_all(tmp_path):
+    cells = tmp_path / "lsrx_slc_1"
+    cells.mkdir()
+    (cells / "run.json").write_text(json.dumps({"command": "make loop", "revision": "abc1234", "count": 5,
+                                                "jobs": 2, "wall_s": 1800.0,
+                                                "ids": ["c000", "s000", "s001", "s002", "s003"],
+                                                "reused": ["s003"]}))
+    timed(cells, "c000", drc=30.0, ss=10.0)
+    timed(cells, "s000", drc=50.0, ss=30.0)
+    timed(cells, "s001", drc=40.0, ss=20.0)
+    # a dropped candidate counts in the mean, not in the medians
+    timed(cells, "s002", status="dropped", drc=400.0)
+    # neither a reused candidate nor one left by an earlier run counts
+    timed(cells, "s003", drc=900.0, ss=900.0)
+    timed(cells, "s004", drc=900.0, ss=900.0)
+    text = loop.timing(["lsrx_slc_1"], tmp_path)
+    row = next(line for line in text.splitlines() if line.startswith("| lsrx_slc_1"))
+    cells_ = [c.strip() for c in row.strip("|").split("|")]
+    assert cells_[1] == "3"
+    assert cells_[2 + loop.STEPS.index("drc")] == "40.0"
+    assert cells_[2 + loop.STEPS.index("ss")] == "20.0"
+    # mean of every candidate: (40 + 80 + 60 + 400) / 4 = 145 core-s, 8 cores give 199 an hour
+    assert cells_[-2:] == ["145", "199"]
+    assert "5 candidates in 30.0 minutes with 2 jobs, 10 an hour (1 reused)" in text
+
+
+def test_timing_without_a_run_or_a_full_candidate_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="no finished loop run"):
+        loop.timing(["lsrx_slc_1"], tmp_path)
+    cells = tmp_path / "lsrx_slc_1"
+    cells.mkdir()
+    (cells / "run.json").write_text(json.dumps({"command": "make loop", "revision": "abc1234", "count": 1,
+                                                "jobs": 1, "wall_s": 60.0, "ids": ["c000"], "reused": []}))
+    timed(cells, "c000", status="failed")
+    with pytest.raises(loop.LoopError, match="passed every step"):
+        loop.timing(["lsrx_slc_1"], tmp_path)
