@@ -199,6 +199,19 @@ def sobol(ranges, count):
     return [_snap(low + (high - low) * row, low, high) for row in unit]
 
 
+def split(count):
+    """Candidates of the first draw and of the second."""
+    refined = int(count * REFINE_SHARE)
+    return count - refined, refined
+
+
+def first_draw(ranges, base, count):
+    """(id, widths) of the first draw: the committed widths, so that the Pareto set always
+    holds the cell as it stands, then the Sobol points."""
+    return [("c000", committed_vector(ranges, base))] + [
+        (f"s{index:03d}", vector) for index, vector in enumerate(sobol(ranges, count - 1))]
+
+
 def refine(ranges, centres, count):
     """COUNT vectors around CENTRES in turn, from a second fixed seed."""
     if count <= 0 or not centres:
@@ -274,6 +287,11 @@ def _result_row(result, role):
 def works(rows, floor):
     return bool(rows) and all(row["received"] and row["first_bit"] and (floor is None or row["swing_V"] >= floor)
                               for row in rows)
+
+
+def candidate_works(runs, floor):
+    """Every load works at every corner of CORNERS."""
+    return all(label in runs and works(runs[label]["loads"], floor) for label in CORNERS)
 
 
 def swing_floor(family):
@@ -473,8 +491,7 @@ def run_candidate(job):
         netlists = {name: scored_netlist(folder, name, extracted), family.partner: Path(job.partner_netlist)}
         runs = _score(job, family, name, netlists, folder, times)
         result["runs"] = runs
-        floor = swing_floor(family)
-        result["works"] = all(label in runs and works(runs[label]["loads"], floor) for label in CORNERS)
+        result["works"] = candidate_works(runs, swing_floor(family))
         result["status"] = "scored"
         if result["works"]:
             result["figures"] = figures(job, family, runs, result["width_um"])
@@ -546,8 +563,7 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
     partner_netlist = build_partner(family.partner, build / "partner")
     digest = code_digest(cell, ranges, base, partner_netlist)
 
-    refined = int(count * REFINE_SHARE)
-    first = count - refined
+    first, refined = split(count)
     started = time.perf_counter()
     results, state = [], {"done": 0, "dropped": 0, "failed": 0}
     context = multiprocessing.get_context("spawn")
@@ -569,9 +585,7 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
                       f"dropped {state['dropped']}, failed {state['failed']}"
                       + (", reused" if result.get("reused") else ""), file=out, flush=True)
 
-        # the committed widths run first, so the Pareto set always holds the cell as it stands
-        draw([("c000", committed_vector(ranges, base))]
-             + [(f"s{index:03d}", vector) for index, vector in enumerate(sobol(ranges, first - 1))])
+        draw(first_draw(ranges, base, first))
         _, front = front_of(results)
         if refined and not front:
             print(f"no candidate works at {' and '.join(CORNERS)}, so the second draw is left out", file=out)

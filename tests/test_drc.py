@@ -1,3 +1,5 @@
+import sys
+
 import klayout.db as db
 import klayout.rdb as rdb
 import pytest
@@ -31,3 +33,58 @@ def test_a_run_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(drc.DrcError):
         drc.run_drc(tmp_path / "cell.gds", "cell", tmp_path / "drc")
+
+
+FAKE = '''import os, sys
+import sys
+
+import klayout.db as db
+import klayout.rdb as rdb
+args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
+os.makedirs(args["run_dir"])
+open(os.path.join(args["run_dir"], "argv.txt"), "w").write(" ".join(sys.argv[1:]))
+print(os.environ.get("FAKE_LOG", ""))
+if os.environ.get("FAKE_REPORT", "1") == "1":
+    report = rdb.ReportDatabase("drc")
+    cell = report.create_cell("top")
+    for index in range(int(os.environ.get("FAKE_COUNT", "0"))):
+        category = report.create_category("M1.b")
+        item = report.create_item(cell.rdb_id(), category.rdb_id())
+        item.add_value(db.DBox(0, 0, 1, 1))
+    report.save(os.path.join(args["run_dir"], "top_full.lyrdb"))
+sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
+'''
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    script = tmp_path / "kit" / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    script.parent.mkdir(parents=True)
+    script.write_text(FAKE)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setenv("PYTHON_EXE", sys.executable)
+    return tmp_path
+
+
+@pytest.mark.parametrize("code, count, found", [(0, 0, {}), (1, 2, {"M1.b": 1})])
+def test_run_drc_reads_the_report_and_asks_for_every_rule_but_density(fake_kit, monkeypatch, code, count, found):
+    monkeypatch.setenv("FAKE_EXIT", str(code))
+    monkeypatch.setenv("FAKE_COUNT", str(count))
+    counts = drc.run_drc(fake_kit / "cell.gds", "cell", fake_kit / "drc")
+    assert bool(counts) == bool(found)
+    argv = (fake_kit / "drc" / "argv.txt").read_text().split()
+    assert {"--no_density", "--antenna", "--mp=1", "--topcell=cell"} <= set(argv)
+
+
+@pytest.mark.parametrize("code, count, report, log", [
+    (1, 0, "1", ""),           # violations claimed, none in the report
+    (0, 1, "1", ""),           # a clean exit with violations in the report
+    (2, 0, "1", ""),           # a crash
+    (0, 0, "0", ""),           # no report
+    (0, 0, "1", "main generated an exception: boom"),
+])
+def test_run_drc_that_cannot_be_trusted_fails(fake_kit, monkeypatch, code, count, report, log):
+    for name, value in (("FAKE_EXIT", code), ("FAKE_COUNT", count), ("FAKE_REPORT", report), ("FAKE_LOG", log)):
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(drc.DrcError):
+        drc.run_drc(fake_kit / "cell.gds", "cell", fake_kit / "drc")

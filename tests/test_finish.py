@@ -356,6 +356,34 @@ def test_supply_pin_joins_the_supplys_own_metal2():
     assert (db.Region(strip).sized(209) & other).is_empty()
 
 
+def test_supply_pin_on_own_metal2_stops_short_of_a_notch():
+    # the same supply after finish.py's endcaps, with lclayout's jog to the
+    # PMOS source: a pin up to the next wire would leave a 175 nm notch
+    # beside the jog's end, so it is cut back
+    net = region((1640, 885, 1930, 1205))
+    via = region((1690, 955, 1880, 1145))
+    own = db.Region(db.Polygon([db.Point(*p) for p in (
+        (1640, 950), (1640, 1150), (1685, 1150), (1685, 2450), (2195, 2450), (2195, 2495), (2395, 2495),
+        (2395, 2205), (2195, 2205), (2195, 2250), (1885, 2250), (1885, 1150), (1930, 1150), (1930, 950))]))
+    other = region((1175, 530, 2905, 730)) + region((2705, 530, 2905, 2450)) + region((1175, 2840, 3415, 3040))
+    walls = region((1300, 700, 1500, 1400)) + region((2100, 700, 2300, 1400))
+    _, via1, metal2, strip = finish.supply_pin(
+        net, (net + walls).merged(), via, own + other, 3840, SPAN, finish._outside(3840, 3780, 90),
+        finish._outside(3840, 3780, 105), 480)
+    assert strip.center().x == 1920 and (via1 ^ via).is_empty()
+    assert strip.bottom == 940 and strip.top < 2630
+    assert metal2.space_check(210).is_empty()
+
+
+def test_supply_pin_keeps_the_metal2_spacing_to_an_l_shaped_wire():
+    # another net's Metal2 beside the first track below 900, with a foot
+    # that turns away from the track
+    leg = region((695, 430, 895, 900))
+    foot = region((695, 900, 1500, 1000))
+    _, _, metal2, strip = pin(region(WIRE), metal2=(leg + foot).merged())
+    assert metal2.space_check(210).is_empty()
+
+
 def test_supply_pin_shorter_than_the_area_rule_is_refused():
     # 720 nm of 200 nm wide Metal2 meets Mn.d, 715 nm does not
     net = region((300, 1130, 700, 1390))
@@ -436,6 +464,19 @@ def test_supply_pin_jog_keeps_the_metal2_spacing():
     close = region((900, 1569, 1200, 1769))
     with pytest.raises(finish.FinishError, match="no Metal2 track"):
         pin(net, metal1=ring, metal2=close)
+
+
+def test_supply_pin_jog_never_runs_over_another_nets_metal2():
+    # another net's Metal2 inside the square where the via's Metal2 has to go
+    net = region((985, 1110, 1285, 1410))
+    ring = region((625, 750, 1645, 1770)) - region((805, 930, 1465, 1590))
+    other = region((1000, 1230, 1030, 1290))
+    try:
+        _, _, metal2, strip = pin(net, metal1=ring, metal2=other)
+    except finish.FinishError:
+        return
+    assert (db.Region(strip).sized(209) & other).is_empty()
+    assert metal2.merged().interacting(other).area() == other.area()
 
 
 def test_supply_pin_prefers_a_longer_pin_to_less_metal():

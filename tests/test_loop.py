@@ -2,8 +2,10 @@ import csv
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from nimbleswing import ROOT, bench, extract, layout, loop
@@ -408,3 +410,141 @@ def test_timing_without_a_run_or_a_full_candidate_fails(tmp_path):
     timed(cells, "c000", status="failed")
     with pytest.raises(loop.LoopError, match="passed every step"):
         loop.timing(["lsrx_slc_1"], tmp_path)
+
+
+# draws, counts and spread
+
+def test_the_first_draw_starts_with_the_committed_widths(tmp_path):
+    found = ranges(tmp_path)
+    base = {"devices": {"MP2": {"w": 0.5}, "MN2": {"w": 0.3}, "MNX": {"w": 0.3}}}
+    for count in (1, 2, 24):
+        first, refined = loop.split(count)
+        assert first + refined == count and refined == count // 4
+        named = loop.first_draw(found, base, first)
+        assert len(named) == first and named[0] == ("c000", [0.5, 0.3])
+        assert [ident for ident, _ in named[1:]] == [f"s{i:03d}" for i in range(first - 1)]
+
+
+def test_refine_steps_scale_with_each_range(tmp_path):
+    found = ranges(tmp_path)
+    centre = [0.65, 0.55]
+    steps = np.array(loop.refine(found, [centre], 400)) - np.array(centre)
+    spread = steps.std(axis=0) / np.array([w.high - w.low for w in found.widths])
+    assert np.all((spread > 0.07) & (spread < 0.13))
+    # a second seed: the refine draw is not the Sobol draw's random stream
+    again = loop.refine(loop.Ranges(CELL, 6, found.seeds, found.widths, found.text, 60), [centre], 20)
+    assert again != loop.refine(found, [centre], 20)
+
+
+# figures of one candidate
+
+def load_row(load_pf, energy=(100.0, 20.0), delay=2.0, peaks=(0.5, 0.2), received=True):
+    return {"load_pf": load_pf, "received": received, "first_bit": True, "swing_V": 0.3, "delay_ns": delay,
+            "energy_fJ": {"driver": energy[0], "receiver": energy[1]},
+            "peak_mA": {"driver": peaks[0], "receiver": peaks[1]}, "own_peak_mA": peaks[1]}
+
+
+def test_figures_come_from_tt_at_one_picofarad():
+    runs = {"tt": {"loads": [load_row(0.5, delay=1.0), load_row(1.0), load_row(3.0, delay=9.0)]},
+            "ss": {"loads": [load_row(1.0, energy=(500.0, 90.0), delay=7.0)]}}
+    found = loop.figures(None, loop.FAMILIES[CELL], runs, 2.40)
+    assert found["energy_fJ"] == pytest.approx(120.0, abs=0, rel=1e-12)
+    assert found["delay_ns"] == 2.0 and found["peak_mA"] == 0.2
+    assert found["area_um2"] == pytest.approx(2.40 * 3.78, abs=0, rel=1e-12)
+
+
+def test_figures_without_a_delay_or_finite_values_fail():
+    with pytest.raises(loop.CandidateError):
+        loop.figures(None, loop.FAMILIES[CELL], {"tt": {"loads": [load_row(1.0, delay=None)]}}, 2.4)
+    with pytest.raises(loop.CandidateError, match="finite"):
+        loop.figures(None, loop.FAMILIES[CELL], {"tt": {"loads": [load_row(1.0, energy=(math.nan, 1.0))]}}, 2.4)
+    with pytest.raises(loop.CandidateError):
+        loop.figures(None, loop.FAMILIES[CELL], {"tt": {"loads": [load_row(0.5)]}}, 2.4)
+
+
+def measured(load_pf, swing):
+    """A stand-in for measure.Result with the figures that the loop reads."""
+    return SimpleNamespace(load_pf=load_pf, tbit=2e-8, received=swing > 0.1, first_bit=True, swing=swing,
+                           delay=2e-9, first_delay=3e-9, energy={"driver": 90e-15, "receiver": 30e-15},
+                           peak={"driver": 2e-3, "receiver": 0.4e-3})
+
+
+def test_a_result_row_is_in_femtojoules_and_milliamperes():
+    result = measured(1.0, 0.28)
+    row = loop._result_row(result, "receiver")
+    assert row["energy_fJ"]["driver"] == pytest.approx(90.0, abs=0, rel=1e-9)
+    assert row["own_peak_mA"] == pytest.approx(0.4, abs=0, rel=1e-9)
+    assert loop._result_row(result, "driver")["own_peak_mA"] == pytest.approx(2.0, abs=0, rel=1e-9)
+
+
+def test_a_candidate_works_only_at_both_corners():
+    good = {"loads": [row(), row()]}
+    assert loop.candidate_works({"screen": good, "tt": good, "ss": good}, None)
+    assert not loop.candidate_works({"screen": good, "tt": good, "ss": {"loads": [row(), row(received=False)]}}, None)
+    assert not loop.candidate_works({"screen": good, "tt": {"loads": [row(first_bit=False)]}, "ss": good}, None)
+    assert not loop.candidate_works({"screen": good, "tt": good}, None)
+
+
+def test_the_screen_runs_one_load_at_tt_and_stops_a_candidate_that_fails(tmp_path, monkeypatch):
+    ran = []
+
+    def run_corner(pair, corner, netlists, work, loads=None, **_):
+        ran.append((work.name, corner["name"], loads))
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "cells.spice").write_text(NETLIST.replace("subckt cell", "subckt cand").replace("ends cell", "ends cand"))
+        return work
+
+    def measure_folder(folder, pair, loads=None):
+        return [measured(load, swing) for load in (loads or pair.loads)]
+
+    monkeypatch.setattr(loop.bench, "run_corner", run_corner)
+    monkeypatch.setattr(loop.measure, "measure_folder", measure_folder)
+    family = loop.FAMILIES[CELL]
+    netlists = {"cand": "x", family.partner: "y"}
+    swing = 0.2
+    runs = loop._score(None, family, "cand", netlists, tmp_path, {})
+    assert ran == [("screen", "tt", (1.0,)), ("tt", "tt", None), ("ss", "ss", None)]
+    assert runs["screen"]["netlist"]["parasitic_fF"] == pytest.approx(0.40, abs=0, rel=1e-9)
+    ran.clear()
+    swing = 0.05
+    runs = loop._score(None, family, "cand", netlists, tmp_path, {})
+    assert ran == [("screen", "tt", (1.0,))] and set(runs) == {"screen"}
+
+
+def test_a_drop_stands_when_the_later_layouts_fail(tmp_path, monkeypatch):
+    tries = iter(range(10))
+
+    def build(cell, sizes_path=None, build=None, **_):
+        if next(tries) > 0:
+            raise layout.LayoutError(f"{cell}: lclayout failed (exit 1)")
+        build = Path(build)
+        for folder in ("gds", "lef", f"cells/{cell}"):
+            (build / folder).mkdir(parents=True, exist_ok=True)
+        shapes = db.Layout()
+        shapes.create_cell(cell).shapes(shapes.layer(8, 0)).insert(db.Box(0, 0, 2400, 3780))
+        shapes.write(str(build / "gds" / f"{cell}.gds"))
+        (build / "cells" / cell / f"{cell}.cdl").write_text((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+        return {"netlist": 0.0, "lclayout": 0.0, "finish": 0.0}
+
+    monkeypatch.setattr(loop.layout, "build_cell", build)
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {"Gat.b": 1})
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "dropped" and result["drc"] == {"Gat.b": 1}
+    assert [("drc" in a) for a in result["attempts"]] == [True, False, False, False]
+
+
+# the resume digest
+
+def test_the_digest_follows_the_code_inputs_partner_and_widths(tmp_path):
+    found = loop.load_ranges(CELL)
+    base = loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")
+    partner = tmp_path / "partner.spice"
+    partner.write_text(NETLIST)
+    digest = loop.code_digest(CELL, found, base, partner)
+    assert digest == loop.code_digest(CELL, found, base, partner)
+    partner.write_text(NETLIST.replace("0.25f", "0.26f"))
+    assert loop.code_digest(CELL, found, base, partner) != digest
+    partner.write_text(NETLIST)
+    longer = {"devices": {**base["devices"], "MP2": {**base["devices"]["MP2"], "l": 0.39}}, "layout": base["layout"]}
+    assert loop.code_digest(CELL, found, longer, partner) != digest
+    assert loop._digest_with(digest, [0.5, 0.3]) != loop._digest_with(digest, [0.5, 0.31])

@@ -24,12 +24,28 @@ def test_the_candidate_is_scored_and_reported(ran):
     assert [r["id"] for r in results] == ["c000"]
     result = results[0]
     assert result["status"] == "scored", result.get("reason")
-    assert set(result["runs"]) >= {"screen"}
+    # the committed cell works, so it passes the screen and runs both corners
+    assert set(result["runs"]) == {"screen", "tt", "ss"} and result["works"]
+    assert [len(result["runs"][label]["loads"]) for label in ("screen", "tt", "ss")] == [1, 3, 3]
+    assert result["attempts"] == [{"placement": "committed placement", "seed": result["seed"], "drc": {}}]
     for name in (f"{CELL}.md", f"{CELL}.csv", f"{CELL}.dropped.md", f"{CELL}.png"):
         assert (folder / "runs" / name).is_file()
     times = result["times"]
-    for step in ("netlist", "lclayout", "finish", "drc", "extract", "screen"):
+    for step in ("netlist", "lclayout", "finish", "drc", "extract", "screen", "tt", "ss"):
         assert times[step] > 0
+
+
+def test_the_only_working_candidate_is_chosen_and_adopted(ran):
+    folder, results = ran
+    figures = results[0]["figures"]
+    assert set(figures) == set(loop.FIGURES) and all(value > 0 for value in figures.values())
+    assert "c000 (chosen)" in (folder / "runs" / f"{CELL}.md").read_text()
+    adopted = loop.netlist.load_sizes(folder / "cells" / CELL / "sizes.toml")
+    committed = loop.netlist.load_sizes(loop.ROOT / "cells" / CELL / "sizes.toml")
+    assert adopted["devices"] == committed["devices"]
+    assert adopted["layout"]["placement"] == "placement.json"
+    assert (folder / "cells" / CELL / "placement.json").read_text() == \
+        (loop.ROOT / "cells" / CELL / "placement.json").read_text()
 
 
 def test_the_scored_netlist_is_the_extraction_of_the_candidates_layout(ran, tmp_path):
