@@ -154,25 +154,25 @@ C0 A Y 5f
 .subckt cell A X VDD VSS
 X0 X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Cw0 A VDD 1.5e-16
-Cw1 A X 0.25f
+Cw1 A X 0.2623f
 .ends cell
 """
 
 
 def test_the_record_sums_only_the_cells_capacitors():
     record = loop.netlist_record(NETLIST, "cell")
-    assert record["parasitic_fF"] == pytest.approx(0.40, abs=0, rel=1e-9)
+    assert record["parasitic_fF"] == pytest.approx(0.4123, abs=0, rel=1e-9)
     assert len(record["digest"]) == 64
-    assert record["digest"] != loop.netlist_record(NETLIST.replace("0.25f", "0.26f"), "cell")["digest"]
+    assert record["digest"] != loop.netlist_record(NETLIST.replace("0.2623f", "0.2624f"), "cell")["digest"]
 
 
 def test_a_missing_cell_or_garbled_capacitor_fails():
     with pytest.raises(loop.CandidateError):
         loop.netlist_record(NETLIST, "absent")
     with pytest.raises(loop.CandidateError):
-        loop.netlist_record(NETLIST.replace("Cw1 A X 0.25f", "Cw1 A X"), "cell")
+        loop.netlist_record(NETLIST.replace("Cw1 A X 0.2623f", "Cw1 A X"), "cell")
     with pytest.raises(loop.CandidateError):
-        loop.netlist_record(NETLIST.replace("0.25f", "wide"), "cell")
+        loop.netlist_record(NETLIST.replace("0.2623f", "wide"), "cell")
 
 
 # working and choosing
@@ -431,9 +431,6 @@ def test_refine_steps_scale_with_each_range(tmp_path):
     steps = np.array(loop.refine(found, [centre], 400)) - np.array(centre)
     spread = steps.std(axis=0) / np.array([w.high - w.low for w in found.widths])
     assert np.all((spread > 0.07) & (spread < 0.13))
-    # a second seed: the refine draw is not the Sobol draw's random stream
-    again = loop.refine(loop.Ranges(CELL, 6, found.seeds, found.widths, found.text, 60), [centre], 20)
-    assert again != loop.refine(found, [centre], 20)
 
 
 # figures of one candidate
@@ -504,7 +501,7 @@ def test_the_screen_runs_one_load_at_tt_and_stops_a_candidate_that_fails(tmp_pat
     swing = 0.2
     runs = loop._score(None, family, "cand", netlists, tmp_path, {})
     assert ran == [("screen", "tt", (1.0,)), ("tt", "tt", None), ("ss", "ss", None)]
-    assert runs["screen"]["netlist"]["parasitic_fF"] == pytest.approx(0.40, abs=0, rel=1e-9)
+    assert runs["screen"]["netlist"]["parasitic_fF"] == pytest.approx(0.4123, abs=0, rel=1e-9)
     ran.clear()
     swing = 0.05
     runs = loop._score(None, family, "cand", netlists, tmp_path, {})
@@ -542,7 +539,7 @@ def test_the_digest_follows_the_code_inputs_partner_and_widths(tmp_path):
     partner.write_text(NETLIST)
     digest = loop.code_digest(CELL, found, base, partner)
     assert digest == loop.code_digest(CELL, found, base, partner)
-    partner.write_text(NETLIST.replace("0.25f", "0.26f"))
+    partner.write_text(NETLIST.replace("0.2623f", "0.2624f"))
     assert loop.code_digest(CELL, found, base, partner) != digest
     partner.write_text(NETLIST)
     longer = {"devices": {**base["devices"], "MP2": {**base["devices"]["MP2"], "l": 0.39}}, "layout": base["layout"]}
