@@ -529,7 +529,9 @@ def build_partner(cell, folder):
     """The partner cell at its committed sizes, built and extracted in FOLDER."""
     folder = Path(folder)
     layout.build_cell(cell, build=folder)
-    return extract.extract([cell], folder / "extract", layout=str(folder / "gds" / "{cell}.gds"))[cell]
+    # the schematic is the one just built, so that sizes adopted before `make views` still match
+    return extract.extract([cell], folder / "extract", layout=str(folder / "gds" / "{cell}.gds"),
+                           schematic=str(folder / "cells" / "{cell}" / "{cell}.cdl"))[cell]
 
 
 def front_of(results):
