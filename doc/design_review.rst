@@ -396,3 +396,82 @@ The reviewer also found the study's first thresholds split by the ramp's
 lag rather than by hysteresis. The ramps are now 20 us long, and the two
 thresholds lie within 2 mV of each other.
 
+
+Review of the sizing loop
+-------------------------
+
+One reviewer read the loop, the Pareto filter, the DRC runner and the new
+supply-pin code against the issue and ``doc/loop.rst``, while the first loop
+runs were going. It ran single-line changes against the fast tests and
+scripts of its own, and ran nothing that calls lclayout, DRC, Magic or
+ngspice. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - what we did
+     - covered by
+   * - 1
+     - In its parallel mode ``run_drc.py`` logs a rule table that crashed
+       and still exits 0 with the other tables' report, so a candidate
+       could pass DRC unchecked.
+     - ``run_drc.py`` runs in one process (``--mp=1``), where a crash
+       stops it, and a log that names a crashed table fails.
+     - ``tests/test_drc.py``
+       (``test_run_drc_that_cannot_be_trusted_fails``)
+   * - 2
+     - The resume digest left out the corners, the swing rows and the
+       kit's models, so a changed corner would reuse old verdicts.
+     - The digest covers ``signoff/lowswing.limits.toml``,
+       ``signoff/lowswing.toml`` and ``cornerMOSlv.lib``.
+     - ``tests/test_loop.py``
+       (``test_the_digest_follows_the_code_inputs_partner_and_widths``)
+   * - 3
+     - The timing table could count a reused candidate's old times, and
+       folders left by an earlier, larger run.
+     - ``run.json`` lists the run's candidates and the reused ones, and the
+       table reads only the fresh ones.
+     - ``tests/test_loop.py``
+       (``test_timing_takes_the_median_of_full_candidates_and_the_mean_of_all``)
+   * - 4
+     - The candidate test passed a candidate that never reached tt and ss.
+     - It asks for the screen, tt and ss with their loads, every step's
+       time, the figures, the choice and the adopted sizes.
+     - ``tests/test_loop_candidate.py``
+   * - 5
+     - A figure that is not a number stopped the whole loop in the Pareto
+       filter.
+     - Such a candidate fails with its reason, and the loop goes on.
+     - ``tests/test_loop.py``
+       (``test_figures_without_a_delay_or_finite_values_fail``)
+   * - 6
+     - No test caught a supply pin's Metal2 jog merged into another net.
+     - A test with another net's Metal2 where the jog must go.
+     - ``tests/test_finish.py``
+       (``test_supply_pin_jog_never_runs_over_another_nets_metal2``)
+   * - 7
+     - Seeds past the third in ``lclayout_seeds`` were dropped silently.
+     - Every listed seed is tried.
+     - ``tests/test_loop.py`` (``test_every_listed_seed_is_kept``)
+   * - 8
+     - The antenna rules did not run, though the issue asks for every rule
+       but density.
+     - ``run_drc.py`` gets ``--antenna``.
+     - ``tests/test_drc.py``
+       (``test_run_drc_reads_the_report_and_asks_for_every_rule_but_density``)
+   * - 9
+     - ``pareto.front`` returned an empty mask for rows without figures.
+     - Such rows fail.
+     - ``tests/test_pareto.py`` (``test_rows_without_figures_fail``)
+
+Twenty-five single-line changes survived the fast tests at the time of the
+review, most of them in the figures, the screen, the digest and the
+supply-pin branches. Tests were added for the figures at 1.0 pF and tt,
+their units, both corners, the screen's load and gate, the digest's inputs,
+the first draw, the refine spread, a drop that stands after failed layouts,
+the parasitic sum's rounding, ``run_drc.py``'s exit and report, and the
+own-Metal2 pin with its notch. Changes that these tests do not catch, such
+as the refine draw's seed or the area term of the own-Metal2 pin's cost,
+were not followed further.

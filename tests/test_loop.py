@@ -41,6 +41,11 @@ def test_ranges_are_read_in_order(tmp_path):
     assert found.seeds == (3, 0, 1)
 
 
+def test_every_listed_seed_is_kept(tmp_path):
+    found = ranges(tmp_path, RANGES.replace("[3, 0, 1]", "[3, 0, 1, 2, 7]"))
+    assert found.seeds == (3, 0, 1, 2, 7)
+
+
 def test_a_missing_ranges_file_fails(tmp_path):
     with pytest.raises(loop.LoopError, match="missing"):
         loop.load_ranges(CELL, tmp_path / "none.toml")

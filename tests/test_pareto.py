@@ -59,3 +59,8 @@ def test_a_missing_or_nan_figure_fails(bad):
 def test_ragged_rows_fail():
     with pytest.raises((pareto.ParetoError, ValueError)):
         pareto.front([[1.0, 2.0], [1.0]])
+
+
+def test_rows_without_figures_fail():
+    with pytest.raises(pareto.ParetoError):
+        pareto.front([[], []])
