@@ -1,7 +1,8 @@
 Layout generation
 =================
 
-A cell is rebuilt from ``cells/CELL/sizes.toml`` by ``make cells``. The
+A cell is rebuilt from ``cells/CELL/sizes.toml`` by ``make cells``, a file
+that the sizing loop writes (``doc/loop.rst``). The
 ``[devices]`` table gives each transistor's total width and length, and
 ``nimbleswing.netlist`` folds a device wider than its row into equal
 parallel fingers on the 5 nm grid. The widest finger is 0.96 um for NMOS and

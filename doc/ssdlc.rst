@@ -234,7 +234,16 @@ The followers are widened from two fingers to three. Their current near
 the levels sets how far the wire moves in a bit, so the wider followers
 widen the eye at a given bit time. A fourth finger would still fit the
 4.80 um budget, but it adds gate load on ``g`` and energy for a small gain.
-Each cell's ``sizes.toml`` records the calculation behind its sizes.
+Each cell's ``ranges.toml`` records the calculation behind these sizes.
+
+The tables give the sizes as drawn for this study. The sizing loop
+(``doc/loop.rst``) later kept ``lsdrv_ssd_2`` as it is and moved
+``lsrx_slc_1`` to MP2 0.65/0.26, MN2 0.39/0.26, MNX 0.64/0.13 and MPX
+0.98/0.13. The first stage keeps the ratio of 1.67 and so its trip point,
+and the pair's delay at 1.0 pF and tt fell from 5.57 ns to 5.31 ns for
+2.3% more energy (``runs/loop/lsrx_slc_1.md``). The study's figures in
+``runs/ssdlc/`` are those of the drawn sizes, at the commits that they
+name.
 
 Options we did not take
 -----------------------

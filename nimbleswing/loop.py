@@ -772,7 +772,7 @@ def timing(cells, build=None, cores=8):
                      f"{run_info['count'] / (run_info['wall_s'] / 3600):.0f} an hour"
                      + (f" ({len(run_info['reused'])} reused)" if run_info["reused"] else "") + ".")
     lines += ["", "The last column divides 8 cores by the mean time of every candidate of the run, dropped and "
-              "failed ones included. The runs themselves, with the machine shared as stated:", "", *notes]
+              "failed ones included. The runs themselves, with their own counts of jobs:", "", *notes]
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,257 @@
+The sizing loop
+===============
+
+The loop sizes one cell at a time. A candidate is a vector of widths, one
+for each ``[[width]]`` entry of ``cells/CELL/ranges.toml``, and every other
+device keeps its committed size. Each candidate is laid out, checked with the
+kit's DRC, extracted and run on the review's benchmark line, and the loop
+keeps the candidates that no other candidate beats. It runs with::
+
+    make loop CELL=lsrx_slc_1 N=32 JOBS=8
+
+and writes ``runs/loop/CELL.md`` (the Pareto set), ``CELL.csv`` (every
+candidate), ``CELL.dropped.md`` (DRC drops and failures) and ``CELL.png``,
+then copies the chosen sizes to ``cells/CELL/sizes.toml`` and the layout's
+placement to ``cells/CELL/placement.json``.
+
+Candidates
+----------
+
+The first candidate, ``c000``, holds the committed widths, so the Pareto
+set always contains the cell as it stands and the loop never adopts sizes
+that are beaten by it. The rest of the first three quarters of the count
+come from a scrambled Sobol sequence (``scipy.stats.qmc.Sobol``) with the
+seed of ``ranges.toml`` (``s000`` on). The last quarter (``r000`` on) is
+drawn around the Pareto set of the first: each new vector takes
+a member of the set in turn and moves every width by a normal step of a
+tenth of its range, from a second fixed seed. Widths are snapped to 0.01 um
+and clipped to their range. A range may name several devices, which then
+share one width (the four input devices of ``lsrx_pdiff_1``).
+
+Every range keeps the committed number of fingers of its devices, so that a
+candidate can use the committed placement. In the first trial runs,
+candidates of ``lsdrv_lv_2`` with a third output finger gave lclayout
+routes that ``finish.py`` could not complete at any of three seeds, and
+``lsrx_pdiff_1`` did not route at all away from its committed widths until
+the wider spare column sets below were added.
+
+Steps
+-----
+
+Each candidate runs in ``build/loop/CELL/ID/`` in a process of its own, and
+the loop stops after the stated count, whatever the time. Step by step:
+
+1. ``nimbleswing.netlist`` writes the CDL and the lclayout netlist from the
+   candidate's sizes.
+2. lclayout places and routes the cell and ``finish.py`` completes it. The
+   loop tries layouts in a fixed order: the committed placement with the
+   committed seed, then lclayout's placer with each seed of
+   ``lclayout_seeds``, or, for ``lsrx_pdiff_1``, its groups placed once and
+   joined with each spare column set of ``nimbleswing.placement.RECIPES``.
+   The router stops after ``route_max_iter`` iterations of ``ranges.toml``,
+   because on widths that it cannot route it would otherwise run for the
+   committed 1000.
+3. Each layout is renamed ``CELL__ID`` (top cell and CDL subcircuit) and
+   run through the kit's ``run_drc.py`` with every rule but the density
+   rules. A layout with violations goes on to the next attempt. A candidate
+   whose every layout has violations is dropped, and ``CELL.dropped.md``
+   lists each attempt's rules and counts.
+4. ``signoff extract`` extracts the clean layout in the candidate's own
+   folder with a configuration of its own, so that parallel candidates never
+   write the same file.
+5. The benchmark runs on the extracted netlist, with the cell's partner at
+   its committed sizes: ``lsdrv_ssd_2`` and ``lsrx_slc_1`` on the
+   ``ssdlc_rated`` deck (0.5, 1.0 and 3.0 pF with 10, 20 and 60 ns bits),
+   ``lsdrv_lv_2`` and ``lsrx_pdiff_1`` on the ``pdiff`` deck (six loads with
+   the bisected clock). A screen at 1.0 pF and tt comes first, and only a
+   candidate that works there runs every load at tt and at ss, each corner
+   in one ngspice process.
+
+A candidate works when every load at both corners receives every periodic
+bit and both lone bits, and, for the PDIFF pair, when its eye reaches the
+least swing of the swing row in signoff. Every run of a candidate records
+the sha256 of the candidate's subcircuit as ngspice read it from
+``cells.spice`` and the sum of its parasitic capacitance.
+
+A crash anywhere in these steps (lclayout, ``finish.py``, extraction, an
+ngspice run that stops with "timestep too small", a width vector of the
+wrong length or out of range) marks the candidate failed with its reason,
+and the loop goes on.
+
+Selection
+---------
+
+``nimbleswing.pareto`` keeps the working candidates that no other working
+candidate beats in all four figures at 1.0 pF and tt: the pair's energy of
+one rise and one fall, the pair's delay, the cell's area and the cell's
+peak VDD current. Of that set the loop chooses the candidate with the least
+product of energy and delay. The lv driver is judged at VDDL = 0.30 V only.
+
+Resume
+------
+
+A finished candidate's folder holds ``result.json`` with a digest of the
+loop's code (``nimbleswing/*.py`` and ``tech/``), ``ranges.toml``, the
+committed sizes that the candidate keeps, the committed placement, the
+partner's extracted netlist and the candidate's own widths. The folder is
+reused only while that digest matches, so a changed loop reruns every
+candidate.
+
+Runs
+----
+
+Each cell was looped once with its partner at the sizes committed at the
+time. The SSDLC cells went first: ``lsrx_slc_1`` ran against
+``lsdrv_ssd_2`` as drawn, and ``lsdrv_ssd_2`` ran again against the adopted
+receiver. ``lsdrv_lv_2`` ran against ``lsrx_pdiff_1`` as drawn, and
+``lsrx_pdiff_1`` against the adopted driver. Two loops shared the 8 cores of
+this machine at a time (2 and 6 jobs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - run
+     - candidates
+     - scored
+     - dropped by DRC
+     - failed
+     - work at tt and ss
+     - Pareto set
+     - chosen
+   * - lsdrv_ssd_2
+     - ``make loop CELL=lsdrv_ssd_2 N=32 JOBS=2`` at 023b176
+     - 32
+     - 24
+     - 0
+     - 8
+     - 21
+     - 15
+     - c000
+   * - lsrx_slc_1
+     - ``make loop CELL=lsrx_slc_1 N=32 JOBS=2`` at efc2898
+     - 32
+     - 32
+     - 0
+     - 0
+     - 25
+     - 6
+     - r002
+   * - lsdrv_lv_2
+     - ``make loop CELL=lsdrv_lv_2 N=24 JOBS=6`` at 192150e
+     - 24
+     - 6
+     - 10
+     - 8
+     - 6
+     - 6
+     - r005
+   * - lsrx_pdiff_1
+     - ``make loop CELL=lsrx_pdiff_1 N=16 JOBS=6`` at 2addb21
+     - 16
+     - 1
+     - 0
+     - 15
+     - 1
+     - 1
+     - c000
+
+The run of ``lsdrv_ssd_2`` reports uncommitted changes. That was
+``lsdrv_lv_2``'s adopted ``sizes.toml``, written by the other loop as this
+one started, which the SSDLC loop does not read.
+
+The adopted sizes, at 1.0 pF and tt with the partner as adopted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - widths (um)
+     - pair energy, one rise and one fall (fJ)
+     - pair delay (ns)
+     - against the drawn sizes
+   * - lsrx_slc_1 (r002)
+     - MP2 0.65, MN2 0.39 (both 0.26 um long), MNX 0.64, MPX 0.98
+     - 379.2
+     - 5.308
+     - 370.6 fJ and 5.572 ns, so 2.3% more energy for 4.7% less delay
+   * - lsdrv_ssd_2 (c000)
+     - MNF 2.88, MPF 3.60, MN2 0.74, MP2 1.12, as drawn
+     - 379.2
+     - 5.308
+     - no candidate had a lower energy-delay product
+   * - lsdrv_lv_2 (r005)
+     - MNU 1.67, MPU 2.48, MND 1.87
+     - 217.8
+     - 1.710
+     - 220.1 fJ and 1.707 ns, so 1.0% less energy for 0.2% more delay
+   * - lsrx_pdiff_1 (c000)
+     - MPT 2.00, inputs 0.80, MP6 and MP7 0.80, MN1 and MN2 0.50, as drawn
+     - 217.8
+     - 1.710
+     - no other candidate routed
+
+The pair figures agree across runs where the same pair was simulated. The
+``lsdrv_ssd_2`` run's c000 and the ``lsrx_slc_1`` run's r002 are the same
+pair at different commits and both give 379.2 fJ and 5.308 ns, and so do
+the ``lsdrv_lv_2`` run's r005 and the ``lsrx_pdiff_1`` run's c000 (217.8 fJ,
+1.710 ns). The first run of ``lsdrv_ssd_2`` (dfb9f37, with the trapezoidal
+integration and the drawn receiver) gave 372.2 fJ for the drawn pair,
+against 372 fJ in the rating that ``make bench`` wrote at cf0b8fd.
+
+Every candidate of a range has the committed number of fingers, so every
+candidate of a cell has the same width, and area did not separate any of
+them in these runs.
+
+Known limits
+------------
+
+* Away from its drawn widths ``lsdrv_lv_2`` lays out poorly. 10 of 24
+  candidates had DRC violations at every attempt, most of them Gat.b: where
+  a narrower PMOS leaves room, lclayout puts a poly contact on the diffusion
+  column beside a gate, 0.04 um from that gate's poly. 2 more found no
+  layout at all.
+* 6 ``lsdrv_lv_2`` candidates that were clean in DRC stopped in ngspice
+  with "timestep too small" at tt or ss, even with gear integration, so
+  they have no figures. The drawn pair stopped the same way at ss and
+  3.0 pF before the decks changed to gear.
+* ``lsrx_pdiff_1`` lays out only at its drawn widths. Every other
+  candidate failed in lclayout at every attempt but two, where the widest
+  spare column set routed and ``finish.py`` found no Metal2 track for REF.
+  The lclayout logs kept, those of the last attempts, show the router at its
+  limit of 40 iterations, where the drawn cell needs 8.
+* The lv driver is judged at VDDL = 0.30 V only. Its 0.80 V configuration
+  sees the adopted sizes only in signoff's drawn and logic checks.
+* A candidate costs more than the plan's 2 core-minutes for three of the
+  four cells (``runs/loop/timing.md``). The PDIFF deck bisects the clock in
+  seven extra transients at each of six loads, and a candidate of
+  ``lsrx_pdiff_1`` that does not route spends about 14 minutes in
+  lclayout. This stands in ``signoff/pending``.
+
+Faults and tests
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted by
+     - caught by
+   * - the loop scores the schematic
+     - ``tests/faults/pre_layout_scoring.patch``, which hands the CDL (with
+       its MOSFETs called as the kit's model subcircuits) to the benchmark;
+       its build removes ``build/loop``
+     - ``tests/test_loop_candidate.py``, which extracts the candidate's GDS
+       again in a folder the loop never saw and compares the digest and
+       parasitic sum of every run and of the CSV row
+   * - the Pareto comparison reversed
+     - ``tests/faults/reversed_pareto.patch``
+     - ``tests/test_pareto.py`` (``test_a_known_front``)
+
+Both are ``[[fault]]`` entries of ``signoff/lowswing.toml``. CI runs
+``tests/test_loop_candidate.py``, one candidate of ``lsrx_slc_1`` (a count
+of one, so the committed widths) through every step from an empty loop
+folder. ``tests/test_loop.py`` covers the
+ranges, the width vectors, the draws, the netlist record, the choice and
+each way a candidate can fail, with lclayout, DRC, extraction and ngspice
+replaced where a test only needs their outcome.
