@@ -386,8 +386,9 @@ levels and after idle. The five findings and what became of them:
        the receiver's first stage conducts while its input crosses.
      - tt, 1.0 pF: 0.474 pJ at 20 ns and 0.618 pJ at 40 ns for the pair.
      - MP2 and MN2 got two-segment gates, which halved the receiver's
-       energy in schematic runs. The extracted pair draws 372 fJ at 1.0 pF,
-       tt and 20 ns, and the rating table gives the energy at every rated
+       energy in schematic runs. The extracted pair drew 372 fJ at 1.0 pF,
+       tt and 20 ns (cf0b8fd), and 379 fJ with the receiver at the loop's
+       sizes (1efd50f). The rating table gives the energy at every rated
        point.
      - ``cells/lsrx_slc_1/rating.md``
    * - 5

@@ -12,7 +12,12 @@ keeps the candidates that no other candidate beats. It runs with::
 and writes ``runs/loop/CELL.md`` (the Pareto set), ``CELL.csv`` (every
 candidate), ``CELL.dropped.md`` (DRC drops and failures) and ``CELL.png``,
 then copies the chosen sizes to ``cells/CELL/sizes.toml`` and the layout's
-placement to ``cells/CELL/placement.json``.
+placement to ``cells/CELL/placement.json``. ``python -m nimbleswing.loop
+CELL --report`` writes the four reports again from the results that the
+cell's last run recorded, and runs and adopts nothing. The reports in
+``runs/loop/`` were written again so after the runs, to give the paths in
+the failure reasons relative to the project. ``python -m nimbleswing.loop
+timing`` writes ``runs/loop/timing.md``.
 
 Candidates
 ----------

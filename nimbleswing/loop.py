@@ -638,6 +638,11 @@ def _fmt(value, digits=3):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
+def _said(text):
+    """A reason as the reports give it, with paths inside the project made relative."""
+    return text.replace(f"{ROOT}/", "").replace("|", "/")
+
+
 def report(cell, results, ranges, count, out, command, revision):
     out.mkdir(parents=True, exist_ok=True)
     scored, front = front_of(results)
@@ -655,7 +660,7 @@ def report(cell, results, ranges, count, out, command, revision):
             writer.writerow([r["id"], r["status"], int(bool(r.get("works"))), *r["vector"],
                              *(_fmt(figs.get(key), 4) if key in figs else "" for key in FIGURES),
                              r.get("seed", ""), record.get("digest", ""), record.get("parasitic_fF", ""),
-                             int(r["id"] in on_front), int(r["id"] == chosen), r.get("reason", "")])
+                             int(r["id"] in on_front), int(r["id"] == chosen), _said(r.get("reason", ""))])
 
     counts = {status: sum(r["status"] == status for r in results) for status in ("scored", "dropped", "failed")}
     working = sum(bool(r.get("works")) for r in results)
@@ -692,7 +697,7 @@ def report(cell, results, ranges, count, out, command, revision):
         for r in dropped:
             for attempt in r.get("attempts", [{"placement": "-", "seed": "-", "drc": r["drc"]}]):
                 found = (", ".join(f"{rule} ({n})" for rule, n in sorted(attempt["drc"].items()))
-                         if "drc" in attempt else f"no layout: {attempt['error'].replace('|', '/')}")
+                         if "drc" in attempt else f"no layout: {_said(attempt['error'])}")
                 lines.append(f"| {r['id']} | {', '.join(f'{v:.2f}' for v in r['vector'])} | "
                              f"{attempt['placement']}, seed {attempt['seed']} | {found} |")
     else:
@@ -700,12 +705,29 @@ def report(cell, results, ranges, count, out, command, revision):
     lines += ["", "## Failed", ""]
     if failed:
         lines += ["| id | widths (um) | reason |", "|---|---|---|"]
-        lines += [f"| {r['id']} | {', '.join(f'{v:.2f}' for v in r['vector'])} | {r['reason'].replace('|', '/')} |"
+        lines += [f"| {r['id']} | {', '.join(f'{v:.2f}' for v in r['vector'])} | {_said(r['reason'])} |"
                   for r in failed]
     else:
         lines.append("None.")
     (out / f"{cell}.dropped.md").write_text("\n".join(lines) + "\n")
     plot(cell, scored, front, chosen, out / f"{cell}.png", command, revision)
+
+
+def rewrite_report(cell, build=None, runs_dir=None):
+    """The reports of the cell's last run, from its recorded results; nothing is run or adopted."""
+    folder = Path(build or ROOT / "build" / "loop") / cell
+    run_file = folder / "run.json"
+    if not run_file.is_file():
+        raise LoopError(f"{run_file}: no finished loop run of {cell}")
+    run_info = json.loads(run_file.read_text())
+    results = []
+    for ident in run_info["ids"]:
+        path = folder / ident / "result.json"
+        if not path.is_file():
+            raise LoopError(f"{path}: the run's result is missing")
+        results.append(json.loads(path.read_text()))
+    report(cell, results, load_ranges(cell), run_info["count"], Path(runs_dir or ROOT / "runs" / "loop"),
+           run_info["command"], run_info["revision"])
 
 
 def plot(cell, scored, front, chosen, path, command, revision):
@@ -779,6 +801,8 @@ def timing(cells, build=None, cores=8):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="size one cell by layout, extraction and the benchmark")
     parser.add_argument("cell", choices=sorted(FAMILIES) + ["timing"])
+    parser.add_argument("--report", action="store_true",
+                        help="write runs/loop/CELL.* again from the cell's last run in the loop folder")
     parser.add_argument("--count", type=int, help="candidates in all, both draws")
     parser.add_argument("--jobs", type=int, default=1, help="candidates at once, one core each")
     parser.add_argument("--build", help="loop folder (default build/loop)")
@@ -788,6 +812,9 @@ def main(argv=None):
             out = ROOT / "runs" / "loop" / "timing.md"
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(timing(sorted(FAMILIES), args.build))
+            return 0
+        if args.report:
+            rewrite_report(args.cell, args.build)
             return 0
         if args.count is None:
             raise LoopError("--count is needed")

@@ -550,3 +550,29 @@ def test_the_digest_follows_the_code_inputs_partner_and_widths(tmp_path):
     longer = {"devices": {**base["devices"], "MP2": {**base["devices"]["MP2"], "l": 0.39}}, "layout": base["layout"]}
     assert loop.code_digest(CELL, found, longer, partner) != digest
     assert loop._digest_with(digest, [0.5, 0.3]) != loop._digest_with(digest, [0.5, 0.31])
+
+
+# reports written again from a finished run
+
+def test_reports_give_project_paths_relative(tmp_path):
+    reason = f"layout: see {ROOT}/build/loop/lsrx_slc_1/s000/cells/lsrx_slc_1/lclayout.log | more"
+    assert loop._said(reason) == "layout: see build/loop/lsrx_slc_1/s000/cells/lsrx_slc_1/lclayout.log / more"
+
+
+def test_a_report_is_written_again_from_the_runs_results(tmp_path):
+    folder = tmp_path / "loop" / CELL
+    (folder / "s000").mkdir(parents=True)
+    failed = {"id": "s000", "vector": [0.5, 0.3, 0.74, 1.12], "status": "failed",
+              "reason": f"extraction: see {ROOT}/build/loop/x.log", "times": {}}
+    (folder / "s000" / "result.json").write_text(json.dumps(failed))
+    (folder / "run.json").write_text(json.dumps({"command": "make loop CELL=lsrx_slc_1 N=2", "revision": "abc1234",
+                                                 "count": 2, "jobs": 1, "wall_s": 1.0,
+                                                 "ids": ["s000", "s001"], "reused": []}))
+    with pytest.raises(loop.LoopError, match="missing"):
+        loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
+    (folder / "run.json").write_text(json.dumps({"command": "make loop CELL=lsrx_slc_1 N=1", "revision": "abc1234",
+                                                 "count": 1, "jobs": 1, "wall_s": 1.0, "ids": ["s000"], "reused": []}))
+    loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
+    text = (tmp_path / "runs" / f"{CELL}.dropped.md").read_text()
+    assert "`make loop CELL=lsrx_slc_1 N=1` at commit abc1234" in text
+    assert "| s000 |" in text and "extraction: see build/loop/x.log" in text and str(ROOT) not in text

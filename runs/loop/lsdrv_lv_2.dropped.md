@@ -21,8 +21,8 @@ Each layout of a candidate (placement and lclayout seed) had violations.
 | s003 | 1.76, 1.96, 1.09 | placer, seed 0 | Gat.b (2) |
 | s003 | 1.76, 1.96, 1.09 | placer, seed 1 | Gat.b (2) |
 | s003 | 1.76, 1.96, 1.09 | placer, seed 2 | Gat.b (2) |
-| s005 | 1.14, 2.06, 1.58 | committed placement, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s005/cells/lsdrv_lv_2/lclayout.log |
-| s005 | 1.14, 2.06, 1.58 | placer, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s005/cells/lsdrv_lv_2/lclayout.log |
+| s005 | 1.14, 2.06, 1.58 | committed placement, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s005/cells/lsdrv_lv_2/lclayout.log |
+| s005 | 1.14, 2.06, 1.58 | placer, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s005/cells/lsdrv_lv_2/lclayout.log |
 | s005 | 1.14, 2.06, 1.58 | placer, seed 1 | no layout: FinishError: no Metal2 track of the 3840 nm cell reaches the supply's Metal1 at (635,770;1915,2550) |
 | s005 | 1.14, 2.06, 1.58 | placer, seed 2 | Gat.b (2) |
 | s006 | 1.30, 1.41, 1.23 | committed placement, seed 0 | no layout: FinishError: a Gat.d cut at (885,980;2955,2560) leaves a contact without Cnt.c at (2415,1095;2445,1130) |
@@ -35,30 +35,30 @@ Each layout of a candidate (placement and lclayout seed) had violations.
 | s008 | 1.47, 1.82, 1.16 | placer, seed 2 | Gat.b (2) |
 | s009 | 1.26, 1.97, 1.75 | committed placement, seed 0 | Gat.b (2) |
 | s009 | 1.26, 1.97, 1.75 | placer, seed 0 | Gat.b (2) |
-| s009 | 1.26, 1.97, 1.75 | placer, seed 1 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s009/cells/lsdrv_lv_2/lclayout.log |
-| s009 | 1.26, 1.97, 1.75 | placer, seed 2 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s009/cells/lsdrv_lv_2/lclayout.log |
+| s009 | 1.26, 1.97, 1.75 | placer, seed 1 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s009/cells/lsdrv_lv_2/lclayout.log |
+| s009 | 1.26, 1.97, 1.75 | placer, seed 2 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s009/cells/lsdrv_lv_2/lclayout.log |
 | s012 | 1.75, 1.34, 1.89 | committed placement, seed 0 | Gat.b (3) |
 | s012 | 1.75, 1.34, 1.89 | placer, seed 0 | Gat.b (3) |
 | s012 | 1.75, 1.34, 1.89 | placer, seed 1 | Gat.b (2) |
 | s012 | 1.75, 1.34, 1.89 | placer, seed 2 | Gat.b (2) |
-| s014 | 1.41, 1.62, 1.53 | committed placement, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s014/cells/lsdrv_lv_2/lclayout.log |
-| s014 | 1.41, 1.62, 1.53 | placer, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s014/cells/lsdrv_lv_2/lclayout.log |
+| s014 | 1.41, 1.62, 1.53 | committed placement, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s014/cells/lsdrv_lv_2/lclayout.log |
+| s014 | 1.41, 1.62, 1.53 | placer, seed 0 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s014/cells/lsdrv_lv_2/lclayout.log |
 | s014 | 1.41, 1.62, 1.53 | placer, seed 1 | no layout: FinishError: no Metal2 track of the 3840 nm cell reaches the supply's Metal1 at (620,905;1915,1240) |
 | s014 | 1.41, 1.62, 1.53 | placer, seed 2 | Gat.b (1) |
 | s016 | 1.65, 1.64, 1.79 | committed placement, seed 0 | no layout: FinishError: no Metal2 track of the 3840 nm cell reaches the supply's Metal1 at (1640,995;1930,1315) |
 | s016 | 1.65, 1.64, 1.79 | placer, seed 0 | no layout: FinishError: no Metal2 track of the 3840 nm cell reaches the supply's Metal1 at (1640,995;1930,1315) |
-| s016 | 1.65, 1.64, 1.79 | placer, seed 1 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s016/cells/lsdrv_lv_2/lclayout.log |
+| s016 | 1.65, 1.64, 1.79 | placer, seed 1 | no layout: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s016/cells/lsdrv_lv_2/lclayout.log |
 | s016 | 1.65, 1.64, 1.79 | placer, seed 2 | Gat.b (1) |
 
 ## Failed
 
 | id | widths (um) | reason |
 |---|---|---|
-| r000 | 1.92, 2.48, 1.69 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see /work/main/build/loop/lsdrv_lv_2/r000/tt/run.log |
-| r001 | 1.38, 2.32, 1.56 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see /work/main/build/loop/lsdrv_lv_2/r001/tt/run.log |
-| r003 | 1.92, 2.42, 1.82 | ngspice at ss: BenchError: ngspice did not converge at ss (timestep too small): see /work/main/build/loop/lsdrv_lv_2/r003/ss/run.log |
-| s004 | 1.85, 1.72, 1.33 | layout: committed placement, seed 0: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log; placer, seed 2: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log |
-| s010 | 1.22, 1.46, 1.28 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see /work/main/build/loop/lsdrv_lv_2/s010/tt/run.log |
-| s011 | 1.89, 2.32, 1.64 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see /work/main/build/loop/lsdrv_lv_2/s011/tt/run.log |
+| r000 | 1.92, 2.48, 1.69 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see build/loop/lsdrv_lv_2/r000/tt/run.log |
+| r001 | 1.38, 2.32, 1.56 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see build/loop/lsdrv_lv_2/r001/tt/run.log |
+| r003 | 1.92, 2.42, 1.82 | ngspice at ss: BenchError: ngspice did not converge at ss (timestep too small): see build/loop/lsdrv_lv_2/r003/ss/run.log |
+| s004 | 1.85, 1.72, 1.33 | layout: committed placement, seed 0: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log; placer, seed 2: LayoutError: lsdrv_lv_2: lclayout failed (exit 1), see build/loop/lsdrv_lv_2/s004/cells/lsdrv_lv_2/lclayout.log |
+| s010 | 1.22, 1.46, 1.28 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see build/loop/lsdrv_lv_2/s010/tt/run.log |
+| s011 | 1.89, 2.32, 1.64 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see build/loop/lsdrv_lv_2/s011/tt/run.log |
 | s013 | 1.02, 2.44, 1.04 | layout: committed placement, seed 0: FinishError: a Gat.d cut at (885,980;2955,2560) leaves a contact without Cnt.c at (1395,990;2175,1000); placer, seed 0: FinishError: a Gat.d cut at (885,980;2955,2560) leaves a contact without Cnt.c at (1395,990;2175,1000); placer, seed 1: FinishError: a Gat.d cut at (615,980;2685,2560) leaves a contact without Cnt.c at (2145,990;2175,1000); placer, seed 2: FinishError: a Gat.d cut at (885,980;2955,2560) leaves a contact without Cnt.c at (1395,990;2175,1000) |
-| s015 | 1.67, 2.17, 1.38 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see /work/main/build/loop/lsdrv_lv_2/s015/tt/run.log |
+| s015 | 1.67, 2.17, 1.38 | ngspice at tt: BenchError: ngspice did not converge at tt (timestep too small): see build/loop/lsdrv_lv_2/s015/tt/run.log |

@@ -11,11 +11,11 @@ None.
 
 | id | widths (um) | reason |
 |---|---|---|
-| r006 | 2.67, 3.35, 0.86, 0.80 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log |
-| s009 | 2.06, 3.13, 0.95, 0.88 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log |
-| s010 | 2.42, 2.65, 0.63, 1.03 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log |
-| s014 | 2.12, 2.87, 0.77, 0.95 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log |
-| s018 | 2.23, 2.64, 0.82, 0.91 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log |
-| s019 | 2.74, 3.57, 0.63, 1.21 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log |
-| s020 | 2.80, 2.69, 0.56, 1.17 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s020/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s020/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s020/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: FinishError: Via1 (1435,1165;1625,1355) crowds a Via1 on another metal shape |
-| s022 | 2.09, 3.05, 0.69, 1.07 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see /work/main/build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log |
+| r006 | 2.67, 3.35, 0.86, 0.80 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/r006/cells/lsdrv_ssd_2/lclayout.log |
+| s009 | 2.06, 3.13, 0.95, 0.88 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s009/cells/lsdrv_ssd_2/lclayout.log |
+| s010 | 2.42, 2.65, 0.63, 1.03 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s010/cells/lsdrv_ssd_2/lclayout.log |
+| s014 | 2.12, 2.87, 0.77, 0.95 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s014/cells/lsdrv_ssd_2/lclayout.log |
+| s018 | 2.23, 2.64, 0.82, 0.91 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s018/cells/lsdrv_ssd_2/lclayout.log |
+| s019 | 2.74, 3.57, 0.63, 1.21 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s019/cells/lsdrv_ssd_2/lclayout.log |
+| s020 | 2.80, 2.69, 0.56, 1.17 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s020/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s020/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s020/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: FinishError: Via1 (1435,1165;1625,1355) crowds a Via1 on another metal shape |
+| s022 | 2.09, 3.05, 0.69, 1.07 | layout: committed placement, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log; placer, seed 4: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log; placer, seed 0: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log; placer, seed 1: LayoutError: lsdrv_ssd_2: lclayout failed (exit 1), see build/loop/lsdrv_ssd_2/s022/cells/lsdrv_ssd_2/lclayout.log |

@@ -11,18 +11,18 @@ None.
 
 | id | widths (um) | reason |
 |---|---|---|
-| r000 | 2.12, 0.93, 0.59, 0.49 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log |
-| r001 | 2.12, 0.90, 0.85, 0.60 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log |
-| r002 | 2.03, 0.84, 0.82, 0.43 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log |
-| r003 | 1.90, 0.83, 0.75, 0.58 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log |
-| s000 | 2.04, 0.68, 0.84, 0.73 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log |
-| s001 | 1.54, 1.06, 0.81, 0.31 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log |
-| s002 | 1.74, 0.80, 1.04, 0.84 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log |
-| s003 | 2.23, 0.94, 0.59, 0.61 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log |
-| s004 | 2.46, 0.73, 0.67, 0.54 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log |
-| s005 | 1.81, 1.01, 0.96, 0.96 | layout: committed placement, seed 0: FinishError: a Gat.d cut at (2925,780;10845,2395) leaves a contact without Cnt.c at (5475,2370;5505,2395); groups, spare set 0, seed 0: FinishError: a Gat.d cut at (2925,780;10845,2395) leaves a contact without Cnt.c at (5475,2370;5505,2395); groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s005/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: FinishError: no Metal2 track of the 12960 nm cell reaches the supply's Metal1 at (2675,1505;2935,1855) |
-| s006 | 1.32, 0.53, 0.47, 0.42 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log |
-| s007 | 1.97, 1.21, 1.18, 0.66 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log |
-| s008 | 1.93, 0.85, 0.40, 0.89 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s008/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s008/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s008/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: FinishError: no Metal2 track of the 12960 nm cell reaches the supply's Metal1 at (2930,1925;3190,2275) |
-| s009 | 1.38, 0.88, 1.23, 0.48 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log |
-| s010 | 1.86, 0.59, 0.64, 0.69 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see /work/main/build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log |
+| r000 | 2.12, 0.93, 0.59, 0.49 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r000/cells/lsrx_pdiff_1/lclayout.log |
+| r001 | 2.12, 0.90, 0.85, 0.60 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r001/cells/lsrx_pdiff_1/lclayout.log |
+| r002 | 2.03, 0.84, 0.82, 0.43 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r002/cells/lsrx_pdiff_1/lclayout.log |
+| r003 | 1.90, 0.83, 0.75, 0.58 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/r003/cells/lsrx_pdiff_1/lclayout.log |
+| s000 | 2.04, 0.68, 0.84, 0.73 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s000/cells/lsrx_pdiff_1/lclayout.log |
+| s001 | 1.54, 1.06, 0.81, 0.31 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s001/cells/lsrx_pdiff_1/lclayout.log |
+| s002 | 1.74, 0.80, 1.04, 0.84 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s002/cells/lsrx_pdiff_1/lclayout.log |
+| s003 | 2.23, 0.94, 0.59, 0.61 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s003/cells/lsrx_pdiff_1/lclayout.log |
+| s004 | 2.46, 0.73, 0.67, 0.54 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s004/cells/lsrx_pdiff_1/lclayout.log |
+| s005 | 1.81, 1.01, 0.96, 0.96 | layout: committed placement, seed 0: FinishError: a Gat.d cut at (2925,780;10845,2395) leaves a contact without Cnt.c at (5475,2370;5505,2395); groups, spare set 0, seed 0: FinishError: a Gat.d cut at (2925,780;10845,2395) leaves a contact without Cnt.c at (5475,2370;5505,2395); groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s005/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: FinishError: no Metal2 track of the 12960 nm cell reaches the supply's Metal1 at (2675,1505;2935,1855) |
+| s006 | 1.32, 0.53, 0.47, 0.42 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s006/cells/lsrx_pdiff_1/lclayout.log |
+| s007 | 1.97, 1.21, 1.18, 0.66 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s007/cells/lsrx_pdiff_1/lclayout.log |
+| s008 | 1.93, 0.85, 0.40, 0.89 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s008/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s008/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s008/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: FinishError: no Metal2 track of the 12960 nm cell reaches the supply's Metal1 at (2930,1925;3190,2275) |
+| s009 | 1.38, 0.88, 1.23, 0.48 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s009/cells/lsrx_pdiff_1/lclayout.log |
+| s010 | 1.86, 0.59, 0.64, 0.69 | layout: committed placement, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 0, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 1, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log; groups, spare set 2, seed 0: LayoutError: lsrx_pdiff_1: lclayout failed (exit 1), see build/loop/lsrx_pdiff_1/s010/cells/lsrx_pdiff_1/lclayout.log |
