@@ -282,22 +282,24 @@ def test_a_cell_placed_in_groups_tries_each_spare_set():
                         (None, seed, 0), (None, seed, 1), (None, seed, 2)]
 
 
+def stand_in(cell, build):
+    """The files that build_cell leaves, with a one-box layout instead of lclayout's."""
+    build = Path(build)
+    for folder in ("gds", "lef", f"cells/{cell}"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    shapes = db.Layout()
+    shapes.create_cell(cell).shapes(shapes.layer(8, 0)).insert(db.Box(0, 0, 2400, 3780))
+    shapes.write(str(build / "gds" / f"{cell}.gds"))
+    (build / "lef" / f"{cell}.lef").write_text("MACRO lsrx_slc_1\n  SIZE 2.4 BY 3.78 ;\nEND lsrx_slc_1\n")
+    (build / "cells" / cell / f"{cell}.cdl").write_text((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+    (build / "cells" / cell / "placement.json").write_text("{}\n")
+    return {"netlist": 0.0, "lclayout": 0.0, "finish": 0.0}
+
+
 @pytest.fixture
 def laid_out(monkeypatch):
     """build_cell that writes a stand-in layout instead of running lclayout."""
-    def fake(cell, sizes_path=None, build=None, **_):
-        build = Path(build)
-        for folder in ("gds", "lef", f"cells/{cell}"):
-            (build / folder).mkdir(parents=True, exist_ok=True)
-        shapes = db.Layout()
-        shapes.create_cell(cell).shapes(shapes.layer(8, 0)).insert(db.Box(0, 0, 2400, 3780))
-        shapes.write(str(build / "gds" / f"{cell}.gds"))
-        (build / "lef" / f"{cell}.lef").write_text("MACRO lsrx_slc_1\n  SIZE 2.4 BY 3.78 ;\nEND lsrx_slc_1\n")
-        (build / "cells" / cell / f"{cell}.cdl").write_text((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
-        (build / "cells" / cell / "placement.json").write_text("{}\n")
-        return {"netlist": 0.0, "lclayout": 0.0, "finish": 0.0}
-
-    monkeypatch.setattr(loop.layout, "build_cell", fake)
+    monkeypatch.setattr(loop.layout, "build_cell", lambda cell, sizes_path=None, build=None, **_: stand_in(cell, build))
 
 
 def test_a_drc_violation_drops_the_candidate_and_lists_its_rules(tmp_path, monkeypatch, laid_out):
@@ -519,14 +521,7 @@ def test_a_drop_stands_when_the_later_layouts_fail(tmp_path, monkeypatch):
     def build(cell, sizes_path=None, build=None, **_):
         if next(tries) > 0:
             raise layout.LayoutError(f"{cell}: lclayout failed (exit 1)")
-        build = Path(build)
-        for folder in ("gds", "lef", f"cells/{cell}"):
-            (build / folder).mkdir(parents=True, exist_ok=True)
-        shapes = db.Layout()
-        shapes.create_cell(cell).shapes(shapes.layer(8, 0)).insert(db.Box(0, 0, 2400, 3780))
-        shapes.write(str(build / "gds" / f"{cell}.gds"))
-        (build / "cells" / cell / f"{cell}.cdl").write_text((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
-        return {"netlist": 0.0, "lclayout": 0.0, "finish": 0.0}
+        return stand_in(cell, build)
 
     monkeypatch.setattr(loop.layout, "build_cell", build)
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {"Gat.b": 1})
