@@ -1,8 +1,9 @@
+import csv
 import importlib.util
 
 import pytest
 
-from nimbleswing import ROOT, benchmark
+from nimbleswing import ROOT, benchmark, netlist
 
 SPEC = importlib.util.spec_from_file_location("ssdlc_options", ROOT / "benches" / "study" / "ssdlc_options.py")
 options = importlib.util.module_from_spec(SPEC)
@@ -20,12 +21,17 @@ def test_a_stack_chains_its_segments():
                                                    ["n1_2", "xb", "VSS"]]
 
 
-def test_the_chosen_receiver_matches_the_committed_sizes():
+def test_the_chosen_receiver_is_where_the_sizing_loop_started():
     rows = options.receiver(options.CHOSEN)
     assert sum("sg13_lv_pmos w=0.5u" in row and " A " in row for row in rows) == 2
     assert sum("sg13_lv_nmos w=0.3u" in row and " A " in row for row in rows) == 2
-    committed = (ROOT / "cells" / "lsrx_slc_1" / "sizes.toml").read_text()
-    assert "MP2 = {w = 0.50, l = 0.26}" in committed and "MN2 = {w = 0.30, l = 0.26}" in committed
+    # the loop's c000 holds the widths drawn after this study, and the loop
+    # moved only the widths, so the first stage keeps its two segments
+    with (ROOT / "runs" / "loop" / "lsrx_slc_1.csv").open() as handle:
+        start = next(row for row in csv.DictReader(handle) if row["id"] == "c000")
+    assert (float(start["MP2_um"]), float(start["MN2_um"])) == (0.50, 0.30)
+    committed = netlist.load_sizes(ROOT / "cells" / "lsrx_slc_1" / "sizes.toml")["devices"]
+    assert committed["MP2"]["l"] == 0.26 and committed["MN2"]["l"] == 0.26
 
 
 def test_the_own_well_puts_the_pmos_follower_body_on_y():
