@@ -219,7 +219,12 @@ Known limits
 * 6 ``lsdrv_lv_2`` candidates that were clean in DRC stopped in ngspice
   with "timestep too small" at tt or ss, even with gear integration, so
   they have no figures. The drawn pair stopped the same way at ss and
-  3.0 pF before the decks changed to gear.
+  3.0 pF with plain trapezoidal integration. After the runs, signoff's own
+  run of the PDIFF deck stopped at tt with gear, so the decks now use
+  trapezoidal integration damped with ``xmu=0.4``, which finished the
+  PDIFF deck at tt, ss and ss_cold on our bench, at tt and ss in signoff's
+  setup, and the drawn pair's ss run that had stopped. The loop runs above
+  used gear.
 * ``lsrx_pdiff_1`` lays out only at its drawn widths. Every other
   candidate failed in lclayout at every attempt but two, where the widest
   spare column set routed and ``finish.py`` found no Metal2 track for REF.
