@@ -202,7 +202,11 @@ pair at different commits and both give 379.2 fJ and 5.308 ns, and so do
 the ``lsdrv_lv_2`` run's r005 and the ``lsrx_pdiff_1`` run's c000 (217.8 fJ,
 1.710 ns). The first run of ``lsdrv_ssd_2`` (dfb9f37, with the trapezoidal
 integration and the drawn receiver) gave 372.2 fJ for the drawn pair,
-against 372 fJ in the rating that ``make bench`` wrote at cf0b8fd.
+against 372 fJ in the rating that ``make bench`` wrote at cf0b8fd. With the
+damped trapezoidal integration that the decks use now (see below),
+``make bench`` at 1226eba gives 222.9 fJ and 1.720 ns for the adopted PDIFF
+pair and 383.1 fJ for the adopted SSDLC pair, 2.3% and 1.0% more energy
+than the loop's gear runs of the same netlists.
 
 Every candidate of a range has the committed number of fingers, so every
 candidate of a cell has the same width, and area did not separate any of

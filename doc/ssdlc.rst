@@ -276,7 +276,7 @@ The pair is rated where every bit of the benchmark pattern is received at
 tt and ss, from both DC starts, lone bits included. The signoff rows
 ``ssdlc_function_*`` and ``ssdlc_first_bit_*`` judge these points on the
 ``ssdlc_rated`` deck. The figures are from ``cells/lsrx_slc_1/rating.md``,
-written by ``make bench JOBS=8`` at commit 1efd50f with the receiver at the
+written by ``make bench JOBS=8`` at commit 1226eba with the receiver at the
 loop's sizes.
 
 .. list-table::
@@ -289,22 +289,22 @@ loop's sizes.
      - pair energy at tt (fJ)
    * - 0.5
      - 10
-     - 0.215
+     - 0.214
      - 0.133
-     - 207
+     - 210
    * - 1.0
      - 20
      - 0.212
      - 0.132
-     - 379
+     - 383
    * - 3.0
      - 60
      - 0.198
      - 0.123
-     - 1050
+     - 1058
 
 The energy is that of one rise and one fall, driver and receiver
-together. At 1.0 pF it is 0.26 of sg13g2_buf_4's 1469 fJ, inside the plan's
+together. At 1.0 pF it is 0.26 of sg13g2_buf_4's 1472 fJ, inside the plan's
 1/3, although buf_4 runs at 5 ns and the pair at 20 ns. The energy grows
 with the bit time, because the followers keep charging the wire and the
 receiver's first stage conducts while the input crosses slowly.
