@@ -23,8 +23,8 @@ Candidates
 ----------
 
 The first candidate, ``c000``, holds the committed widths, so the Pareto
-set always contains the cell as it stands and the loop never adopts sizes
-that are beaten by it. The rest of the first three quarters of the count
+set contains the cell as it stands whenever that works, and the loop never
+adopts sizes that it beats. The rest of the first three quarters of the count
 come from a scrambled Sobol sequence (``scipy.stats.qmc.Sobol``) with the
 seed of ``ranges.toml`` (``s000`` on). The last quarter (``r000`` on) is
 drawn around the Pareto set of the first: each new vector takes
@@ -36,9 +36,10 @@ share one width (the four input devices of ``lsrx_pdiff_1``).
 Every range keeps the committed number of fingers of its devices, so that a
 candidate can use the committed placement. In the first trial runs,
 candidates of ``lsdrv_lv_2`` with a third output finger gave lclayout
-routes that ``finish.py`` could not complete at any of three seeds, and
-``lsrx_pdiff_1`` did not route at all away from its committed widths until
-the wider spare column sets below were added.
+routes that ``finish.py`` could not complete at any of three seeds.
+``lsrx_pdiff_1`` did not route away from its committed widths in those
+trials, except with a wider spare column set, which is why the spare
+column sets below were added.
 
 Steps
 -----
@@ -80,8 +81,8 @@ the sha256 of the candidate's subcircuit as ngspice read it from
 
 A crash anywhere in these steps (lclayout, ``finish.py``, extraction, an
 ngspice run that stops with "timestep too small", a width vector of the
-wrong length or out of range) marks the candidate failed with its reason,
-and the loop goes on.
+wrong length or out of range, a figure that is not a finite number) marks
+the candidate failed with its reason, and the loop goes on.
 
 Selection
 ---------
@@ -98,17 +99,20 @@ Resume
 A finished candidate's folder holds ``result.json`` with a digest of the
 loop's code (``nimbleswing/*.py`` and ``tech/``), ``ranges.toml``, the
 committed sizes that the candidate keeps, the committed placement, the
-partner's extracted netlist and the candidate's own widths. The folder is
+limits and configuration files of ``signoff/lowswing``, the kit's
+``cornerMOSlv.lib``, the partner's extracted netlist and the candidate's
+own widths. The folder is
 reused only while that digest matches, so a changed loop reruns every
 candidate.
 
 Runs
 ----
 
-Each cell was looped once with its partner at the sizes committed at the
-time. The SSDLC cells went first: ``lsrx_slc_1`` ran against
-``lsdrv_ssd_2`` as drawn, and ``lsdrv_ssd_2`` ran again against the adopted
-receiver. ``lsdrv_lv_2`` ran against ``lsrx_pdiff_1`` as drawn, and
+Each cell ran with its partner at the sizes committed at the time. The
+SSDLC cells went first. ``lsdrv_ssd_2`` ran against ``lsrx_slc_1`` as drawn
+(at dfb9f37, with plain trapezoidal integration) and kept c000,
+``lsrx_slc_1`` then ran against it, and ``lsdrv_ssd_2`` ran again against
+the adopted receiver. The table gives that second run. ``lsdrv_lv_2`` ran against ``lsrx_pdiff_1`` as drawn, and
 ``lsrx_pdiff_1`` against the adopted driver. Two loops shared the 8 cores of
 this machine at a time (2 and 6 jobs).
 
@@ -232,8 +236,9 @@ Known limits
 * ``lsrx_pdiff_1`` lays out only at its drawn widths. Every other
   candidate failed in lclayout at every attempt but two, where the widest
   spare column set routed and ``finish.py`` found no Metal2 track for REF.
-  The lclayout logs kept, those of the last attempts, show the router at its
-  limit of 40 iterations, where the drawn cell needs 8.
+  For the other 13 the lclayout logs kept, those of the last attempts,
+  show the router at its limit of 40 iterations, where the drawn cell
+  needs 8.
 * The lv driver is judged at VDDL = 0.30 V only. Its 0.80 V configuration
   sees the adopted sizes only in signoff's drawn and logic checks.
 * A candidate costs more than the plan's 2 core-minutes for three of the
