@@ -123,6 +123,9 @@ class Nets:
         self.parent.setdefault(b, b)
         self.parent[self._find(a)] = self._find(b)
 
+    def root(self, node):
+        return self._find(node)
+
     def net(self, layer, shape):
         probe = shape if isinstance(shape, db.Region) else db.Region(shape)
         found = {self._find((layer, i)) for i, polygon in enumerate(self.polygons[layer])

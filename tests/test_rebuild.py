@@ -53,8 +53,18 @@ def test_supply_enters_on_a_metal2_pin(builds):
     first, _ = builds
     lef = (first / "lef" / "lsdrv_lv_2.lef").read_text()
     pin = lef[lef.index("  PIN VDDL"):lef.index("  END VDDL")]
-    assert "LAYER Metal2 ;" in pin and "LAYER Metal1 ;" not in pin
     assert "USE POWER ;" in pin
+    # the pin shape on 10/2 lies in the port's Metal2, beside the rest of VDDL's metal
+    import klayout.db as db
+    pin_shape = _metal(first / "gds" / "lsdrv_lv_2.gds", "lsdrv_lv_2", (10, 2))
+    assert not pin_shape.is_empty()
+    port = db.Region()
+    for line in pin[pin.index("LAYER Metal2 ;"):].splitlines():
+        if "RECT" in line:
+            left, bottom, right, top = (round(float(v) * 1000) for v in line.split()[1:5])
+            port.insert(db.Box(left, bottom, right, top))
+    assert (pin_shape - port).is_empty()
+    assert "VDDL" not in lef[lef.index("  OBS"):]
 
 
 def test_missing_sizes_file_stops_the_build(tmp_path):
