@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv loop cells decks views bench study test signoff pending check clean
+.PHONY: all venv loop cells decks views bench study test pinaccess signoff pending check clean
 
 all: cells
 
@@ -50,6 +50,10 @@ views: cells
 test: venv
 	$(PYTHON) -m pytest -q
 
+# OpenROAD's pin access on every rebuilt cell, in one row between kit cells
+pinaccess: venv
+	$(PYTHON) -m nimbleswing.pinaccess --jobs $(JOBS) $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+
 # both configurations run whole; the target fails if either ends in SIGNOFF FAIL
 signoff:
 	@mkdir -p build
@@ -67,7 +71,8 @@ pending:
 
 # the README's test command: signoff/pending is printed whatever the verdict
 check: test cells
-	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory pinaccess || status=$$?; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -1,0 +1,131 @@
+from pathlib import Path
+
+import pytest
+
+from nimbleswing import pinaccess
+
+CASES = Path(__file__).resolve().parent / "cases" / "pinaccess"
+EVERY = pinaccess.TRACK_PERIOD_SITES * len(pinaccess.ORIENTATIONS)
+
+
+def _check(name, tmp_path):
+    return pinaccess.check(CASES / f"{name}.lef", tmp_path / name, jobs=2)
+
+
+# the fixtures, each at every offset and orientation
+
+def test_via1_landing_at_m2b_is_reached(tmp_path):
+    result = _check("fence_clear", tmp_path)
+    assert result.cases == EVERY
+    assert result.passed, pinaccess.describe(result)
+
+
+def test_via1_landing_short_of_m2b_is_refused(tmp_path):
+    result = _check("fence_short", tmp_path)
+    assert not result.passed
+    assert set(result.unreachable) == {("dut", "A")}
+    assert len(result.unreachable[("dut", "A")]) == EVERY
+
+
+def test_own_metal2_in_obs_blocks_the_pin(tmp_path):
+    result = _check("own_metal2_obs", tmp_path)
+    assert set(result.unreachable) == {("dut", "A")}
+    lines = pinaccess.describe(result)
+    assert lines[0] == "own_metal2_obs: FAIL"
+    assert "no access point for own_metal2_obs A at every one of the 28 placements" in lines[1]
+
+
+def test_own_metal2_in_the_port_is_reached(tmp_path):
+    assert _check("own_metal2_port", tmp_path).passed
+
+
+def test_main_fails_on_an_unreachable_pin(tmp_path, capsys):
+    assert pinaccess.main([str(CASES / "fence_short.lef"), "--work", str(tmp_path), "--jobs", "2"]) == 1
+    assert "fence_short: FAIL" in capsys.readouterr().out
+
+
+# bad input
+
+def test_missing_lef_fails(tmp_path, capsys):
+    with pytest.raises(pinaccess.PinAccessError, match="no such LEF"):
+        pinaccess.check(tmp_path / "nothing.lef", tmp_path)
+    assert pinaccess.main([str(tmp_path / "nothing.lef"), "--work", str(tmp_path)]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def _garbled(tmp_path, old, new):
+    text = (CASES / "fence_clear.lef").read_text()
+    assert old in text
+    path = tmp_path / "garbled.lef"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("END fence_clear\n", "", "one complete MACRO"),
+    ("  SIZE 2.88 BY 3.78 ;\n", "", "no SIZE"),
+    ("  SIZE 2.88 BY 3.78 ;", "  SIZE 2.88 BY 3.7 ;", "not one 3.78 um row"),
+    ("  SIZE 2.88 BY 3.78 ;", "  SIZE 2.9 BY 3.78 ;", "not a whole number of sites"),
+    ("    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 2.3", "    PORT\n      LAYER Metal1 ;\n        RECT 2.3",
+     "pin Y of fence_clear has no USE"),
+    ("  END Y\n", "", "no complete PIN Y"),
+])
+def test_garbled_lef_fails(tmp_path, old, new, says):
+    with pytest.raises(pinaccess.PinAccessError, match=says):
+        pinaccess.read_macro(_garbled(tmp_path, old, new))
+
+
+def test_lef_without_signal_pins_fails(tmp_path):
+    path = _garbled(tmp_path, "USE SIGNAL", "USE POWER")
+    with pytest.raises(pinaccess.PinAccessError, match="no signal pin"):
+        pinaccess.read_macro(path)
+
+
+def test_missing_openroad_fails(tmp_path):
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    with pytest.raises(pinaccess.PinAccessError, match="not installed"):
+        pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path, openroad="no-such-openroad")
+
+
+def test_missing_platform_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(pinaccess.PinAccessError, match="FLOW_HOME"):
+        pinaccess.platform()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(pinaccess.PinAccessError, match="is missing"):
+        pinaccess.platform()
+
+
+# the log
+
+def test_log_names_the_unreachable_pin():
+    log = "[INFO DRT-0165] Start pin access.\n[ERROR DRT-0073] No access point for dut/A (lsdrv_ssd_2).\n"
+    assert pinaccess.parse_log(log) == ("dut", "A", "lsdrv_ssd_2")
+
+
+def test_log_names_an_instance_without_a_clean_pattern():
+    log = ("[WARNING DRT-0087] No valid pattern for unique instance dut, master is lsdrv_ssd_2.\n"
+           "[ERROR DRT-0085] Valid access pattern combination not found for \nleft\ndut\nright\n")
+    assert pinaccess.parse_log(log) == ("dut", pinaccess.PATTERN, "lsdrv_ssd_2")
+
+
+def test_log_of_a_clean_run():
+    assert pinaccess.parse_log(f"[INFO DRT-0166] Complete pin access.\n{pinaccess.DONE}\n") is None
+
+
+@pytest.mark.parametrize("log, says", [
+    ("[INFO DRT-0166] Complete pin access.\n", "did not reach the end"),
+    ("", "did not reach the end"),
+    (f"[ERROR DRT-0511] -bottom_routing_layer is deprecated.\n{pinaccess.DONE}\n", "DRT-0511"),
+    ("[ERROR DRT-0085] Valid access pattern combination not found for \n", "named no instance"),
+    (f"PINACCESS DONE and more\n", "did not reach the end"),
+])
+def test_bad_log_fails(log, says):
+    with pytest.raises(pinaccess.PinAccessError, match=says):
+        pinaccess.parse_log(log)
+
+
+def test_no_placement_is_no_pass():
+    result = pinaccess.Result("lsdrv_ssd_2")
+    assert not result.passed
+    assert pinaccess.describe(result) == ["lsdrv_ssd_2: FAIL, no placement was tried"]
