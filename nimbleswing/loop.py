@@ -19,12 +19,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, bench, benchmark, drc, extract, layout, measure, netlist, pareto, placement, tables
+from . import ROOT, bench, benchmark, drc, extract, layout, measure, netlist, pareto, pinaccess, placement, tables
 
 HEIGHT_UM = tables.HEIGHT_UM
 # the screen's corner and load, and the corners that a candidate must work at
 SCREEN = ("tt", 1.0)
 CORNERS = ("tt", "ss")
+PLACEMENTS = pinaccess.TRACK_PERIOD_SITES * len(pinaccess.ORIENTATIONS)
 # a quarter of the count goes to the second draw around the Pareto set,
 # each width moved by a normal step of a tenth of its range
 REFINE_SHARE = 0.25
@@ -364,12 +365,28 @@ def _layout(job, ranges, base, sizes, folder, times):
         counts = drc.run_drc(folder / "gds" / f"{name}.gds", name, folder / "drc")
         times["drc"] = times.get("drc", 0.0) + time.perf_counter() - start
         attempts.append({"placement": how, "seed": seed, "drc": counts})
-        if not counts:
+        if counts:
+            continue
+        # a clean layout must also let the block's router reach every signal pin
+        start = time.perf_counter()
+        try:
+            access = pinaccess.check(folder / "lef" / f"{cell}.lef", folder / "pinaccess")
+        except pinaccess.PinAccessError as error:
+            raise CandidateError(f"pin access: {_first_line(error)}") from None
+        times["pinaccess"] = times.get("pinaccess", 0.0) + time.perf_counter() - start
+        attempts[-1]["unreachable"] = unreachable(access)
+        if not attempts[-1]["unreachable"]:
             return attempts
     if not any("drc" in attempt for attempt in attempts):
         raise CandidateError("layout: " + "; ".join(f"{a['placement']}, seed {a['seed']}: {a['error']}"
                                                     for a in attempts))
     return attempts
+
+
+def unreachable(access):
+    """The pins that OpenROAD could not reach, each with its count of placements."""
+    return {(pin if instance == "dut" else f"{pinaccess.NEIGHBOUR} {instance} {pin}"): len(cases)
+            for (instance, pin), cases in sorted(access.unreachable.items())}
 
 
 def _rename(job, folder):
@@ -471,9 +488,9 @@ def run_candidate(job):
         attempts = _layout(job, ranges, base, sizes, folder, times)
         result["attempts"] = attempts
         last = attempts[-1]
-        if last.get("drc") != {}:
+        if last.get("drc") != {} or last.get("unreachable"):
             drawn = [a for a in attempts if "drc" in a]
-            result.update(status="dropped", reason="DRC", drc=drawn[-1]["drc"])
+            result.update(status="dropped", reason="DRC or pin access", drc=drawn[-1]["drc"])
             return _finish(done, result)
         result.update(placement=last["placement"], seed=last["seed"])
         result["width_um"] = _lef_width(folder / "lef" / f"{job.cell}.lef")
@@ -666,7 +683,7 @@ def report(cell, results, ranges, count, out, command, revision):
     working = sum(bool(r.get("works")) for r in results)
     lines = [f"<!-- {GENERATED}; edit the generator, not this file -->", f"# Sizing loop: {cell}", "",
              f"Made by `{command}` at commit {revision}. {len(results)} of {_count(count, 'candidate')} ran: "
-             f"{counts['scored']} scored, {counts['dropped']} dropped by DRC and {counts['failed']} failed "
+             f"{counts['scored']} scored, {counts['dropped']} dropped by DRC or pin access and {counts['failed']} failed "
              f"({cell}.dropped.md). {working} of them work at {' and '.join(CORNERS)} over every load of the "
              f"{FAMILIES[cell].bench} deck with {FAMILIES[cell].partner} at its committed sizes.", "",
              "Figures are taken at 1.0 pF and tt. Energy is that of the pair for one rise and one fall, "
@@ -690,14 +707,21 @@ def report(cell, results, ranges, count, out, command, revision):
     dropped = [r for r in results if r["status"] == "dropped"]
     failed = [r for r in results if r["status"] == "failed"]
     lines = [f"<!-- {GENERATED}; edit the generator, not this file -->", f"# Sizing loop: {cell}, dropped and failed",
-             "", f"Made by `{command}` at commit {revision}.", "", "## Dropped by DRC", ""]
+             "", f"Made by `{command}` at commit {revision}.", "", "## Dropped by DRC or pin access", ""]
     if dropped:
-        lines += ["Each layout of a candidate (placement and lclayout seed) had violations.", "",
+        lines += ["Each layout of a candidate (placement and lclayout seed) had violations, or OpenROAD's "
+                  "pin access found a signal pin that the block's router cannot reach.", "",
                   "| id | widths (um) | layout | rules (count) |", "|---|---|---|---|"]
         for r in dropped:
             for attempt in r.get("attempts", [{"placement": "-", "seed": "-", "drc": r["drc"]}]):
-                found = (", ".join(f"{rule} ({n})" for rule, n in sorted(attempt["drc"].items()))
-                         if "drc" in attempt else f"no layout: {_said(attempt['error'])}")
+                if "drc" not in attempt:
+                    found = f"no layout: {_said(attempt['error'])}"
+                elif attempt["drc"]:
+                    found = ", ".join(f"{rule} ({n})" for rule, n in sorted(attempt["drc"].items()))
+                else:
+                    found = "clean in DRC; no access point for " + ", ".join(
+                        f"{pin} (at {n} of {PLACEMENTS} placements)"
+                        for pin, n in sorted(attempt.get("unreachable", {}).items()))
                 lines.append(f"| {r['id']} | {', '.join(f'{v:.2f}' for v in r['vector'])} | "
                              f"{attempt['placement']}, seed {attempt['seed']} | {found} |")
     else:
@@ -756,7 +780,8 @@ def plot(cell, scored, front, chosen, path, command, revision):
     plt.close(figure)
 
 
-STEPS = ("netlist", "placement", "lclayout", "finish", "layout_failed", "drc", "extract", "screen", "tt", "ss")
+STEPS = ("netlist", "placement", "lclayout", "finish", "layout_failed", "drc", "pinaccess", "extract", "screen",
+         "tt", "ss")
 
 
 def timing(cells, build=None, cores=8):

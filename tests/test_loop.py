@@ -8,7 +8,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from nimbleswing import ROOT, bench, extract, layout, loop
+from nimbleswing import ROOT, bench, extract, layout, loop, pinaccess
 
 CELL = "lsrx_slc_1"
 RANGES = """seed = 5
@@ -300,6 +300,12 @@ def stand_in(cell, build):
 def laid_out(monkeypatch):
     """build_cell that writes a stand-in layout instead of running lclayout."""
     monkeypatch.setattr(loop.layout, "build_cell", lambda cell, sizes_path=None, build=None, **_: stand_in(cell, build))
+    monkeypatch.setattr(loop.pinaccess, "check", lambda lef, work, jobs=1: reached())
+
+
+def reached(unreachable=None):
+    """A pin-access result of the stand-in at every placement."""
+    return pinaccess.Result(CELL, cases=loop.PLACEMENTS, unreachable=dict(unreachable or {}))
 
 
 def test_a_drc_violation_drops_the_candidate_and_lists_its_rules(tmp_path, monkeypatch, laid_out):
@@ -328,6 +334,50 @@ def test_a_layout_with_violations_goes_on_to_the_next_attempt(tmp_path, monkeypa
     assert [a["drc"] for a in result["attempts"]] == [{"Gat.b": 1}, {}]
     assert result["attempts"][1]["placement"] == "placer"
     assert result["status"] == "failed" and result["reason"].startswith("extraction")
+
+
+def test_unreachable_pins_drop_the_candidate_and_are_listed(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+    blocked = {("dut", "X"): [(k, "R0") for k in range(loop.PLACEMENTS)], ("dut", "A"): [(1, "MX")]}
+    monkeypatch.setattr(loop.pinaccess, "check", lambda lef, work, jobs=1: reached(blocked))
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "dropped" and result["drc"] == {}
+    assert [a["unreachable"] for a in result["attempts"]] == [{"A": 1, "X": loop.PLACEMENTS}] * 4
+    loop.report(CELL, [result], loop.load_ranges(CELL), 1, tmp_path / "runs", "make loop", "abc1234")
+    text = (tmp_path / "runs" / f"{CELL}.dropped.md").read_text()
+    assert text.count("clean in DRC; no access point for A (at 1 of 28 placements), X (at 28 of 28 placements)") == 4
+    assert "1 dropped by DRC or pin access" in (tmp_path / "runs" / f"{CELL}.md").read_text()
+
+
+def test_a_layout_with_unreachable_pins_goes_on_to_the_next_attempt(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+    found = iter([reached({("dut", "X"): [(0, "R0")]}), reached()])
+    monkeypatch.setattr(loop.pinaccess, "check", lambda lef, work, jobs=1: next(found))
+
+    def fail(*_, **__):
+        raise extract.ExtractError("stop here")
+
+    monkeypatch.setattr(loop.extract, "extract", fail)
+    result = loop.run_candidate(job(tmp_path))
+    assert [a["unreachable"] for a in result["attempts"]] == [{"X": 1}, {}]
+    assert result["status"] == "failed" and result["reason"].startswith("extraction")
+
+
+def test_a_pin_access_run_that_cannot_run_fails_the_candidate(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+
+    def broken(*_, **__):
+        raise pinaccess.PinAccessError("openroad is not installed")
+
+    monkeypatch.setattr(loop.pinaccess, "check", broken)
+    result = loop.run_candidate(job(tmp_path))
+    assert result["status"] == "failed"
+    assert result["reason"] == "pin access: PinAccessError: openroad is not installed"
+
+
+def test_a_kit_neighbours_pin_is_named_as_such():
+    found = reached({("left", "Y"): [(0, "R0")], ("dut", "A"): [(0, "R0"), (1, "R0")]})
+    assert loop.unreachable(found) == {"A": 2, "sg13g2_inv_1 left Y": 1}
 
 
 def test_a_failed_extraction_marks_the_candidate_failed(tmp_path, monkeypatch, laid_out):

@@ -27,11 +27,12 @@ def test_the_candidate_is_scored_and_reported(ran):
     # the committed cell works, so it passes the screen and runs both corners
     assert set(result["runs"]) == {"screen", "tt", "ss"} and result["works"]
     assert [len(result["runs"][label]["loads"]) for label in ("screen", "tt", "ss")] == [1, 3, 3]
-    assert result["attempts"] == [{"placement": "committed placement", "seed": result["seed"], "drc": {}}]
+    assert result["attempts"] == [{"placement": "committed placement", "seed": result["seed"], "drc": {},
+                                   "unreachable": {}}]
     for name in (f"{CELL}.md", f"{CELL}.csv", f"{CELL}.dropped.md", f"{CELL}.png"):
         assert (folder / "runs" / name).is_file()
     times = result["times"]
-    for step in ("netlist", "lclayout", "finish", "drc", "extract", "screen", "tt", "ss"):
+    for step in ("netlist", "lclayout", "finish", "drc", "pinaccess", "extract", "screen", "tt", "ss"):
         assert times[step] > 0
 
 
