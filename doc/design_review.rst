@@ -483,3 +483,77 @@ the parasitic sum's rounding, ``run_drc.py``'s exit and report, and the
 own-Metal2 pin with its notch. Changes that these tests do not catch, such
 as the refine draw's seed or the area term of the own-Metal2 pin's cost,
 were not followed further.
+
+
+Review of the block plan, the loop's code and a routed probe
+------------------------------------------------------------
+
+After the sizing loop landed, the changed plan and the loop's code were
+read again, and the four cells were placed and routed in a 4-bit, 1 mm
+probe block through OpenROAD with the kit's platform. The plan was changed
+where a finding concerned the plan. The rest are issues of their own, and
+a row below says "not yet" until its issue is done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - what we did
+     - covered by
+   * - 1
+     - Six signal pins of the four cells could not be reached by the
+       block's router (DRT-0073 on A of lsdrv_ssd_2 and lsdrv_lv_2, X of
+       lsrx_slc_1, D and Q of lsrx_pdiff_1, Y of lsdrv_lv_2). A pin's own
+       Metal2 was written into OBS, or another net's Metal2 left no Via1
+       landing.
+     - The LEF puts every shape of a pin's own net into its PORT, with the
+       kit's antenna figures. lsdrv_ssd_2, lsdrv_lv_2 and lsrx_pdiff_1 were
+       laid out again with other lclayout seeds until every pin was reached
+       (``doc/layout.rst``, "Pin access"). The loop drops a layout whose
+       pins the router cannot reach.
+     - ``nimbleswing.pinaccess`` in ``make check`` on every cell at 28
+       placements; ``tests/test_pinaccess.py`` (a pin's own Metal2 in OBS,
+       a landing 0.01 um short of M2.b and one at M2.b, bad input);
+       ``tests/test_views.py`` (ports hold their own net, antenna
+       figures); ``tests/test_loop.py``
+       (``test_unreachable_pins_drop_the_candidate_and_are_listed``)
+   * - 2
+     - VDDL and REF had no working connection in a block, and an open
+       supply pin would pass the routed LVS.
+     - The plan joins them by instance grids from the block's own PDN
+       script, with an own check that every such pin touches a special
+       wire.
+     - not yet (step 6, the routed block)
+   * - 3
+     - A 2.5 mm run carries less than the least rated load of 0.5 pF.
+     - The plan sizes the run from the platform's RC (about 3.3 mm), and
+       the block's build fails under 0.5 pF.
+     - not yet (step 6, the routed block)
+   * - 4
+     - Neighbouring bus wires couple more than the SSDLC eye can take, and
+       nothing simulated it.
+     - A grounded shield between the families, Kn from Magic's extraction
+       of the routed GDS, and one ngspice run of the extracted bus at ss.
+     - not yet (step 6 and the SNR study)
+   * - 5
+     - A receiver built from parts joined by klayout.db would make
+       klayout.db a router.
+     - lclayout routes lsrx_pdiff_1 as one placement, and the loop places
+       its groups again for each candidate.
+     - ``doc/layout.rst`` ("Placement in groups"); ``tests/test_loop.py``
+       (``test_a_cell_placed_in_groups_tries_each_spare_set``)
+   * - 6
+     - The loop's resume digest reads ``cornerMOSlv.lib`` only, so a
+       changed model card reuses old figures.
+     - The loop's repair.
+     - not yet (``nimble:loop:repair``)
+   * - 7
+     - No test shows that a candidate is laid out at its own widths.
+     - The loop's repair.
+     - not yet (``nimble:loop:repair``)
+   * - 8
+     - A failure of the machine is cached as the candidate's verdict, and
+       a report after a stopped run mixes two runs.
+     - The loop's repair.
+     - not yet (``nimble:loop:repair``)

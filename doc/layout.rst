@@ -114,3 +114,106 @@ columns 1 and 5 with a gap of two (one column narrower) also routed, in
 wider) in 1 minute 50 s. Columns 1 and 5 with a gap of one or three were
 stopped unrouted after 87 and 75 iterations.
 
+
+Pin access
+----------
+
+The block's router reaches a Metal1 pin from Metal2, the lowest routing
+layer of the platform, through a Via1 whose Metal2 pad (0.20 by 0.29 um)
+must keep M2.b (0.21 um) from every other net's Metal2. The platform's
+Metal2 tracks are 0.42 um apart from the die origin and the sites 0.48 um,
+so a cell meets the tracks at seven offsets, repeating every 3.36 um.
+lclayout routes our cells on Metal1 and Metal2, and wherever its Metal2
+crosses a pin, that pin may have no landing left. The kit's cells leave
+Metal2 to the router (one of its 84 cells has any).
+
+The LEF is written from the finished GDS by ``nimbleswing.views``. A label
+picks its net, and every Metal1 and Metal2 shape of that net goes into the
+pin's PORT. Nets are traced through Via1, contacts, poly and source/drain
+diffusion. Only other nets' metal goes into OBS, because the router takes
+OBS as a blockage that belongs to no net. This holds for VDDL and REF too.
+Each input carries ANTENNAGATEAREA (gate poly over Activ on its net) and
+each output ANTENNADIFFAREA (source and drain diffusion on its net), in
+um2 on Metal1 as the kit's LEF gives them. ``tests/test_views.py`` checks
+the gate areas of the committed LEFs against W times L from sizes.toml.
+
+``nimbleswing.pinaccess`` is the check. For each cell it reads the
+platform's technology LEF, the kit's cell LEF and ours into OpenROAD,
+places the cell between two sg13g2_inv_1 at each of the seven offsets and
+in R0, MX, MY and R180 (28 placements), connects every signal pin and runs
+the detailed router's ``pin_access``. DRT-0073 names a pin with no access
+point, and the run is repeated without that pin, so every pin is judged.
+DRT-0085 (no clean combination of access points) counts as a miss of the
+whole cell. Any other error, a run that does not reach the end of its
+script, or a missing tool or file fails the check. ``make pinaccess`` runs
+it on every cell, and ``make check`` runs it after the cells are rebuilt.
+The sizing loop runs it on every layout that is clean in DRC and treats an
+unreachable pin like a DRC violation (``doc/loop.rst``).
+
+The routed probe of the design review found six pins that the router could
+not reach. The check gives the same six on the LEFs of that time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - LEF of the time
+     - own net in the PORT, same layout
+     - cause
+   * - lsdrv_ssd_2
+     - A
+     - A; also no clean pattern for Y alone at 0.96 um R0 and 2.40 um MY
+     - another net's Metal2 covers the pin
+   * - lsrx_slc_1
+     - X
+     - reached
+     - X's own Metal2 was in OBS
+   * - lsdrv_lv_2
+     - A, Y
+     - A
+     - Metal2 of another net 0.025 um from A; Y's own Metal2 was in OBS
+   * - lsrx_pdiff_1
+     - D, Q
+     - D
+     - Metal2 straps above and below D leave a window 20 nm tall; Q's own
+       Metal2 was in OBS
+
+Each failing pin failed at all 28 placements. The three layouts that still
+failed had to change. A technology file that routes on poly and Metal1
+only did not route lsdrv_ssd_2, lsdrv_lv_2 or lsrx_pdiff_1 with their
+committed placements, nor lsdrv_ssd_2 with lclayout's placer at seeds 0 to
+11 or lsdrv_lv_2 at seeds 0 to 5. No finishing step was found for the
+three pins either, since each is boxed in by other nets' Metal1 and
+Metal2. So each cell was laid out again at its committed widths, with
+other lclayout seeds, and a layout was kept only when it routed, passed
+the pin-access check at every placement and was clean in ``run_drc.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tried
+     - outcome
+     - kept
+   * - lsdrv_ssd_2
+     - placer, seeds 0 to 11
+     - 7 did not lay out, 4 left A unreachable, seed 11 passed
+     - seed 11
+   * - lsdrv_lv_2
+     - placer, seeds 0 to 9
+     - 4 left A unreachable, seed 9 found no Metal2 track for VDDL, seeds 1,
+       2, 3, 5 and 8 passed and were clean in DRC
+     - seed 2, with the least Metal2 of the five (2.09 um2 against up to
+       2.27 um2)
+   * - lsrx_pdiff_1
+     - committed placement, seeds 1 to 12
+     - seed 1 found no Metal2 track for REF, 10 did not route in 40
+       iterations, seed 6 passed
+     - seed 6
+
+The widths and the cell widths are unchanged. The sizes.toml of each cell
+names its new seed, and the placements of the two drivers are new. The
+search ran from scripts outside the project with ``layout.build_cell``,
+``pinaccess.check`` and ``drc.run_drc``. Nothing in the technology file or
+in ``finish.py`` guarantees a landing, so a future cell or candidate can
+fail the check again, and the loop then drops it.

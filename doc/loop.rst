@@ -10,7 +10,7 @@ keeps the candidates that no other candidate beats. It runs with::
     make loop CELL=lsrx_slc_1 N=32 JOBS=8
 
 and writes ``runs/loop/CELL.md`` (the Pareto set), ``CELL.csv`` (every
-candidate), ``CELL.dropped.md`` (DRC drops and failures) and ``CELL.png``,
+candidate), ``CELL.dropped.md`` (drops by DRC or pin access, and failures) and ``CELL.png``,
 then copies the chosen sizes to ``cells/CELL/sizes.toml`` and the layout's
 placement to ``cells/CELL/placement.json``. ``python -m nimbleswing.loop
 CELL --report`` writes the four reports again from the results that the
@@ -59,9 +59,15 @@ the loop stops after the stated count, whatever the time. Step by step:
    committed 1000.
 3. Each layout is renamed ``CELL__ID`` (top cell and CDL subcircuit) and
    run through the kit's ``run_drc.py`` with every rule but the density
-   rules. A layout with violations goes on to the next attempt. A candidate
-   whose every layout has violations is dropped, and ``CELL.dropped.md``
-   lists each attempt's rules and counts.
+   rules. A clean layout then goes through the pin-access run of
+   ``nimbleswing.pinaccess`` (``doc/layout.rst``, "Pin access"), which
+   places its LEF between kit cells at every Metal2 track offset and
+   orientation and lets OpenROAD's detailed router look for an access point
+   on every signal pin. A layout with violations or an unreachable pin goes
+   on to the next attempt. A candidate whose every layout has one or the
+   other is dropped, and ``CELL.dropped.md`` lists each attempt's rules and
+   counts, or the pins with the number of placements at which they were
+   not reached.
 4. ``signoff extract`` extracts the clean layout in the candidate's own
    folder with a configuration of its own, so that parallel candidates never
    write the same file.
@@ -232,7 +238,10 @@ Known limits
   trapezoidal integration damped with ``xmu=0.4``, which finished the
   PDIFF deck at tt, ss and ss_cold on our bench, at tt and ss in signoff's
   setup, and the drawn pair's ss run that had stopped. The loop runs above
-  used gear.
+  used gear. Once lsrx_pdiff_1 was laid out again for pin access
+  (``doc/layout.rst``), that deck stopped at its latch at tt, and the
+  decks now also set ``reltol=1e-4``, a tenth of the default, which
+  finished it. On that run the tighter tolerance took 208 s against 150 s.
 * ``lsrx_pdiff_1`` lays out only at its drawn widths. Every other
   candidate failed in lclayout at every attempt but two, where the widest
   spare column set routed and ``finish.py`` found no Metal2 track for REF.

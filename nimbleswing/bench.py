@@ -170,8 +170,10 @@ def deck(pair, loads=None, pdk_root=None):
             # Plain trapezoidal integration stopped a bisection run of the drawn
             # lsdrv_lv_2 with its latch at ss and 3.0 pF with "timestep too small",
             # and gear stopped signoff's own run of this deck at tt. Damped
-            # trapezoidal integration finished both and six more
-            ".option method=trap xmu=0.4"]
+            # trapezoidal integration finished both, but stopped at the latch of
+            # lsrx_pdiff_1 at tt once that cell was routed again for pin access.
+            # A tenth of the default reltol finished that run as well
+            ".option method=trap xmu=0.4 reltol=1e-4"]
     for prefix, idle in COPIES.items():
         rows += [""] + line(prefix, idle, pair.driver, pair.receiver, pdk_root)
 

@@ -23,10 +23,16 @@ It writes the Pareto set, the dropped candidates and a plot into
 
 | cell | circuit | ports | state |
 |---|---|---|---|
-| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks, rated with lsrx_slc_1 (`doc/ssdlc.rst`) |
-| lsrx_slc_1 | level converter of the SSDLC pair without its feedback pair, X follows A | A, X | drawn, clean in the drawn checks, rated with lsdrv_ssd_2 |
-| lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V |
-| lsrx_pdiff_1 | pseudodifferential sense amplifier and SR latch, Q takes D on the rising edge of CLK | CLK, D, Q, REF (Metal2) | drawn, clean in the drawn checks |
+| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks, pins reached, rated with lsrx_slc_1 (`doc/ssdlc.rst`) |
+| lsrx_slc_1 | level converter of the SSDLC pair without its feedback pair, X follows A | A, X | drawn, clean in the drawn checks, pins reached, rated with lsdrv_ssd_2 |
+| lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V, pins reached |
+| lsrx_pdiff_1 | pseudodifferential sense amplifier and SR latch, Q takes D on the rising edge of CLK | CLK, D, Q, REF (Metal2) | drawn, clean in the drawn checks, pins reached |
+
+"Pins reached" means that OpenROAD's detailed router finds an access point
+on every signal pin with the cell between two kit cells, at each of the
+seven offsets of the platform's Metal2 tracks and in four orientations
+(`make pinaccess`, `doc/layout.rst`). The LEF puts every shape of a pin's
+own net into its PORT and carries the kit's antenna figures.
 
 Every other cell of the plan stands in `signoff/pending` until it is built.
 
@@ -38,7 +44,8 @@ sign-off command `signoff`. On a fresh machine:
 
     make loop CELL=... N=... JOBS=...   # the sizing loop for one cell (see above)
     make cells     # builds the Python environment in .venv and every cell into build/
-    make check     # the test command: pytest, make cells, make signoff, then signoff/pending
+    make pinaccess # OpenROAD's pin access on every rebuilt cell (JOBS=2)
+    make check     # the test command: pytest, make cells, make pinaccess, make signoff, then signoff/pending
     make bench     # the review's benchmark at tt, ss and ss_cold into runs/bench/ (JOBS=8 on 8 cores)
     make study     # the SSDLC pair's DC levels, thresholds and slow-corner bit times into runs/ssdlc/
 
@@ -82,7 +89,7 @@ energy budget there is not judged.
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, kit rule comparison, DRC runner, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, pin-access check, kit rule comparison, DRC runner, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | ranges.toml of the sizing loop, sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
