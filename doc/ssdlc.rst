@@ -276,8 +276,8 @@ The pair is rated where every bit of the benchmark pattern is received at
 tt and ss, from both DC starts, lone bits included. The signoff rows
 ``ssdlc_function_*`` and ``ssdlc_first_bit_*`` judge these points on the
 ``ssdlc_rated`` deck. The figures are from ``cells/lsrx_slc_1/rating.md``,
-written by ``make bench JOBS=8`` at commit 1226eba with the receiver at the
-loop's sizes.
+written by ``make bench JOBS=8`` at commit c29b07d with the receiver at the
+loop's sizes and the driver laid out again for pin access.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ loop's sizes.
      - 10
      - 0.214
      - 0.133
-     - 210
+     - 209
    * - 1.0
      - 20
      - 0.212
@@ -304,7 +304,7 @@ loop's sizes.
      - 1058
 
 The energy is that of one rise and one fall, driver and receiver
-together. At 1.0 pF it is 0.26 of sg13g2_buf_4's 1472 fJ, inside the plan's
+together. At 1.0 pF it is 0.26 of sg13g2_buf_4's 1473 fJ, inside the plan's
 1/3, although buf_4 runs at 5 ns and the pair at 20 ns. The energy grows
 with the bit time, because the followers keep charging the wire and the
 receiver's first stage conducts while the input crosses slowly.

@@ -68,12 +68,12 @@ line, the pattern, the clock bisection of the pseudodifferential receiver and
 how every figure is taken. The same decks run in signoff as the `ssdlc`,
 `pdiff` and `ssdlc_rated` benches of `signoff/lowswing.toml`.
 
-In the run recorded in `runs/bench/` (`make bench JOBS=8` at 1226eba),
+In the run recorded in `runs/bench/` (`make bench JOBS=8` at c29b07d),
 lsdrv_lv_2 with lsrx_pdiff_1 receives every bit at every load from 0.5 pF
 to 3.0 pF at tt, ss and ss_cold, with CLK rising once every bit at one
 bisected offset for the lone bits and the periodic part alike. At 1.0 pF and
-tt the pair draws 0.151 of sg13g2_buf_4's energy of one rise and one fall,
-inside the plan's budget of 1/6, with a delay of 1.72 ns against buf_4's
+tt the pair draws 0.152 of sg13g2_buf_4's energy of one rise and one fall,
+inside the plan's budget of 1/6, with a delay of 1.58 ns against buf_4's
 1.53 ns.
 
 lsdrv_ssd_2 with lsrx_slc_1 was redesigned from a DC study of the driver's
