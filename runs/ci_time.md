@@ -51,6 +51,31 @@ spec check fits its share of 10.
 (267 s at 2991592), most of it the three pdiff runs of 6 loads with 8
 transients each.
 
+## Run with the pin-access check
+
+Commit fc0aff1, with the cells laid out again for pin access, the check in
+`make check` and the decks at reltol=1e-4, was cloned afresh with a copy of
+shared/ beside it and run with an empty HOME and CI=true, pinned to two
+cores of the 8-core machine with nothing else running:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null
+
+| figure | value |
+|---|---|
+| wall time | 11.1 minutes, of which `make check` took 663 s |
+| CPU time | user 956 s, sys 48 s: 16.7 core-minutes |
+| pytest | 178 s, 354 tests passed |
+| cell rebuild, two at a time | lclayout 8 s (lsdrv_lv_2), 9 s (lsdrv_ssd_2), 53 s (lsrx_pdiff_1), 2 s (lsrx_slc_1) |
+| `make pinaccess`, four cells at 28 placements | not printed in the run; 27 s wall and 52 core-s when run alone on two cores at the same commit |
+| signoff's spec check | 204 s |
+| largest resident set | 0.42 GB |
+| exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
+
+pytest now holds the pin-access fixtures and one real candidate's pin
+access in the loop test. The spec check took 204 s with the tighter
+reltol, against 295 s in the run of 086ff0b. The two runs were not
+compared step by step, so the reason for the difference is not known.
+
 ## Run after the benchmark repair
 
 Commit 4ee9b7e, with one clock offset for every bit of the pdiff deck, was
