@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -180,14 +181,17 @@ def run_case(lef, macro, offset, orientation, work, openroad="openroad"):
     for _ in range(len(macro.signals) + 1):
         (work / "pinaccess.v").write_text(_verilog(macro, connected))
         (work / "pinaccess.tcl").write_text(_script(folder, lef, macro, offset, orientation))
+        # a group of its own, so that a time-out ends every process OpenROAD started
+        process = subprocess.Popen([openroad, "-no_init", "-no_splash", "-exit", "pinaccess.tcl"], cwd=work,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   start_new_session=True)
         try:
-            result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", "pinaccess.tcl"],
-                                    cwd=work, capture_output=True, text=True, timeout=RUN_SECONDS,
-                                    start_new_session=True)
+            log, _ = process.communicate(timeout=RUN_SECONDS)
         except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.communicate()
             raise PinAccessError(f"{macro.name} at offset {offset} {orientation}: OpenROAD ran past "
                                  f"{RUN_SECONDS} s") from None
-        log = result.stdout + result.stderr
         (work / "openroad.log").write_text(log)
         try:
             stopped = parse_log(log)
@@ -195,9 +199,9 @@ def run_case(lef, macro, offset, orientation, work, openroad="openroad"):
             raise PinAccessError(f"{macro.name} at offset {offset} {orientation}: {error} "
                                  f"(see {work / 'openroad.log'})") from None
         if stopped is None:
-            if result.returncode != 0:
+            if process.returncode != 0:
                 raise PinAccessError(f"{macro.name} at offset {offset} {orientation}: OpenROAD exit "
-                                     f"{result.returncode}")
+                                     f"{process.returncode}")
             return missed
         instance, pin, _ = stopped
         missed.append((instance, pin))

@@ -129,3 +129,46 @@ def test_no_placement_is_no_pass():
     result = pinaccess.Result("lsdrv_ssd_2")
     assert not result.passed
     assert pinaccess.describe(result) == ["lsdrv_ssd_2: FAIL, no placement was tried"]
+
+
+# stand-ins for OpenROAD
+
+def _fake_openroad(tmp_path, body):
+    program = tmp_path / "fake-openroad"
+    program.write_text("#!/bin/sh\n" + body)
+    program.chmod(0o755)
+    return str(program)
+
+
+def test_a_run_past_its_time_is_ended_with_its_children(tmp_path, monkeypatch):
+    import os
+    import time
+
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    program = _fake_openroad(tmp_path, "sleep 60 &\necho $! > child.pid\nwait\n")
+    monkeypatch.setattr(pinaccess, "RUN_SECONDS", 1)
+    with pytest.raises(pinaccess.PinAccessError, match="ran past 1 s"):
+        pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path / "run", openroad=program)
+    child = int((tmp_path / "run" / "child.pid").read_text())
+    for _ in range(50):
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.1)
+    else:
+        pytest.fail(f"the child {child} of the timed-out run is still there")
+
+
+def test_a_clean_log_with_a_failed_exit_fails(tmp_path):
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    program = _fake_openroad(tmp_path, f"echo '{pinaccess.DONE}'\nexit 3\n")
+    with pytest.raises(pinaccess.PinAccessError, match="OpenROAD exit 3"):
+        pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path / "run", openroad=program)
+
+
+def test_a_silent_run_fails(tmp_path):
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    program = _fake_openroad(tmp_path, "exit 0\n")
+    with pytest.raises(pinaccess.PinAccessError, match="did not reach the end"):
+        pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path / "run", openroad=program)
