@@ -141,11 +141,17 @@ the gate areas of the committed LEFs against W times L from sizes.toml.
 platform's technology LEF, the kit's cell LEF and ours into OpenROAD,
 places the cell between two sg13g2_inv_1 at each of the seven offsets and
 in R0, MX, MY and R180 (28 placements), connects every signal pin and runs
-the detailed router's ``pin_access``. DRT-0073 names a pin with no access
+the detailed router's ``pin_access``. The platform's Metal1 and Metal3
+tracks (0.48 um pitch) meet the rows of one orientation at four heights,
+so the offsets take turns over four rows of each orientation. Not every
+pairing of offset and height is tried. DRT-0073 names a pin with no access
 point, and the run is repeated without that pin, so every pin is judged.
 DRT-0085 (no clean combination of access points) counts as a miss of the
-whole cell. Any other error, a run that does not reach the end of its
-script, or a missing tool or file fails the check. ``make pinaccess`` runs
+whole cell when OpenROAD names the instance with DRT-0087, and fails the
+check otherwise. Any other error, a non-zero exit, a run that does not
+reach the end of its script, a run past its time (which is ended with
+every process it started), a LEF that is not one complete CORE macro of
+one row, or a missing tool or file fails the check. ``make pinaccess`` runs
 it on every cell, and ``make check`` runs it after the cells are rebuilt.
 The sizing loop runs it on every layout that is clean in DRC and treats an
 unreachable pin like a DRC violation (``doc/loop.rst``).

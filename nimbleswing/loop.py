@@ -385,8 +385,12 @@ def _layout(job, ranges, base, sizes, folder, times):
 
 def unreachable(access):
     """The pins that OpenROAD could not reach, each with its count of placements."""
-    return {(pin if instance == "dut" else f"{pinaccess.NEIGHBOUR} {instance} {pin}"): len(cases)
-            for (instance, pin), cases in sorted(access.unreachable.items())}
+    named = {}
+    for (instance, pin), cases in sorted(access.unreachable.items()):
+        owner = "" if instance == "dut" else f"{pinaccess.NEIGHBOUR} {instance} "
+        what = "no clean access pattern" if pin == pinaccess.PATTERN else pin
+        named[f"{owner}{what}"] = len(cases)
+    return named
 
 
 def _rename(job, folder):
@@ -719,7 +723,7 @@ def report(cell, results, ranges, count, out, command, revision):
                 elif attempt["drc"]:
                     found = ", ".join(f"{rule} ({n})" for rule, n in sorted(attempt["drc"].items()))
                 else:
-                    found = "clean in DRC; no access point for " + ", ".join(
+                    found = "clean in DRC; unreachable: " + ", ".join(
                         f"{pin} (at {n} of {PLACEMENTS} placements)"
                         for pin, n in sorted(attempt.get("unreachable", {}).items()))
                 lines.append(f"| {r['id']} | {', '.join(f'{v:.2f}' for v in r['vector'])} | "

@@ -19,6 +19,9 @@ ROW = 3.78
 # seven site offsets cover every position of a cell against them
 TRACK_PERIOD_SITES = 7
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
+ROW_PHASES = 4
+# a free row above and below the highest and lowest placement
+ROWS = 2 * ROW_PHASES + 2
 NEIGHBOUR = "sg13g2_inv_1"
 NEIGHBOUR_WIDTH = 1.44
 # one OpenROAD run reads four LEFs and finds the access points of three cells
@@ -90,12 +93,15 @@ def read_macro(lef):
         use = re.search(r"^\s*USE\s+(\S+)\s*;", pin_body, re.M)
         if not use:
             raise PinAccessError(f"{lef}: pin {pin} of {name} has no USE")
-        if "PORT" not in pin_body:
+        if not re.search(r"^\s*PORT\s*$.*?^\s*END\s*$", pin_body, re.M | re.S):
             raise PinAccessError(f"{lef}: pin {pin} of {name} has no PORT")
         if use.group(1) == "SIGNAL":
             signals.append(pin)
     if not signals:
         raise PinAccessError(f"{lef}: {name} has no signal pin")
+    kind = re.search(r"^\s*CLASS\s+([^;]*?)\s*;", body, re.M)
+    if not kind or kind.group(1) != "CORE":
+        raise PinAccessError(f"{lef}: {name} is of CLASS {kind.group(1) if kind else 'none'}, not CORE")
     width, height = float(size.group(1)), float(size.group(2))
     if abs(height - ROW) > 1e-6:
         raise PinAccessError(f"{lef}: {name} is {height} um tall, not one {ROW} um row")
@@ -118,9 +124,14 @@ def _verilog(macro, connected):
     ])
 
 
+def row_of(offset, orientation):
+    """Rows alternate R0 and MX from the bottom. The 0.48 um Metal1 and Metal3
+    tracks meet every second row at four heights, so the offsets take turns."""
+    return 2 * (offset % ROW_PHASES) + (2 if orientation in ("R0", "MY") else 1)
+
+
 def _script(folder, lef, macro, offset, orientation):
-    # rows alternate R0 and MX from the bottom, so R0 and MY sit in row 2, MX and R180 in row 1
-    y = 2 * ROW if orientation in ("R0", "MY") else ROW
+    y = row_of(offset, orientation) * ROW
     x = NEIGHBOUR_WIDTH + offset * SITE
     sites = round((2 * NEIGHBOUR_WIDTH + (TRACK_PERIOD_SITES - 1) * SITE + macro.width) / SITE) + 4
     return "\n".join([
@@ -129,8 +140,8 @@ def _script(folder, lef, macro, offset, orientation):
         f"read_lef {Path(lef).resolve()}",
         "read_verilog pinaccess.v",
         "link_design pinaccess",
-        f"initialize_floorplan -site CoreSite -die_area {{0 0 {sites * SITE:.2f} {5 * ROW:.2f}}}"
-        f" -core_area {{0 0 {sites * SITE:.2f} {5 * ROW:.2f}}}",
+        f"initialize_floorplan -site CoreSite -die_area {{0 0 {sites * SITE:.2f} {ROWS * ROW:.2f}}}"
+        f" -core_area {{0 0 {sites * SITE:.2f} {ROWS * ROW:.2f}}}",
         f"source {folder / 'make_tracks.tcl'}",
         "proc put {name x y orient} {",
         "  set inst [[ord::get_db_block] findInst $name]",

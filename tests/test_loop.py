@@ -345,7 +345,7 @@ def test_unreachable_pins_drop_the_candidate_and_are_listed(tmp_path, monkeypatc
     assert [a["unreachable"] for a in result["attempts"]] == [{"A": 1, "X": loop.PLACEMENTS}] * 4
     loop.report(CELL, [result], loop.load_ranges(CELL), 1, tmp_path / "runs", "make loop", "abc1234")
     text = (tmp_path / "runs" / f"{CELL}.dropped.md").read_text()
-    assert text.count("clean in DRC; no access point for A (at 1 of 28 placements), X (at 28 of 28 placements)") == 4
+    assert text.count("clean in DRC; unreachable: A (at 1 of 28 placements), X (at 28 of 28 placements)") == 4
     assert "1 dropped by DRC or pin access" in (tmp_path / "runs" / f"{CELL}.md").read_text()
 
 
@@ -375,9 +375,29 @@ def test_a_pin_access_run_that_cannot_run_fails_the_candidate(tmp_path, monkeypa
     assert result["reason"] == "pin access: PinAccessError: openroad is not installed"
 
 
-def test_a_kit_neighbours_pin_is_named_as_such():
-    found = reached({("left", "Y"): [(0, "R0")], ("dut", "A"): [(0, "R0"), (1, "R0")]})
-    assert loop.unreachable(found) == {"A": 2, "sg13g2_inv_1 left Y": 1}
+def test_a_kit_neighbours_pin_and_a_pattern_are_named_as_such():
+    found = reached({("left", "Y"): [(0, "R0")], ("right", "A"): [(2, "MY")], ("dut", "A"): [(0, "R0"), (1, "R0")],
+                     ("dut", pinaccess.PATTERN): [(3, "MX")]})
+    assert loop.unreachable(found) == {"A": 2, "sg13g2_inv_1 left Y": 1, "sg13g2_inv_1 right A": 1,
+                                       "no clean access pattern": 1}
+
+
+def test_pin_access_judges_the_candidates_own_lef(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+    asked = []
+
+    def check(lef, work, jobs=1):
+        asked.append(Path(lef))
+        return reached()
+
+    def fail(*_, **__):
+        raise extract.ExtractError("stop here")
+
+    monkeypatch.setattr(loop.pinaccess, "check", check)
+    monkeypatch.setattr(loop.extract, "extract", fail)
+    result = loop.run_candidate(job(tmp_path))
+    assert asked == [tmp_path / "s000" / "lef" / f"{CELL}.lef"]
+    assert "pinaccess" in result["times"]
 
 
 def test_a_failed_extraction_marks_the_candidate_failed(tmp_path, monkeypatch, laid_out):

@@ -69,6 +69,11 @@ def _garbled(tmp_path, old, new):
     ("    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 2.3", "    PORT\n      LAYER Metal1 ;\n        RECT 2.3",
      "pin Y of fence_clear has no USE"),
     ("  END Y\n", "", "no complete PIN Y"),
+    ("  CLASS CORE ;", "  CLASS BLOCK ;", "CLASS BLOCK, not CORE"),
+    ("  CLASS CORE ;\n", "", "CLASS none, not CORE"),
+    ("        RECT 2.3 1.0 2.56 2.8 ;\n    END\n", "        RECT 2.3 1.0 2.56 2.8 ;\n", "pin Y of fence_clear has no PORT"),
+    ("    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 2.3", "    USE SIGNAL ;\n      LAYER Metal1 ;\n        RECT 2.3",
+     "pin Y of fence_clear has no PORT"),
 ])
 def test_garbled_lef_fails(tmp_path, old, new, says):
     with pytest.raises(pinaccess.PinAccessError, match=says):
@@ -107,6 +112,8 @@ def test_log_names_an_instance_without_a_clean_pattern():
     log = ("[WARNING DRT-0087] No valid pattern for unique instance dut, master is lsdrv_ssd_2.\n"
            "[ERROR DRT-0085] Valid access pattern combination not found for \nleft\ndut\nright\n")
     assert pinaccess.parse_log(log) == ("dut", pinaccess.PATTERN, "lsdrv_ssd_2")
+    log = log.replace("instance dut, master is lsdrv_ssd_2", "instance right, master is sg13g2_inv_1")
+    assert pinaccess.parse_log(log) == ("right", pinaccess.PATTERN, "sg13g2_inv_1")
 
 
 def test_log_of_a_clean_run():
@@ -123,6 +130,15 @@ def test_log_of_a_clean_run():
 def test_bad_log_fails(log, says):
     with pytest.raises(pinaccess.PinAccessError, match=says):
         pinaccess.parse_log(log)
+
+
+def test_a_pin_missed_at_some_placements_names_them():
+    result = pinaccess.Result("lsdrv_ssd_2", cases=EVERY, unreachable={("dut", "A"): [(2, "R0"), (5, "MY")]})
+    assert pinaccess.describe(result) == ["lsdrv_ssd_2: FAIL",
+                                          "  DRT-0073 no access point for lsdrv_ssd_2 A at 0.96 um R0, 2.40 um MY"]
+    result.unreachable = {("dut", pinaccess.PATTERN): [(k, "R0") for k in range(EVERY)]}
+    assert pinaccess.describe(result)[1] == ("  DRT-0085 no clean access pattern for lsdrv_ssd_2 at every one of "
+                                             "the 28 placements")
 
 
 def test_no_placement_is_no_pass():
@@ -172,3 +188,62 @@ def test_a_silent_run_fails(tmp_path):
     program = _fake_openroad(tmp_path, "exit 0\n")
     with pytest.raises(pinaccess.PinAccessError, match="did not reach the end"):
         pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path / "run", openroad=program)
+
+
+def test_a_stop_on_a_kit_neighbours_pin_ends_the_placement(tmp_path):
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    body = "echo run >> runs.txt\necho '[ERROR DRT-0073] No access point for left/A (sg13g2_inv_1).'\nexit 1\n"
+    program = _fake_openroad(tmp_path, body)
+    missed = pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path / "run", openroad=program)
+    assert missed == [("left", "A")]
+    assert (tmp_path / "run" / "runs.txt").read_text() == "run\n"
+
+
+def test_each_stop_on_a_pin_runs_again_without_it(tmp_path):
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    # stops on A while A is connected, then on Y, then ends clean
+    body = ("cat pinaccess.v >> seen.v\n"
+            "if grep -q '.A(n_A)' pinaccess.v; then echo '[ERROR DRT-0073] No access point for dut/A (x).'; exit 1; fi\n"
+            "if grep -q '.Y(n_Y)' pinaccess.v; then echo '[ERROR DRT-0073] No access point for dut/Y (x).'; exit 1; fi\n"
+            f"echo '{pinaccess.DONE}'\n")
+    program = _fake_openroad(tmp_path, body)
+    missed = pinaccess.run_case(CASES / "fence_clear.lef", macro, 0, "R0", tmp_path / "run", openroad=program)
+    assert missed == [("dut", "A"), ("dut", "Y")]
+    assert (tmp_path / "run" / "seen.v").read_text().count("module pinaccess") == 2
+
+
+# the placements
+
+def test_every_offset_and_orientation_is_tried(tmp_path, monkeypatch):
+    tried = []
+
+    def record(lef, macro, offset, orientation, work, openroad="openroad"):
+        tried.append((offset, orientation))
+        return []
+
+    monkeypatch.setattr(pinaccess, "run_case", record)
+    result = pinaccess.check(CASES / "fence_clear.lef", tmp_path)
+    assert result.cases == EVERY and result.passed
+    assert sorted(tried) == sorted((k, o) for k in range(7) for o in ("R0", "MX", "MY", "R180"))
+
+
+def test_the_script_places_the_cell_between_its_neighbours():
+    macro = pinaccess.read_macro(CASES / "fence_clear.lef")
+    folder = pinaccess.platform()
+    text = pinaccess._script(folder, CASES / "fence_clear.lef", macro, 3, "MY")
+    # offset 3 sits in the fourth R0 row from the bottom, at 1.44 + 3 sites
+    y = 8 * pinaccess.ROW
+    assert f"put left 1.440 {y:.3f} MY" in text
+    assert f"put dut 2.880 {y:.3f} MY" in text
+    assert f"put right 5.760 {y:.3f} MY" in text
+    assert "set_routing_layers -signal Metal2-Metal5" in text
+    assert "make_tracks.tcl" in text
+
+
+@pytest.mark.parametrize("orientations, parity", [(("R0", "MY"), 0), (("MX", "R180"), 1)])
+def test_each_orientation_meets_the_metal1_tracks_at_four_heights(orientations, parity):
+    for orientation in orientations:
+        rows = {pinaccess.row_of(k, orientation) for k in range(pinaccess.TRACK_PERIOD_SITES)}
+        assert all(row % 2 == parity and 0 < row < pinaccess.ROWS - 1 for row in rows)
+        heights = {round((row * 3780) % 480) for row in rows}
+        assert len(heights) == 4

@@ -58,13 +58,19 @@ def test_supply_enters_on_a_metal2_pin(builds):
     import klayout.db as db
     pin_shape = _metal(first / "gds" / "lsdrv_lv_2.gds", "lsdrv_lv_2", (10, 2))
     assert not pin_shape.is_empty()
-    port = db.Region()
-    for line in pin[pin.index("LAYER Metal2 ;"):].splitlines():
-        if "RECT" in line:
-            left, bottom, right, top = (round(float(v) * 1000) for v in line.split()[1:5])
-            port.insert(db.Box(left, bottom, right, top))
-    assert (pin_shape - port).is_empty()
-    assert "VDDL" not in lef[lef.index("  OBS"):]
+
+    def rects(text):
+        found = db.Region()
+        for line in text.splitlines():
+            if "RECT" in line:
+                left, bottom, right, top = (round(float(v) * 1000) for v in line.split()[1:5])
+                found.insert(db.Box(left, bottom, right, top))
+        return found
+
+    assert (pin_shape - rects(pin[pin.index("LAYER Metal2 ;"):])).is_empty()
+    obs = lef[lef.index("  OBS"):]
+    obs_metal2 = obs[obs.index("LAYER Metal2 ;"):] if "LAYER Metal2 ;" in obs else ""
+    assert (rects(obs_metal2) & pin_shape).is_empty()
 
 
 def test_missing_sizes_file_stops_the_build(tmp_path):

@@ -38,9 +38,11 @@ def _label(cell, layout, text, x, y):
     cell.shapes(layout.layer(8, 25)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
 
 
-def _stand_in(path, y_label=(1330, 900), shared=False):
+def _stand_in(path, y_label=(1330, 900), shared=False, a_gate=True, y_contact=True, y_on_metal2=False,
+              second_y=False):
     """Y in two Metal1 pieces joined through Metal2, A on a gate over two
-    diffusions, and one Metal1 and one Metal2 shape of an inner net."""
+    diffusions, a tie under VDD, and one Metal1 and one Metal2 shape of an
+    inner net."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("lsdrv_ssd_2")
@@ -50,27 +52,39 @@ def _stand_in(path, y_label=(1330, 900), shared=False):
         _box(cell, layout, spec, 0, 3560, 1920, 4000)
     _label(cell, layout, "VSS", 960, 0)
     _label(cell, layout, "VDD", 960, 3780)
+    # the well tie: VDD reaches diffusion, and still gets no antenna figure
+    _box(cell, layout, (1, 0), 0, 3650, 1920, 3910)
+    _box(cell, layout, (6, 0), 400, 3700, 560, 3860)
     # A: a poly contact on a gate across two diffusions, 0.13 x (0.5 + 0.6) um
     _box(cell, layout, (1, 0), 100, 700, 1000, 1200)
     _box(cell, layout, (1, 0), 100, 2400, 1000, 3000)
     _box(cell, layout, (5, 0), 380, 600, 510, 3200)
     _box(cell, layout, (5, 0), 330, 1550, 560, 1800)
-    _box(cell, layout, (6, 0), 365, 1595, 525, 1755)
+    if a_gate:
+        _box(cell, layout, (6, 0), 365, 1595, 525, 1755)
     for spec in ((8, 0), (8, 2)):
         _box(cell, layout, spec, 300, 1500, 590, 1850)
     _label(cell, layout, "A", 445, 1675)
     # Y: a contact on a 0.35 x 0.5 um diffusion, and a second piece through Metal2
     _box(cell, layout, (1, 0), 1150, 700, 1500, 1200)
-    _box(cell, layout, (6, 0), 1250, 800, 1410, 960)
+    if y_contact:
+        _box(cell, layout, (6, 0), 1250, 800, 1410, 960)
     for spec in ((8, 0), (8, 2)):
         _box(cell, layout, spec, 1200, 600, 1460, 1300)
     _box(cell, layout, (8, 0), 1200, 2400, 1460, 3000)
     _box(cell, layout, (19, 0), 1235, 1050, 1425, 1240)
     _box(cell, layout, (19, 0), 1235, 2600, 1425, 2790)
     _box(cell, layout, (10, 0), 1230, 1000, 1430, 2840)
-    _label(cell, layout, "Y", *y_label)
+    if y_on_metal2:
+        _box(cell, layout, (10, 2), 1230, 1000, 1430, 2840)
+        cell.shapes(layout.layer(10, 25)).insert(db.Text("Y", db.Trans(db.Vector(1330, 1900))))
+    else:
+        _label(cell, layout, "Y", *y_label)
     # an inner net
     _box(cell, layout, (8, 0), 650, 2000, 950, 2300)
+    if second_y:
+        _box(cell, layout, (8, 2), 650, 2000, 950, 2300)
+        _label(cell, layout, "Y", 800, 2150)
     _box(cell, layout, (10, 0), 700, 300, 900, 1000)
     if shared:
         _box(cell, layout, (8, 0), 590, 1100, 1200, 1760)
@@ -119,6 +133,25 @@ def test_lef_refuses_a_label_off_its_pin(tmp_path):
 def test_lef_refuses_two_ports_on_one_net(tmp_path):
     _stand_in(tmp_path / "cell.gds", shared=True)
     with pytest.raises(views.ViewError, match=r"ports \['A', 'Y'\] share a net"):
+        views.write_lef(tmp_path / "cell.gds", "lsdrv_ssd_2", tmp_path / "cell.lef")
+
+
+def test_lef_finds_the_net_of_a_label_on_metal2(tmp_path):
+    _stand_in(tmp_path / "cell.gds", y_on_metal2=True)
+    views.write_lef(tmp_path / "cell.gds", "lsdrv_ssd_2", tmp_path / "cell.lef")
+    y = _section((tmp_path / "cell.lef").read_text(), "  PIN Y", "  END Y")
+    assert "RECT 1.2 0.6 1.46 1.3 ;" in y and "RECT 1.23 1 1.43 2.84 ;" in y
+    assert "ANTENNADIFFAREA 0.1750" in y
+
+
+@pytest.mark.parametrize("options, says", [
+    ({"a_gate": False}, "input A reaches no gate"),
+    ({"y_contact": False}, "output Y reaches no diffusion"),
+    ({"second_y": True}, "labels of Y sit on two nets"),
+])
+def test_lef_refuses_a_port_that_the_layout_does_not_wire(tmp_path, options, says):
+    _stand_in(tmp_path / "cell.gds", **options)
+    with pytest.raises(views.ViewError, match=says):
         views.write_lef(tmp_path / "cell.gds", "lsdrv_ssd_2", tmp_path / "cell.lef")
 
 
