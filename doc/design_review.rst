@@ -557,3 +557,21 @@ a row below says "not yet" until its issue is done.
        a report after a stopped run mixes two runs.
      - The loop's repair.
      - not yet (``nimble:loop:repair``)
+
+The pin-access change itself was read once more by a helper with no part
+in it, who ran 38 single-line changes of ``pinaccess.py``, ``views.py`` and
+the loop against the fast tests in a copy of the project. 25 survived at
+the time. It also found that a LEF of CLASS BLOCK or COVER passed the
+check with a pin that a CORE cell of the same shapes fails, that a pattern
+miss read as a pin named "(pattern)" in the loop's report, and that two
+assertions could not fail. The check now refuses any CLASS but CORE and a
+pin without a complete PORT, the report names the pattern miss, and tests
+were added for the placements (offsets, orientations, rows, neighbours and
+routing layers), a stop on a neighbour's pin, the reruns without a pin, a
+non-zero exit, a run past its time, partial misses, a label on Metal2,
+ports that the layout does not wire and a tie under VDD. The surviving
+changes were not all tried again after these tests. Two things stay as
+they are: DRT-0085 without DRT-0087 fails the check instead of naming a
+cell, and not every pairing of track offset and row height is tried (the
+helper ran the four cells and two fixtures at rows 1 to 8, every offset
+and both orientations of each row, and found them all reached).
