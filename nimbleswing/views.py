@@ -85,16 +85,16 @@ def write_lef(gds, cell_name, out):
     if shared:
         raise ViewError(f"{cell_name}: ports {sorted(p for p, r in roots.items() if r in shared)} share a net")
 
+    owner = {root: port for port, root in roots.items()}
     pins = {port: {} for port in topology.ports}
     covered = {name: db.Region() for name in METAL}
     for name in METAL:
         key = name.lower()
         for i, polygon in enumerate(nets.polygons[key]):
-            root = nets.root((key, i))
-            for port, port_root in roots.items():
-                if root == port_root:
-                    pins[port].setdefault(name, db.Region()).insert(polygon)
-                    covered[name].insert(polygon)
+            port = owner.get(nets.root((key, i)))
+            if port:
+                pins[port].setdefault(name, db.Region()).insert(polygon)
+                covered[name].insert(polygon)
 
     # antenna figures in um2, as the kit's LEF gives them
     antenna = {}
