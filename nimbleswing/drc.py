@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import proc
+
 
 class DrcError(RuntimeError):
     pass
@@ -40,13 +42,17 @@ def run_drc(gds, cell, folder, timeout=900):
         shutil.rmtree(folder)
     # run_drc.py makes only the last folder of the path
     folder.parent.mkdir(parents=True, exist_ok=True)
-    # one process: in its parallel mode run_drc.py logs a rule table that crashed and
-    # still exits 0 with the other tables' report
+    # One process: in its parallel mode run_drc.py logs a rule table that crashed and
+    # still exits 0 with the other tables' report. Its --density_thr sets klayout's
+    # threads for every table, and it is the core count unless given.
     command = [python, str(script), f"--path={gds}", f"--topcell={cell}", "--no_density", "--antenna",
-               "--mp=1", f"--run_dir={folder}"]
+               "--mp=1", "--density_thr=1", f"--run_dir={folder}"]
     log = folder.parent / f"{cell}.drc.txt"
     with open(log, "w") as handle:
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+        try:
+            done = proc.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise DrcError(f"run_drc.py ran past {timeout} s, see {log}") from None
     # run_drc.py exits 1 when it finds violations, and 0 on a clean cell
     reports = sorted(folder.glob("*_full.lyrdb"))
     if done.returncode not in (0, 1) or len(reports) != 1:

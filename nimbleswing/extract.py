@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, proc
 
 LIMITS = ROOT / "signoff" / "lowswing.limits.toml"
 
@@ -38,8 +38,11 @@ def extract(cells, work, layout="build/gds/{cell}.gds", schematic="cells/{cell}/
     paths = {cell: work / "build" / "extracted" / f"{cell}.spice" for cell in cells}
     for path in paths.values():
         path.unlink(missing_ok=True)
-    done = subprocess.run([signoff, "extract", "signoff/extract.toml", *cells], cwd=work,
-                          capture_output=True, text=True, timeout=timeout)
+    try:
+        done = proc.run([signoff, "extract", "signoff/extract.toml", *cells], cwd=work,
+                        capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ExtractError(f"signoff extract ran past {timeout} s in {work}") from None
     missing = [cell for cell, path in paths.items() if not _defines(path, cell)]
     if done.returncode != 0 or missing:
         raise ExtractError(f"signoff extract failed for {missing or cells} in {work}:\n"

@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, finish, netlist, views
+from . import ROOT, finish, netlist, proc, views
 from .cells import TOPOLOGIES
 
 TECH = ROOT / "tech" / "sg13g2_lclayout.py"
@@ -19,6 +19,14 @@ LCLAYOUT_KEYS = ("pythonhashseed", "placer", "signal_router", "route_max_iter", 
 
 class LayoutError(RuntimeError):
     pass
+
+
+class RouteLimit(LayoutError):
+    """lclayout stopped at its route_max_iter without a routing."""
+
+
+# lclayout's pathfinder logs this when it gives up
+ROUTE_LIMIT = "Failed to route: reached maximum iterations"
 
 
 def lclayout_command(cell, spice, out_dir, settings, placement=None, tech=TECH):
@@ -69,10 +77,13 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
     env = dict(os.environ, PYTHONHASHSEED=str(settings["pythonhashseed"]))
     start = time.perf_counter()
     with open(work / "lclayout.log", "w") as log:
-        result = subprocess.run(command, env=env, stdout=log, stderr=subprocess.STDOUT, cwd=work)
+        result = proc.run(command, env=env, stdout=log, stderr=subprocess.STDOUT, cwd=work)
     times["lclayout"] = time.perf_counter() - start
     raw = work / f"{cell}.gds"
     if result.returncode != 0 or not raw.is_file():
+        if ROUTE_LIMIT in (work / "lclayout.log").read_text(errors="replace"):
+            raise RouteLimit(f"{cell}: lclayout found no routing within {settings.get('route_max_iter')} "
+                             f"iterations, see {work / 'lclayout.log'}")
         raise LayoutError(f"{cell}: lclayout failed (exit {result.returncode}), see {work / 'lclayout.log'}")
 
     start = time.perf_counter()

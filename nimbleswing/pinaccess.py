@@ -4,14 +4,13 @@ import argparse
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, proc
 
 SITE = 0.48
 ROW = 3.78
@@ -192,17 +191,13 @@ def run_case(lef, macro, offset, orientation, work, openroad="openroad"):
     for _ in range(len(macro.signals) + 1):
         (work / "pinaccess.v").write_text(_verilog(macro, connected))
         (work / "pinaccess.tcl").write_text(_script(folder, lef, macro, offset, orientation))
-        # a group of its own, so that a time-out ends every process OpenROAD started
-        process = subprocess.Popen([openroad, "-no_init", "-no_splash", "-exit", "pinaccess.tcl"], cwd=work,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                   start_new_session=True)
         try:
-            log, _ = process.communicate(timeout=RUN_SECONDS)
+            done = proc.run([openroad, "-no_init", "-no_splash", "-exit", "pinaccess.tcl"], cwd=work,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=RUN_SECONDS)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
-            process.communicate()
             raise PinAccessError(f"{macro.name} at offset {offset} {orientation}: OpenROAD ran past "
                                  f"{RUN_SECONDS} s") from None
+        log = done.stdout
         (work / "openroad.log").write_text(log)
         try:
             stopped = parse_log(log)
@@ -210,9 +205,9 @@ def run_case(lef, macro, offset, orientation, work, openroad="openroad"):
             raise PinAccessError(f"{macro.name} at offset {offset} {orientation}: {error} "
                                  f"(see {work / 'openroad.log'})") from None
         if stopped is None:
-            if process.returncode != 0:
+            if done.returncode != 0:
                 raise PinAccessError(f"{macro.name} at offset {offset} {orientation}: OpenROAD exit "
-                                     f"{process.returncode}")
+                                     f"{done.returncode}")
             return missed
         instance, pin, _ = stopped
         missed.append((instance, pin))

@@ -7,7 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import ROOT, layout, netlist
+from . import ROOT, layout, netlist, proc
 from .cells import TOPOLOGIES
 
 # spare columns go in before these columns of a group's own placement. The
@@ -68,7 +68,7 @@ def place_group(cell, name, text, settings, work):
     command = layout.lclayout_command(f"{cell}_{name}", spice, work, options, placement)
     env = dict(os.environ, PYTHONHASHSEED=str(settings["pythonhashseed"]))
     with open(work / f"{name}.log", "w") as log:
-        subprocess.run(command, env=env, stdout=log, stderr=subprocess.STDOUT, cwd=work)
+        proc.run(command, env=env, stdout=log, stderr=subprocess.STDOUT, cwd=work)
     if not placement.is_file():
         raise PlacementError(f"{cell}: lclayout wrote no placement for group {name}, see {work / (name + '.log')}")
     return json.loads(placement.read_text())

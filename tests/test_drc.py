@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -35,8 +36,8 @@ def test_a_run_without_the_kit_fails(tmp_path, monkeypatch):
         drc.run_drc(tmp_path / "cell.gds", "cell", tmp_path / "drc")
 
 
-FAKE = '''import os, sys
-import sys
+FAKE = '''import os, subprocess, sys
+import time
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -44,11 +45,15 @@ args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
 os.makedirs(args["run_dir"])
 open(os.path.join(args["run_dir"], "argv.txt"), "w").write(" ".join(sys.argv[1:]))
 print(os.environ.get("FAKE_LOG", ""))
+if os.environ.get("FAKE_HANG"):
+    child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(60)"])
+    open(os.path.join(args["run_dir"], "child.pid"), "w").write(str(child.pid))
+    time.sleep(60)
 if os.environ.get("FAKE_REPORT", "1") == "1":
     report = rdb.ReportDatabase("drc")
     cell = report.create_cell("top")
+    category = report.create_category("M1.b")
     for index in range(int(os.environ.get("FAKE_COUNT", "0"))):
-        category = report.create_category("M1.b")
         item = report.create_item(cell.rdb_id(), category.rdb_id())
         item.add_value(db.DBox(0, 0, 1, 1))
     report.save(os.path.join(args["run_dir"], "top_full.lyrdb"))
@@ -66,14 +71,15 @@ def fake_kit(tmp_path, monkeypatch):
     return tmp_path
 
 
-@pytest.mark.parametrize("code, count, found", [(0, 0, {}), (1, 2, {"M1.b": 1})])
+@pytest.mark.parametrize("code, count, found", [(0, 0, {}), (1, 2, {"M1.b": 2}), (1, 1, {"M1.b": 1})])
 def test_run_drc_reads_the_report_and_asks_for_every_rule_but_density(fake_kit, monkeypatch, code, count, found):
     monkeypatch.setenv("FAKE_EXIT", str(code))
     monkeypatch.setenv("FAKE_COUNT", str(count))
     counts = drc.run_drc(fake_kit / "cell.gds", "cell", fake_kit / "drc")
-    assert bool(counts) == bool(found)
+    assert counts == found
     argv = (fake_kit / "drc" / "argv.txt").read_text().split()
-    assert {"--no_density", "--antenna", "--mp=1", "--topcell=cell"} <= set(argv)
+    # one process and one klayout thread
+    assert {"--no_density", "--antenna", "--mp=1", "--density_thr=1", "--topcell=cell"} <= set(argv)
 
 
 @pytest.mark.parametrize("code, count, report, log", [
@@ -88,3 +94,26 @@ def test_run_drc_that_cannot_be_trusted_fails(fake_kit, monkeypatch, code, count
         monkeypatch.setenv(name, str(value))
     with pytest.raises(drc.DrcError):
         drc.run_drc(fake_kit / "cell.gds", "cell", fake_kit / "drc")
+
+
+def test_a_run_past_its_time_fails_and_ends_its_children(fake_kit, monkeypatch):
+    monkeypatch.setenv("FAKE_HANG", "1")
+    with pytest.raises(drc.DrcError, match="ran past 2 s"):
+        drc.run_drc(fake_kit / "cell.gds", "cell", fake_kit / "drc", timeout=2)
+    child = int((fake_kit / "drc" / "child.pid").read_text())
+    assert gone_after(child, 5.0), f"the child {child} of the timed-out run is still there"
+
+
+def gone_after(pid, seconds):
+    """True once PID has ended (a zombie counts as ended) within SECONDS."""
+    import time
+
+    for _ in range(int(seconds * 10)):
+        try:
+            state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+        except FileNotFoundError:
+            return True
+        if state == "Z":
+            return True
+        time.sleep(0.1)
+    return False
