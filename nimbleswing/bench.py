@@ -7,10 +7,10 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ROOT, extract, measure, tables
+from . import ROOT, extract, measure, proc, tables
 from .benchmark import (BISECT_STEPS, BUF4, COPIES, DECKS, EDGE, HOLD, INVERTER, KIT_SPICE, LOAD_FF,
                         MODELS, PAIRS, RAMP_START, RAMP_TIMES, RATED, REFERENCE, SLOTS,
-                        STEPS_PER_BIT, SUPPLY_PARAMS, BenchError, base, checks, clock_edges, corners,
+                        STEPS_PER_BIT, SUPPLY_PARAMS, BenchError, NoConvergence, base, checks, clock_edges, corners,
                         devices, inner_nets, kit_file, load_tag, pattern, ports, subckt_text, subckts, wire)
 
 
@@ -256,8 +256,11 @@ def ngspice(work, name, text, pdk_root=None, timeout=3600):
     if pdk_root:
         env["PDK_ROOT"] = str(pdk_root)
     with (work / f"{name}.log").open("w") as log:
-        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
-                              env=env, timeout=timeout)
+        try:
+            return proc.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                            env=env, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice ran past {timeout} s on {work / name}.sp") from None
 
 
 def header(corner):
@@ -283,12 +286,19 @@ def run_corner(pair, corner, netlists, work, loads=None, pdk_root=None, timeout=
     (work / "cells.spice").write_text(cells_spice(netlists, pdk_root))
     body = deck(pair, loads, pdk_root).split("\n")
     text = "\n".join([body[0], *header(corner), ".include cells.spice", *body[1:]])
-    if ngspice(work, "run", text, pdk_root, timeout).returncode != 0:
-        raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
+    done = ngspice(work, "run", text, pdk_root, timeout)
     # in batch mode a transient that stops early leaves the run going on to the next load
-    if "timestep too small" in (work / "run.log").read_text(errors="replace").lower():
-        raise BenchError(f"ngspice did not converge at {corner['name']} (timestep too small): see {work / 'run.log'}")
+    if stopped_early(work / "run.log"):
+        raise NoConvergence(f"ngspice did not converge at {corner['name']} (timestep too small): "
+                            f"see {work / 'run.log'}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed at {corner['name']}: see {work / 'run.log'}")
     return work
+
+
+def stopped_early(log):
+    """True when ngspice's log says that a transient stopped on its time step."""
+    return "timestep too small" in Path(log).read_text(errors="replace").lower()
 
 
 def write_decks(out_dir, pdk_root=None):

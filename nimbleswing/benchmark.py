@@ -49,6 +49,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class NoConvergence(BenchError):
+    """ngspice stopped a transient with "Timestep too small"."""
+
+
 @dataclass(frozen=True)
 class Pair:
     name: str
@@ -186,6 +190,49 @@ def kit_file(relative, pdk_root=None):
     if not path.is_file():
         raise BenchError(f"{path}: missing")
     return path
+
+
+MODEL_LIBRARY = "cornerMOSlv.lib"
+
+
+def kit_inputs(pdk_root=None):
+    """Every kit file that a bench run reads: the model library and each file
+    that it includes, the .spiceinit and each OSDI file that it loads, and the
+    stdcell SPICE netlist of the bench inverters."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT") or "")
+    found = []
+    pending = [kit_file(MODELS / "models" / MODEL_LIBRARY, pdk_root), kit_file(KIT_SPICE, pdk_root)]
+    while pending:
+        path = pending.pop(0)
+        if path in found:
+            continue
+        found.append(path)
+        for name in _included(path.read_text(errors="replace")):
+            named = path.parent / name
+            if not named.is_file():
+                raise BenchError(f"{path} includes {name}, which is missing")
+            pending.append(named)
+    spiceinit = kit_file(MODELS / ".spiceinit", pdk_root)
+    found.append(spiceinit)
+    for line in spiceinit.read_text().splitlines():
+        fields = line.split(maxsplit=1)
+        if len(fields) == 2 and fields[0].lower() == "osdi":
+            named = Path(fields[1].strip().strip("'\"").replace("$PDK_ROOT", str(root))
+                         .replace("$PDK", "ihp-sg13g2"))
+            if not named.is_file():
+                raise BenchError(f"{spiceinit} loads {named}, which is missing")
+            found.append(named)
+    return found
+
+
+def _included(text):
+    """Files named by .include and by .lib FILE SECTION lines; a .lib line with
+    one name opens a section and names no file."""
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword in (".include", ".inc") and len(fields) >= 2 or keyword == ".lib" and len(fields) >= 3:
+            yield fields[1].strip("'\"")
 
 
 # charge ramps for the hand energy

@@ -155,10 +155,9 @@ def run_corner(corner, netlists, work, follower_width, timeout=1200):
     work.mkdir(parents=True, exist_ok=True)
     (work / "cells.spice").write_text("\n".join(Path(netlists[cell]).read_text() for cell in (DRIVER, RECEIVER)))
     done = bench.ngspice(work, "study", deck(corner, follower_width), timeout=timeout)
-    text = (work / "study.log").read_text()
-    if done.returncode != 0 or "timestep too small" in text:
+    if done.returncode != 0 or bench.stopped_early(work / "study.log"):
         raise StudyError(f"ngspice failed at {corner['name']}: see {work / 'study.log'}")
-    return parse(text, corner)
+    return parse((work / "study.log").read_text(), corner)
 
 
 def table(rows, command, revision):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import pytest
@@ -156,3 +157,39 @@ def test_benchmark_pairs_keep_the_plan_bit_time():
 
 def test_every_deck_has_a_post_name():
     assert set(benchmark.BENCHES) == {"ssdlc", "pdiff", "buf4", "ssdlc_rated"}
+
+
+def _stand_in_run(monkeypatch, log, code):
+    def fake(work, name, text, pdk_root=None, timeout=0):
+        (work / "run.log").write_text(log)
+        return type("Done", (), {"returncode": code})()
+
+    monkeypatch.setattr(bench, "ngspice", fake)
+    monkeypatch.setattr(bench, "cells_spice", lambda netlists, pdk_root=None: "")
+    monkeypatch.setattr(bench, "deck", lambda pair, loads=None, pdk_root=None: "title\n.end\n")
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_a_time_step_stop_is_no_convergence_whatever_the_exit(tmp_path, monkeypatch, code):
+    _stand_in_run(monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", code)
+    corner = {"name": "tt", "process": "tt", "temp": 25, "vdd": 1.2}
+    with pytest.raises(benchmark.NoConvergence, match="did not converge"):
+        bench.run_corner(benchmark.BENCHES["pdiff"], corner, [], tmp_path / "run")
+
+
+def test_a_failed_run_without_a_stop_is_not_a_verdict(tmp_path, monkeypatch):
+    _stand_in_run(monkeypatch, "Error: no such model\n", 1)
+    corner = {"name": "tt", "process": "tt", "temp": 25, "vdd": 1.2}
+    with pytest.raises(benchmark.BenchError, match="ngspice failed") as caught:
+        bench.run_corner(benchmark.BENCHES["pdiff"], corner, [], tmp_path / "run")
+    assert not isinstance(caught.value, benchmark.NoConvergence)
+
+
+def test_an_ngspice_run_past_its_time_fails(tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\nsleep 60\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+    with pytest.raises(benchmark.BenchError, match="ran past 1 s"):
+        bench.ngspice(tmp_path / "run", "run", "title\n.end\n", timeout=1)

@@ -12,7 +12,7 @@ def _sweep(vth):
     return "\n".join(f"{index}\t{v:.6e}\t{vth(v):.6e}\t" for index, v in enumerate(volts))
 
 
-def _log(skip=None, rise=study.RAMP / 4, fall=1.75 * study.RAMP, vth=lambda v: 0.4 + 0.1 * v):
+def _log(skip=None, rise=0.55 * study.RAMP, fall=1.6 * study.RAMP, vth=lambda v: 0.4 + 0.1 * v):
     figures = {"v(ydc_h)": 1.098, "v(ydc_l)": 0.087, "settled_high": 0.733, "settled_low": 0.501,
                "t_rise": rise, "t_fall": fall}
     lines = [f"{name} = {value:.6e}" for name, value in figures.items() if name != skip]
@@ -22,9 +22,28 @@ def _log(skip=None, rise=study.RAMP / 4, fall=1.75 * study.RAMP, vth=lambda v: 0
 def test_parse_reads_levels_and_thresholds():
     row = study.parse(_log(), TT)
     assert (row.low, row.high, row.dc_low, row.dc_high) == (0.501, 0.733, 0.087, 1.098)
-    # a quarter of the way up the ramp to 1.2 V, and a quarter before the end of the fall
-    assert row.rising == pytest.approx(0.3, rel=1e-9, abs=0)
-    assert row.falling == pytest.approx(0.3, rel=1e-9, abs=0)
+    # 0.55 of the way up the ramp to 1.2 V, and 0.4 of the way down the fall, so that
+    # swapped thresholds differ
+    assert row.rising == pytest.approx(0.66, rel=1e-9, abs=0)
+    assert row.falling == pytest.approx(0.48, rel=1e-9, abs=0)
+
+
+def test_a_time_step_stop_fails_even_with_every_figure_printed(tmp_path, monkeypatch):
+    def ngspice(work, name, text, pdk_root=None, timeout=0):
+        (work / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n" + _log())
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(study.bench, "ngspice", ngspice)
+    netlists = {study.DRIVER: tmp_path / "d.spice", study.RECEIVER: tmp_path / "r.spice"}
+    for path in netlists.values():
+        path.write_text("* empty\n")
+    with pytest.raises(study.StudyError, match="ngspice failed"):
+        study.run_corner(TT, netlists, tmp_path / "tt", 0.96)
+    (tmp_path / "tt").mkdir(exist_ok=True)
+    # the same log without the stop parses
+    monkeypatch.setattr(study.bench, "ngspice", lambda work, name, text, **_: (
+        (work / f"{name}.log").write_text(_log()), type("Done", (), {"returncode": 0})())[1])
+    assert study.run_corner(TT, netlists, tmp_path / "tt", 0.96).rising == pytest.approx(0.66, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["v(ydc_h)", "v(ydc_l)", "settled_high", "settled_low", "t_rise", "t_fall"])

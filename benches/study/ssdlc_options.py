@@ -76,7 +76,7 @@ def simulate(corner, body, control):
     (work / "run.sp").write_text("\n".join(deck))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2"), timeout=900)
-    if done.returncode != 0 or "timestep too small" in done.stdout:
+    if done.returncode != 0 or "timestep too small" in done.stdout.lower():
         sys.exit(f"ngspice failed in {work}")
     shutil.rmtree(work)
     return done.stdout
