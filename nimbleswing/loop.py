@@ -60,6 +60,10 @@ class CandidateError(RuntimeError):
     pass
 
 
+class Verdict(CandidateError):
+    """A failure that the candidate's own widths decide, so a rerun may reuse it."""
+
+
 # ranges
 
 @dataclass(frozen=True)
@@ -321,15 +325,18 @@ def _attempts(cell, ranges, base, sizes, cell_folder):
     return attempts + [(None, seed, None) for seed in ranges.seeds]
 
 
-def _layout(job, ranges, base, sizes, folder, times):
+def _layout(job, ranges, base, sizes, folder, times, attempts):
     """Lay out the candidate and run DRC, with each placement and lclayout seed in turn.
 
-    Returns the attempts, the last of them clean, or raises CandidateError when
-    no attempt gave a layout. A layout with violations goes on to the next
-    attempt, so the candidate is dropped only when every layout had some.
+    Adds each attempt to ATTEMPTS, the last of them clean when one is, or
+    raises CandidateError when no attempt was checked. A layout with
+    violations goes on to the next attempt, so the candidate is dropped only
+    when every layout had some. An attempt that the machine failed (a tool
+    or variable missing, a time-out) is marked so, and the result of such a
+    candidate is never reused.
     """
     cell = job.cell
-    attempts, groups = [], None
+    groups = None
     for committed, seed, spare in _attempts(cell, ranges, base, sizes, Path(job.sizes_path).parent):
         how = "committed placement" if committed else "placer" if spare is None else f"groups, spare set {spare}"
         sizes["layout"]["pythonhashseed"] = seed
@@ -353,7 +360,8 @@ def _layout(job, ranges, base, sizes, folder, times):
             steps = layout.build_cell(cell, sizes_path=path, build=folder,
                                       record_placement="placement" not in sizes["layout"])
         except Exception as error:
-            attempts.append({"placement": how, "seed": seed, "error": _first_line(error)})
+            attempts.append({"placement": how, "seed": seed, "error": _first_line(error),
+                             "machine": not isinstance(error, layout.RouteLimit), "stage": "layout"})
             times["layout_failed"] = times.get("layout_failed", 0.0) + time.perf_counter() - start
             continue
         for step, seconds in steps.items():
@@ -362,8 +370,14 @@ def _layout(job, ranges, base, sizes, folder, times):
             shutil.copyfile(folder / "cells" / cell / "placement.json", folder / "placement.json")
         name = _rename(job, folder)
         start = time.perf_counter()
-        counts = drc.run_drc(folder / "gds" / f"{name}.gds", name, folder / "drc")
-        times["drc"] = times.get("drc", 0.0) + time.perf_counter() - start
+        try:
+            counts = drc.run_drc(folder / "gds" / f"{name}.gds", name, folder / "drc")
+        except drc.DrcError as error:
+            attempts.append({"placement": how, "seed": seed, "error": _first_line(error), "machine": True,
+                             "stage": "drc"})
+            continue
+        finally:
+            times["drc"] = times.get("drc", 0.0) + time.perf_counter() - start
         attempts.append({"placement": how, "seed": seed, "drc": counts})
         if counts:
             continue
@@ -378,8 +392,9 @@ def _layout(job, ranges, base, sizes, folder, times):
         if not attempts[-1]["unreachable"]:
             return attempts
     if not any("drc" in attempt for attempt in attempts):
-        raise CandidateError("layout: " + "; ".join(f"{a['placement']}, seed {a['seed']}: {a['error']}"
-                                                    for a in attempts))
+        failure = Verdict if attempts and not any(a["machine"] for a in attempts) else CandidateError
+        raise failure("layout: " + "; ".join(f"{a['placement']}, seed {a['seed']}: {a['error']}"
+                                             for a in attempts))
     return attempts
 
 
@@ -427,6 +442,8 @@ def _score(job, family, name, netlists, folder, times):
         try:
             bench.run_corner(pair, known[corner], [netlists[cell] for cell in pair.cells], work, loads=loads)
             results = measure.measure_folder(work, pair, loads)
+        except benchmark.NoConvergence as error:
+            raise Verdict(f"ngspice at {label}: {_first_line(error)}") from None
         except (bench.BenchError, measure.MeasureError) as error:
             raise CandidateError(f"ngspice at {label}: {_first_line(error)}") from None
         times[label] = time.perf_counter() - start
@@ -450,7 +467,7 @@ def figures(job, family, runs, width_um):
              "area_um2": width_um * HEIGHT_UM, "peak_mA": row["own_peak_mA"]}
     bad = [name for name, value in found.items() if not math.isfinite(value)]
     if bad:
-        raise CandidateError(f"figures {bad} at 1.0 pF and tt are not finite")
+        raise Verdict(f"figures {bad} at 1.0 pF and tt are not finite")
     return found
 
 
@@ -475,7 +492,7 @@ def run_candidate(job):
             kept = json.loads(done.read_text())
         except json.JSONDecodeError:
             kept = {}
-        if kept.get("digest") == job.digest:
+        if kept.get("digest") == job.digest and kept.get("reusable") is True:
             kept["reused"] = True
             return kept
     if folder.exists():
@@ -483,14 +500,13 @@ def run_candidate(job):
     folder.mkdir(parents=True)
     family = FAMILIES[job.cell]
     result = {"cell": job.cell, "id": job.ident, "vector": list(job.vector), "digest": job.digest,
-              "status": "failed", "reason": "", "times": {}}
+              "status": "failed", "reason": "", "times": {}, "attempts": []}
     times = result["times"]
     try:
         ranges = load_ranges(job.cell, job.ranges_path)
         base = netlist.load_sizes(job.sizes_path)
         sizes = candidate_sizes(ranges, base, job.vector)
-        attempts = _layout(job, ranges, base, sizes, folder, times)
-        result["attempts"] = attempts
+        attempts = _layout(job, ranges, base, sizes, folder, times, result["attempts"])
         last = attempts[-1]
         if last.get("drc") != {} or last.get("unreachable"):
             drawn = [a for a in attempts if "drc" in a]
@@ -513,31 +529,46 @@ def run_candidate(job):
         runs = _score(job, family, name, netlists, folder, times)
         result["runs"] = runs
         result["works"] = candidate_works(runs, swing_floor(family))
-        result["status"] = "scored"
         if result["works"]:
             result["figures"] = figures(job, family, runs, result["width_um"])
+        result["status"] = "scored"
     except CandidateError as error:
         result["reason"] = str(error)
+        result["verdict"] = isinstance(error, Verdict)
     except Exception as error:  # every other crash is this candidate's failure, and the loop goes on
         result["reason"] = f"{_first_line(error)} ({traceback.format_exc().splitlines()[-3].strip()})"
     return _finish(done, result)
 
 
+def reusable(result):
+    """True when the result is a verdict on the candidate alone: scored, dropped
+    or failed by its own layout or netlist, with no attempt that the machine failed."""
+    if any(attempt.get("machine") for attempt in result.get("attempts", [])):
+        return False
+    return result["status"] in ("scored", "dropped") or result.get("verdict") is True
+
+
 def _finish(path, result):
+    result["reusable"] = reusable(result)
     path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return result
 
 
 # the loop
 
-def code_digest(cell, ranges, base, partner_netlist):
+def code_digest(cell, ranges, base, partner_netlist, pdk_root=None):
     """Digest of the loop's code and inputs: a finished candidate is reused only while it matches."""
     digest = hashlib.sha256()
     files = sorted((ROOT / "nimbleswing").glob("*.py")) + sorted(p for p in (ROOT / "tech").iterdir() if p.is_file())
     files += sorted((ROOT / "cells" / cell).glob("*.json"))
-    # the corners, the swing rows and the kit's transistor models
+    # the corners and the swing rows, every kit file that ngspice reads, and the
+    # partner's schematic, whose ports and inner nets the bench reads
     files += [ROOT / "signoff" / "lowswing.limits.toml", ROOT / "signoff" / "lowswing.toml",
-              benchmark.kit_file(benchmark.MODELS / "models" / "cornerMOSlv.lib")]
+              benchmark.schematic(FAMILIES[cell].partner)]
+    try:
+        files += benchmark.kit_inputs(pdk_root)
+    except benchmark.BenchError as error:
+        raise LoopError(f"the kit's simulation files: {error}") from None
     for path in files:
         digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     digest.update(ranges.text.encode() + b"\0")
@@ -599,14 +630,7 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
             for future in as_completed(futures):
                 result = future.result()
                 results.append(result)
-                state["done"] += 1
-                state["dropped"] += result["status"] == "dropped"
-                state["failed"] += result["status"] == "failed"
-                said = result["status"] + (", works" if result.get("works") else "") + (
-                    f" ({result['reason']})" if result["status"] == "failed" else "")
-                print(f"candidate {state['done']} of {count}: {result['id']} {said}; "
-                      f"dropped {state['dropped']}, failed {state['failed']}"
-                      + (", reused" if result.get("reused") else ""), file=out, flush=True)
+                print(progress(result, state, count), file=out, flush=True)
 
         draw(first_draw(ranges, base, first))
         _, front = front_of(results)
@@ -616,10 +640,9 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
         draw([(f"r{index:03d}", vector) for index, vector in enumerate(refine(ranges, centres, refined))])
 
     results.sort(key=lambda r: r["id"])
-    (build / "run.json").write_text(json.dumps({
-        "command": command or f"make loop CELL={cell} N={count} JOBS={jobs}", "revision": revision, "count": count,
-        "jobs": jobs, "wall_s": time.perf_counter() - started, "ids": [r["id"] for r in results],
-        "reused": [r["id"] for r in results if r.get("reused")]}, indent=1) + "\n")
+    (build / "run.json").write_text(json.dumps(run_record(
+        results, command or f"make loop CELL={cell} N={count} JOBS={jobs}", revision, count, jobs,
+        time.perf_counter() - started), indent=1) + "\n")
     report(cell, results, ranges, count, Path(runs_dir or ROOT / "runs" / "loop"),
            command or f"make loop CELL={cell} N={count} JOBS={jobs}", revision)
     scored, front = front_of(results)
@@ -630,6 +653,47 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
         print(f"{cell}: chose {chosen['id']}, sizes written to {cells_dir / cell / 'sizes.toml'}", file=out)
     else:
         print(f"{cell}: no candidate works, sizes.toml is left as it is", file=out)
+    return results
+
+
+def progress(result, state, count):
+    """The line printed as a candidate finishes; STATE counts the candidates so far."""
+    state["done"] += 1
+    state["dropped"] += result["status"] == "dropped"
+    state["failed"] += result["status"] == "failed"
+    said = result["status"] + (", works" if result.get("works") else "") + (
+        f" ({result['reason']})" if result["status"] == "failed" else "")
+    return (f"candidate {state['done']} of {count}: {result['id']} {said}; "
+            f"dropped {state['dropped']}, failed {state['failed']}" + (", reused" if result.get("reused") else ""))
+
+
+def run_record(results, command, revision, count, jobs, wall_s):
+    """run.json: what ran, and the digest of each candidate's result, which the
+    reports and the timing table compare with the result that they read."""
+    return {"command": command, "revision": revision, "count": count, "jobs": jobs, "wall_s": wall_s,
+            "ids": [r["id"] for r in results], "reused": [r["id"] for r in results if r.get("reused")],
+            "digests": {r["id"]: r["digest"] for r in results}}
+
+
+def run_results(folder, run_info, ids=None):
+    """The results of IDS (default every candidate) of the run that RUN_INFO records, each
+    checked against its recorded digest, so that a later run's result is never read as
+    this run's."""
+    if not isinstance(run_info.get("digests"), dict):
+        raise LoopError(f"{folder / 'run.json'}: no candidate digests; run the loop again")
+    results = []
+    for ident in run_info["ids"] if ids is None else ids:
+        path = folder / ident / "result.json"
+        if not path.is_file():
+            raise LoopError(f"{path}: the run's result is missing")
+        try:
+            result = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise LoopError(f"{path}: {error}") from None
+        if result.get("digest") is None or result.get("digest") != run_info["digests"].get(ident):
+            raise LoopError(f"{path}: the result comes from another run than {folder / 'run.json'} "
+                            "(its digest differs)")
+        results.append(result)
     return results
 
 
@@ -719,7 +783,8 @@ def report(cell, results, ranges, count, out, command, revision):
         for r in dropped:
             for attempt in r.get("attempts", [{"placement": "-", "seed": "-", "drc": r["drc"]}]):
                 if "drc" not in attempt:
-                    found = f"no layout: {_said(attempt['error'])}"
+                    found = ("no layout: " if attempt.get("stage", "layout") == "layout" else "DRC did not run: ") \
+                        + _said(attempt["error"]) + (" (the machine's failure, run again)" if attempt.get("machine") else "")
                 elif attempt["drc"]:
                     found = ", ".join(f"{rule} ({n})" for rule, n in sorted(attempt["drc"].items()))
                 else:
@@ -748,12 +813,7 @@ def rewrite_report(cell, build=None, runs_dir=None):
     if not run_file.is_file():
         raise LoopError(f"{run_file}: no finished loop run of {cell}")
     run_info = json.loads(run_file.read_text())
-    results = []
-    for ident in run_info["ids"]:
-        path = folder / ident / "result.json"
-        if not path.is_file():
-            raise LoopError(f"{path}: the run's result is missing")
-        results.append(json.loads(path.read_text()))
+    results = run_results(folder, run_info)
     report(cell, results, load_ranges(cell), run_info["count"], Path(runs_dir or ROOT / "runs" / "loop"),
            run_info["command"], run_info["revision"])
 
@@ -788,15 +848,17 @@ STEPS = ("netlist", "placement", "lclayout", "finish", "layout_failed", "drc", "
          "tt", "ss")
 
 
-def timing(cells, build=None, cores=8):
+def timing(cells, build=None, cores=8, command="python -m nimbleswing.loop timing"):
     """Markdown of the step times of each cell's last loop run, from the candidates' own records."""
     build = Path(build or ROOT / "build" / "loop")
-    lines = [f"<!-- {GENERATED} (python -m nimbleswing.loop timing); edit the generator, not this file -->",
+    lines = [f"<!-- {GENERATED} ({command}); edit the generator, not this file -->",
              "# Sizing loop: time per candidate", "",
-             "Each candidate runs in one process, and ngspice, lclayout, run_drc.py and Magic each run on one "
-             "core, so a step's wall time is its core time. The figures are medians over the candidates of each "
-             "cell's loop run that passed every step, and `layout_failed` is the time spent on placements and "
-             "seeds that lclayout or finish.py could not complete.", ""]
+             "Each step's time is its wall time, taken with `time.perf_counter` in the candidate's own process. "
+             "That is its core time, because every tool runs one thread there: ngspice with `num_threads=1`, "
+             "run_drc.py with `--mp=1 --density_thr=1` (one klayout thread), OpenROAD at its default of one "
+             "thread, and lclayout, Magic and the Python steps as single processes. The figures are medians over "
+             "the candidates of each cell's loop run that passed every step, and `layout_failed` is the time spent "
+             "on placements and seeds that lclayout or finish.py could not complete.", ""]
     rows, notes = [], []
     for cell in cells:
         run_file = build / cell / "run.json"
@@ -805,7 +867,7 @@ def timing(cells, build=None, cores=8):
         run_info = json.loads(run_file.read_text())
         # only this run's candidates, and only those it ran afresh
         fresh = set(run_info["ids"]) - set(run_info["reused"])
-        results = [json.loads((build / cell / ident / "result.json").read_text()) for ident in sorted(fresh)]
+        results = run_results(build / cell, run_info, sorted(fresh))
         full = [r for r in results if r["status"] == "scored" and "ss" in r.get("times", {})]
         if not full:
             raise LoopError(f"{cell}: no candidate of the last run passed every step with fresh times")
@@ -835,19 +897,25 @@ def main(argv=None):
     parser.add_argument("--count", type=int, help="candidates in all, both draws")
     parser.add_argument("--jobs", type=int, default=1, help="candidates at once, one core each")
     parser.add_argument("--build", help="loop folder (default build/loop)")
+    parser.add_argument("--runs", help="report folder (default runs/loop)")
+    parser.add_argument("--cells", help="where the chosen sizes go (default cells)")
     args = parser.parse_args(argv)
     try:
         if args.cell == "timing":
             out = ROOT / "runs" / "loop" / "timing.md"
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(timing(sorted(FAMILIES), args.build))
+            out.write_text(timing(sorted(FAMILIES), args.build, command=" ".join(["python -m nimbleswing.loop",
+                                                                                   *(argv or sys.argv[1:])])))
             return 0
         if args.report:
-            rewrite_report(args.cell, args.build)
+            rewrite_report(args.cell, args.build, args.runs)
             return 0
         if args.count is None:
             raise LoopError("--count is needed")
-        run(args.cell, args.count, args.jobs, args.build)
+        command = None
+        if args.runs or args.cells or args.build:
+            command = " ".join(["python -m nimbleswing.loop", *(argv or sys.argv[1:])])
+        run(args.cell, args.count, args.jobs, args.build, args.runs, args.cells, command)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

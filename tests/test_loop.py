@@ -232,13 +232,149 @@ def test_an_out_of_range_vector_marks_the_candidate_failed(tmp_path):
 def test_a_finished_candidate_is_reused_only_while_its_digest_matches(tmp_path):
     folder = tmp_path / "s000"
     folder.mkdir()
-    kept = {"id": "s000", "digest": "d1", "status": "scored", "works": True}
+    kept = {"id": "s000", "digest": "d1", "status": "scored", "works": True, "reusable": True}
     (folder / "result.json").write_text(json.dumps(kept))
     (folder / "mark").write_text("")
     again = loop.run_candidate(job(tmp_path, vector=(0.5,), digest="d1"))
     assert again["reused"] and again["status"] == "scored" and (folder / "mark").exists()
     rerun = loop.run_candidate(job(tmp_path, vector=(0.5,), digest="d2"))
     assert not rerun.get("reused") and rerun["status"] == "failed" and not (folder / "mark").exists()
+
+
+@pytest.mark.parametrize("kept", [
+    {"id": "s000", "digest": "d1", "status": "failed", "reason": "DrcError: PDK_ROOT and PYTHON_EXE must be set"},
+    {"id": "s000", "digest": "d1", "status": "scored", "works": True},
+    "{\"id\": \"s000\", \"digest\": \"d1\", \"status\"",
+])
+def test_a_result_not_marked_reusable_runs_again(tmp_path, kept):
+    # a result of an older loop, one without the mark, and one cut short
+    folder = tmp_path / "s000"
+    folder.mkdir()
+    (folder / "result.json").write_text(kept if isinstance(kept, str) else json.dumps(kept))
+    rerun = loop.run_candidate(job(tmp_path, vector=(0.5,), digest="d1"))
+    assert not rerun.get("reused") and "4 entries" in rerun["reason"]
+
+
+def test_a_killed_worker_leaves_no_result_so_the_candidate_runs_again(tmp_path, monkeypatch, laid_out):
+    folder = tmp_path / "s000"
+    (folder / "gds").mkdir(parents=True)
+    (folder / "gds" / f"{CELL}__s000.gds").write_text("cut short")
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {"Gat.b": 1})
+    result = loop.run_candidate(job(tmp_path))
+    assert not result.get("reused") and result["status"] == "dropped" and result["reusable"]
+
+
+def counting(monkeypatch, module, name, action):
+    """Replace MODULE.NAME with ACTION and count its calls."""
+    calls = []
+
+    def called(*args, **kwargs):
+        calls.append(args)
+        return action(*args, **kwargs)
+
+    monkeypatch.setattr(module, name, called)
+    return calls
+
+
+def raising(error):
+    def action(*_, **__):
+        raise error
+    return action
+
+
+def test_a_candidate_failed_by_an_unset_variable_runs_again_once_it_is_set(tmp_path, monkeypatch, laid_out):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    first = loop.run_candidate(job(tmp_path))
+    assert first["status"] == "failed" and "PYTHON_EXE must be set" in first["reason"]
+    # set again: the candidate runs, and is not the cached failure
+    calls = counting(monkeypatch, loop.drc, "run_drc", lambda gds, cell, folder: {"Gat.b": 1})
+    again = loop.run_candidate(job(tmp_path))
+    assert not again.get("reused") and again["status"] == "dropped" and len(calls) == 4
+    assert first["reusable"] is False and all(a["machine"] for a in first["attempts"])
+
+
+@pytest.mark.parametrize("stage, error", [
+    ("drc", loop.drc.DrcError("run_drc.py ran past 900 s, see x.drc.txt")),
+    ("layout", layout.LayoutError("build/lclayout: lclayout is not installed beside this Python")),
+    ("layout", FileNotFoundError("[Errno 2] No such file or directory: 'lclayout'")),
+    ("extract", loop.extract.ExtractError("signoff extract failed")),
+    ("extract", OSError("[Errno 28] No space left on device")),
+    ("bench", loop.bench.BenchError("ngspice ran past 3600 s on run.sp")),
+    ("bench", loop.bench.BenchError("ngspice failed at tt: see run.log")),
+    ("pinaccess", pinaccess.PinAccessError("openroad is not installed")),
+])
+def test_a_failure_of_the_machine_runs_again(tmp_path, monkeypatch, laid_out, stage, error):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+    monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
+    where = {"drc": (loop.drc, "run_drc"), "layout": (loop.layout, "build_cell"),
+             "extract": (loop.extract, "extract"), "bench": (loop.bench, "run_corner"),
+             "pinaccess": (loop.pinaccess, "check")}[stage]
+    calls = counting(monkeypatch, *where, raising(error))
+    first = loop.run_candidate(job(tmp_path))
+    count = len(calls)
+    again = loop.run_candidate(job(tmp_path))
+    assert first["status"] == "failed" and not again.get("reused") and len(calls) == 2 * count
+    assert first["reusable"] is False
+
+
+def test_a_drc_run_that_fails_moves_on_to_the_next_layout(tmp_path, monkeypatch, laid_out):
+    outcomes = iter([loop.drc.DrcError("run_drc.py exit 2 with 0 *_full.lyrdb"), {}])
+
+    def run_drc(gds, cell, folder):
+        found = next(outcomes)
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    monkeypatch.setattr(loop.drc, "run_drc", run_drc)
+    monkeypatch.setattr(loop.extract, "extract", raising(loop.extract.ExtractError("stop here")))
+    result = loop.run_candidate(job(tmp_path))
+    assert [("drc" in a, a.get("machine")) for a in result["attempts"]] == [(False, True), (True, None)]
+    assert result["reason"].startswith("extraction") and not result["reusable"]
+    loop.report(CELL, [result], loop.load_ranges(CELL), 1, tmp_path / "runs", "make loop", "abc1234")
+
+
+def route_limit(cell, sizes_path=None, build=None, **_):
+    raise layout.RouteLimit(f"{cell}: lclayout found no routing within 60 iterations, see lclayout.log")
+
+
+def not_converged(*_, **__):
+    raise loop.benchmark.NoConvergence("ngspice did not converge at tt (timestep too small): see run.log")
+
+
+@pytest.mark.parametrize("case", ["drc", "route_limit", "ngspice", "not_finite"])
+def test_a_verdict_on_the_candidate_is_reused(tmp_path, monkeypatch, laid_out, case):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {} if case != "drc" else {"M1.b": 1})
+    monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
+    monkeypatch.setattr(loop, "_score", lambda *_: {"tt": {"loads": [load_row(1.0, energy=(math.inf, 1.0))]},
+                                                    "ss": {"loads": [load_row(1.0)]}})
+    if case == "route_limit":
+        monkeypatch.setattr(loop.layout, "build_cell", route_limit)
+    if case == "ngspice":
+        monkeypatch.undo()
+        monkeypatch.setattr(loop.layout, "build_cell", lambda cell, build=None, **_: stand_in(cell, build))
+        monkeypatch.setattr(loop.pinaccess, "check", lambda lef, work, jobs=1: reached())
+        monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+        monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
+        monkeypatch.setattr(loop.bench, "run_corner", not_converged)
+    first = loop.run_candidate(job(tmp_path))
+    assert first["reusable"], first
+    assert first["status"] == ("dropped" if case == "drc" else "failed")
+    # nothing runs the second time
+    for module, name in ((loop.layout, "build_cell"), (loop.drc, "run_drc"), (loop.extract, "extract")):
+        monkeypatch.setattr(module, name, raising(AssertionError(f"{name} ran again")))
+    again = loop.run_candidate(job(tmp_path))
+    assert again["reused"] and again["reason"] == first["reason"]
+
+
+def test_a_route_limit_beside_a_machine_failure_is_not_a_verdict(tmp_path, monkeypatch):
+    attempts = [route_limit, raising(layout.LayoutError("lsrx_slc_1: lclayout failed (exit 1)")),
+                route_limit, route_limit]
+    monkeypatch.setattr(loop.layout, "build_cell", lambda *args, **kwargs: attempts.pop(0)(*args, **kwargs))
+    result = loop.run_candidate(job(tmp_path))
+    assert not attempts and [a["machine"] for a in result["attempts"]] == [False, True, False, False]
+    assert result["status"] == "failed" and not result["reusable"]
+    assert result["reason"].count("lclayout found no routing") == 3
 
 
 def test_an_lclayout_crash_tries_each_seed_then_fails(tmp_path, monkeypatch):
@@ -448,7 +584,12 @@ def test_an_unknown_cell_or_no_count_stops_the_loop(tmp_path):
 def timed(folder, ident, status="scored", **times):
     (folder / ident).mkdir(parents=True)
     full = {step: 0.0 for step in loop.STEPS} | times
-    (folder / ident / "result.json").write_text(json.dumps({"id": ident, "status": status, "times": full}))
+    (folder / ident / "result.json").write_text(json.dumps({"id": ident, "status": status, "times": full,
+                                                            "digest": f"d-{ident}"}))
+
+
+def digests(*ids):
+    return {ident: f"d-{ident}" for ident in ids}
 
 
 def test_timing_takes_the_median_of_full_candidates_and_the_mean_of_all(tmp_path):
@@ -457,7 +598,8 @@ def test_timing_takes_the_median_of_full_candidates_and_the_mean_of_all(tmp_path
     (cells / "run.json").write_text(json.dumps({"command": "make loop", "revision": "abc1234", "count": 5,
                                                 "jobs": 2, "wall_s": 1800.0,
                                                 "ids": ["c000", "s000", "s001", "s002", "s003"],
-                                                "reused": ["s003"]}))
+                                                "reused": ["s003"],
+                                                "digests": digests("c000", "s000", "s001", "s002", "s003")}))
     timed(cells, "c000", drc=30.0, ss=10.0)
     timed(cells, "s000", drc=50.0, ss=30.0)
     timed(cells, "s001", drc=40.0, ss=20.0)
@@ -483,7 +625,8 @@ def test_timing_without_a_run_or_a_full_candidate_fails(tmp_path):
     cells = tmp_path / "lsrx_slc_1"
     cells.mkdir()
     (cells / "run.json").write_text(json.dumps({"command": "make loop", "revision": "abc1234", "count": 1,
-                                                "jobs": 1, "wall_s": 60.0, "ids": ["c000"], "reused": []}))
+                                                "jobs": 1, "wall_s": 60.0, "ids": ["c000"], "reused": [],
+                                                "digests": digests("c000")}))
     timed(cells, "c000", status="failed")
     with pytest.raises(loop.LoopError, match="passed every step"):
         loop.timing(["lsrx_slc_1"], tmp_path)
@@ -628,16 +771,267 @@ def test_a_report_is_written_again_from_the_runs_results(tmp_path):
     folder = tmp_path / "loop" / CELL
     (folder / "s000").mkdir(parents=True)
     failed = {"id": "s000", "vector": [0.5, 0.3, 0.74, 1.12], "status": "failed",
-              "reason": f"extraction: see {ROOT}/build/loop/x.log", "times": {}}
+              "reason": f"extraction: see {ROOT}/build/loop/x.log", "times": {}, "digest": "d-s000"}
     (folder / "s000" / "result.json").write_text(json.dumps(failed))
     (folder / "run.json").write_text(json.dumps({"command": "make loop CELL=lsrx_slc_1 N=2", "revision": "abc1234",
                                                  "count": 2, "jobs": 1, "wall_s": 1.0,
-                                                 "ids": ["s000", "s001"], "reused": []}))
+                                                 "ids": ["s000", "s001"], "reused": [],
+                                                 "digests": digests("s000", "s001")}))
     with pytest.raises(loop.LoopError, match="missing"):
         loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
     (folder / "run.json").write_text(json.dumps({"command": "make loop CELL=lsrx_slc_1 N=1", "revision": "abc1234",
-                                                 "count": 1, "jobs": 1, "wall_s": 1.0, "ids": ["s000"], "reused": []}))
+                                                 "count": 1, "jobs": 1, "wall_s": 1.0, "ids": ["s000"], "reused": [],
+                                                 "digests": digests("s000")}))
     loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
     text = (tmp_path / "runs" / f"{CELL}.dropped.md").read_text()
     assert "`make loop CELL=lsrx_slc_1 N=1` at commit abc1234" in text
     assert "| s000 |" in text and "extraction: see build/loop/x.log" in text and str(ROOT) not in text
+
+
+# a report after a stopped run
+
+def stopped_run(tmp_path):
+    """Run A finished with c000 and s000; run B, on changed code, rewrote s000 and was stopped."""
+    folder = tmp_path / "loop" / CELL
+    for ident in ("c000", "s000"):
+        (folder / ident).mkdir(parents=True)
+    works = {"status": "scored", "works": True, "vector": [0.5, 0.3, 0.74, 1.12], "times": {},
+             "figures": {"energy_fJ": 380.0, "delay_ns": 5.5, "area_um2": 9.07, "peak_mA": 0.02},
+             "runs": {"tt": {"netlist": {"digest": "n", "parasitic_fF": 1.5}}}}
+    (folder / "c000" / "result.json").write_text(json.dumps({**works, "id": "c000", "digest": "A-c000"}))
+    (folder / "s000" / "result.json").write_text(json.dumps({
+        **works, "id": "s000", "digest": "B-s000", "figures": {**works["figures"], "energy_fJ": 100.0}}))
+    (folder / "run.json").write_text(json.dumps({"command": "make loop CELL=lsrx_slc_1 N=2", "revision": "aaa1111",
+                                                 "count": 2, "jobs": 1, "wall_s": 60.0, "ids": ["c000", "s000"],
+                                                 "reused": [], "digests": {"c000": "A-c000", "s000": "A-s000"}}))
+    return folder
+
+
+def test_a_report_after_a_stopped_run_fails_on_the_other_runs_result(tmp_path):
+    stopped_run(tmp_path)
+    with pytest.raises(loop.LoopError, match="s000.*digest differs"):
+        loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_the_timing_table_fails_on_the_other_runs_result(tmp_path):
+    folder = stopped_run(tmp_path)
+    with pytest.raises(loop.LoopError, match="digest differs"):
+        loop.timing([CELL], folder.parent)
+
+
+def test_a_run_record_without_digests_fails(tmp_path):
+    folder = stopped_run(tmp_path)
+    info = json.loads((folder / "run.json").read_text())
+    del info["digests"]
+    (folder / "run.json").write_text(json.dumps(info))
+    with pytest.raises(loop.LoopError, match="no candidate digests"):
+        loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
+    with pytest.raises(loop.LoopError, match="no candidate digests"):
+        loop.timing([CELL], folder.parent)
+
+
+def test_a_garbled_result_fails_the_report(tmp_path):
+    folder = stopped_run(tmp_path)
+    (folder / "s000" / "result.json").write_text('{"id": "s000", "digest"')
+    with pytest.raises(loop.LoopError, match="s000"):
+        loop.rewrite_report(CELL, tmp_path / "loop", tmp_path / "runs")
+
+
+# each candidate at its own widths
+
+def test_each_candidate_reaches_the_layout_at_its_own_widths(tmp_path, monkeypatch):
+    found = loop.load_ranges(CELL)
+    base = loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")
+    handed = {}
+
+    def build(cell, sizes_path=None, build=None, **_):
+        handed.setdefault(Path(build).name, []).append(loop.netlist.load_sizes(sizes_path)["devices"])
+        return stand_in(cell, build)
+
+    monkeypatch.setattr(loop.layout, "build_cell", build)
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {"Gat.b": 1})
+    vectors = {"s000": (0.80, 0.55, 0.90, 0.80), "s001": (0.35, 0.70, 0.52, 1.20)}
+    for ident, vector in vectors.items():
+        loop.run_candidate(loop.Job(CELL, ident, vector, str(tmp_path / ident), "d", str(tmp_path / "p.spice"),
+                                    str(ROOT / "cells" / CELL / "ranges.toml"),
+                                    str(ROOT / "cells" / CELL / "sizes.toml")))
+    for ident, vector in vectors.items():
+        expected = loop.candidate_sizes(found, base, vector)["devices"]
+        # every attempt of the candidate, and none at the committed widths
+        assert handed[ident] == [expected] * 4
+        assert [entry["w"] for entry in expected.values()] == list(vector)
+    assert handed["s000"] != handed["s001"]
+
+
+# the run's own record and progress
+
+def fake_run(tmp_path, monkeypatch, outcomes, delay=0.0):
+    """loop.run with every tool replaced: OUTCOMES gives each candidate's status and reason."""
+    import concurrent.futures
+    import io
+    import time
+
+    monkeypatch.setattr(loop, "build_partner", lambda cell, folder: tmp_path / "partner.spice")
+    monkeypatch.setattr(loop, "code_digest", lambda *_: "digest")
+    monkeypatch.setattr(loop.tables, "commit", lambda: "abc1234")
+    monkeypatch.setattr(loop, "ProcessPoolExecutor",
+                        lambda max_workers, mp_context: concurrent.futures.ThreadPoolExecutor(max_workers))
+
+    def run_candidate(job):
+        time.sleep(delay)
+        status, reason, reused = outcomes[job.ident]
+        drawn = {"drc": {"M1.b": 1}} if status == "dropped" else {}
+        return {"id": job.ident, "vector": list(job.vector), "digest": job.digest, "status": status,
+                "reason": reason, "times": {}, "reused": reused, **drawn}
+
+    monkeypatch.setattr(loop, "run_candidate", run_candidate)
+    out = io.StringIO()
+    started = time.perf_counter()
+    loop.run(CELL, len(outcomes), build=tmp_path / "loop", runs_dir=tmp_path / "runs", cells_dir=tmp_path / "cells",
+             command="make loop", out=out)
+    return out.getvalue(), time.perf_counter() - started
+
+
+def test_the_run_record_holds_its_wall_time_and_each_digest(tmp_path, monkeypatch):
+    outcomes = {"c000": ("dropped", "DRC or pin access", False),
+                "s000": ("failed", "extraction: ExtractError: lvs", False)}
+    _, elapsed = fake_run(tmp_path, monkeypatch, outcomes, delay=0.2)
+    record = json.loads((tmp_path / "loop" / CELL / "run.json").read_text())
+    assert 0.4 <= record["wall_s"] <= elapsed
+    assert record["ids"] == ["c000", "s000"] and record["count"] == 2 and record["jobs"] == 1
+    assert set(record["digests"]) == {"c000", "s000"}
+    assert record["digests"]["c000"] != record["digests"]["s000"]
+    assert record["digests"]["c000"] == loop._digest_with("digest", loop.committed_vector(
+        loop.load_ranges(CELL), loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")))
+
+
+def test_progress_names_each_failure_and_counts_in_order(tmp_path, monkeypatch):
+    outcomes = {"c000": ("failed", "layout: LayoutError: one", False), "s000": ("dropped", "DRC or pin access", False),
+                "s001": ("failed", "ngspice at tt: NoConvergence: two", True)}
+    text, _ = fake_run(tmp_path, monkeypatch, outcomes)
+    lines = [line for line in text.splitlines() if line.startswith("candidate ")]
+    assert lines == ["candidate 1 of 3: c000 failed (layout: LayoutError: one); dropped 0, failed 1",
+                     "candidate 2 of 3: s000 dropped; dropped 1, failed 1",
+                     "candidate 3 of 3: s001 failed (ngspice at tt: NoConvergence: two); dropped 1, failed 2, reused"]
+
+
+def test_every_row_of_the_timing_table_has_the_headers_columns(tmp_path):
+    cells = tmp_path / CELL
+    cells.mkdir()
+    (cells / "run.json").write_text(json.dumps({"command": "make loop", "revision": "abc1234", "count": 1,
+                                                "jobs": 1, "wall_s": 60.0, "ids": ["c000"], "reused": [],
+                                                "digests": digests("c000")}))
+    timed(cells, "c000", drc=30.0, ss=10.0)
+    rows = [line for line in loop.timing([CELL], tmp_path).splitlines() if line.startswith("|")]
+    assert len(rows) == 3
+    assert {row.count("|") for row in rows} == {len(loop.STEPS) + 6}
+
+
+def test_the_placement_time_sums_each_placement_of_the_groups(tmp_path, monkeypatch):
+    import time
+
+    cell = "lsrx_pdiff_1"
+    found = loop.load_ranges(cell)
+
+    def place_groups(cell, sizes, work):
+        time.sleep(0.2)
+        return [], []
+
+    def joined(cell, fingers, placed, spare):
+        time.sleep(0.1)
+        return {}
+
+    monkeypatch.setattr(loop.placement, "place_groups", place_groups)
+    monkeypatch.setattr(loop.placement, "joined", joined)
+    monkeypatch.setattr(loop.layout, "build_cell", lambda cell, build=None, **_: stand_in(cell, build))
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {"Gat.b": 1})
+    result = loop.run_candidate(loop.Job(cell, "s000", tuple(w.low for w in found.widths), str(tmp_path / "s000"),
+                                         "d", str(tmp_path / "p.spice"), str(ROOT / "cells" / cell / "ranges.toml"),
+                                         str(ROOT / "cells" / cell / "sizes.toml")))
+    # the groups once, then three joins
+    assert [a.get("drc") for a in result["attempts"]] == [{"Gat.b": 1}] * 4, result
+    assert 0.5 <= result["times"]["placement"] < 0.5 + 0.3
+
+
+# the resume digest and the kit
+
+def kit_copy(tmp_path):
+    """A copy of the kit's simulation files, each a link to the original, as PDK_ROOT."""
+    import os
+
+    root = Path(os.environ["PDK_ROOT"])
+    copy = tmp_path / "kit"
+    for folder in (loop.benchmark.MODELS, loop.benchmark.KIT_SPICE.parent):
+        for path in (root / folder).rglob("*"):
+            if path.is_file():
+                target = copy / path.relative_to(root)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.symlink_to(path)
+    return copy
+
+
+def changed(copy, relative, old, new):
+    path = copy / relative
+    text = path.read_bytes()
+    assert old in text
+    path.unlink()
+    path.write_bytes(text.replace(old, new, 1))
+
+
+NGSPICE = "ihp-sg13g2/libs.tech/ngspice/"
+
+
+@pytest.mark.parametrize("relative, old, new", [
+    # the issue's case: nmos vfbo from -0.94312 to -0.99
+    (NGSPICE + "models/sg13g2_moslv_parm.lib", b"'-0.94312*sg13g2_lv_nmos_vfbo'", b"'-0.99*sg13g2_lv_nmos_vfbo'"),
+    (NGSPICE + "models/sg13g2_moslv_mod.lib", b".include sg13g2_moslv_parm.lib", b".include  sg13g2_moslv_parm.lib"),
+    (NGSPICE + "models/cornerMOSlv.lib", b".LIB mos_tt", b".LIB  mos_tt"),
+    (NGSPICE + ".spiceinit", b"*option tnom=28", b"option tnom=28"),
+    (NGSPICE + "osdi/psp103.osdi", b"\x00", b"\x01"),
+    (NGSPICE + "osdi/mosvar.osdi", b"\x00", b"\x01"),
+    ("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", b"sg13g2_inv_1", b"sg13g2_inv_1 "),
+])
+def test_the_digest_follows_every_kit_file_that_ngspice_reads(tmp_path, monkeypatch, relative, old, new):
+    found = loop.load_ranges(CELL)
+    base = loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")
+    partner = tmp_path / "partner.spice"
+    partner.write_text(NETLIST)
+    digest = loop.code_digest(CELL, found, base, partner)
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path)))
+    assert loop.code_digest(CELL, found, base, partner) == digest
+    changed(tmp_path / "kit", relative, old, new)
+    assert loop.code_digest(CELL, found, base, partner) != digest
+
+
+def test_the_digest_follows_the_partners_schematic(tmp_path, monkeypatch):
+    found = loop.load_ranges(CELL)
+    base = loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")
+    partner = tmp_path / "partner.spice"
+    partner.write_text(NETLIST)
+    digest = loop.code_digest(CELL, found, base, partner)
+    name = loop.FAMILIES[CELL].partner
+    schematic = tmp_path / f"{name}.cdl"
+    schematic.write_text((ROOT / "cells" / name / f"{name}.cdl").read_text() + "* one more line\n")
+    monkeypatch.setitem(loop.benchmark.SCHEMATICS, name, schematic)
+    assert loop.code_digest(CELL, found, base, partner) != digest
+
+
+@pytest.mark.parametrize("relative", [NGSPICE + "models/sg13g2_moslv_parm.lib", NGSPICE + "osdi/psp103.osdi",
+                                      NGSPICE + ".spiceinit"])
+def test_a_kit_without_a_file_that_ngspice_reads_stops_the_digest(tmp_path, monkeypatch, relative):
+    found = loop.load_ranges(CELL)
+    base = loop.netlist.load_sizes(ROOT / "cells" / CELL / "sizes.toml")
+    partner = tmp_path / "partner.spice"
+    partner.write_text(NETLIST)
+    copy = kit_copy(tmp_path)
+    (copy / relative).unlink()
+    monkeypatch.setenv("PDK_ROOT", str(copy))
+    with pytest.raises(loop.LoopError, match="missing"):
+        loop.code_digest(CELL, found, base, partner)
+
+
+def test_included_files_are_named_by_include_and_lib_lines():
+    text = ("* .include commented.lib\n.LIB mos_tt\n  .include sg13g2_moslv_mod.lib\n.ENDL mos_tt\n"
+            ".lib 'other.lib' mos_ss\n.inc \"third.lib\"\n")
+    assert list(loop.benchmark._included(text)) == ["sg13g2_moslv_mod.lib", "other.lib", "third.lib"]

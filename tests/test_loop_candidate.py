@@ -2,12 +2,15 @@
 
 import csv
 import json
+from pathlib import Path
 
 import pytest
 
-from nimbleswing import extract, loop
+from nimbleswing import extract, loop, netlist
 
 CELL = "lsrx_slc_1"
+# r001 of the loop run at efc2898, which scored there: no committed width
+OTHER = (0.92, 0.67, 0.63, 1.04)
 
 
 @pytest.fixture(scope="module")
@@ -70,3 +73,55 @@ def test_the_scored_netlist_is_the_extraction_of_the_candidates_layout(ran, tmp_
             f"{where}: the netlist digest differs from the extraction of its layout"
         assert claim["parasitic_fF"] == pytest.approx(expected["parasitic_fF"], rel=1e-6, abs=0), \
             f"{where}: the parasitic sum differs from the extraction of its layout"
+
+
+@pytest.fixture(scope="module")
+def other(ran):
+    """A second candidate, away from the committed widths, against the partner that the first run built."""
+    folder, _ = ran
+    build = folder / "build" / CELL
+    partner = next((build / "partner").rglob(f"{loop.FAMILIES[CELL].partner}.spice"))
+    job = loop.Job(CELL, "s900", OTHER, str(build / "s900"), "other", str(partner),
+                   str(loop.ROOT / "cells" / CELL / "ranges.toml"), str(loop.ROOT / "cells" / CELL / "sizes.toml"))
+    return build, loop.run_candidate(job)
+
+
+def devices(text, name):
+    """(model, gate, w, l) of every transistor of NAME in an extracted netlist, in um."""
+    found = []
+    for line in loop.benchmark.subckt_text(text, name).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and fields[5].startswith("sg13_lv_"):
+            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            found.append((fields[5], fields[2], round(loop.spice_number(values["w"]) * 1e6, 3),
+                          round(loop.spice_number(values["l"]) * 1e6, 3)))
+    return sorted(found)
+
+
+def expected_devices(vector):
+    sizes = loop.candidate_sizes(loop.load_ranges(CELL),
+                                 netlist.load_sizes(loop.ROOT / "cells" / CELL / "sizes.toml"), vector)
+    return sorted((netlist.MODELS[f.kind], f.gate, round(f.w, 3), round(f.l, 3)) for f in netlist.fold(CELL, sizes))
+
+
+def scored_netlist(build, result):
+    name = f"{CELL}__{result['id']}"
+    return name, (Path(build) / result["id"] / "screen" / "cells.spice").read_text()
+
+
+def test_the_extracted_candidate_has_the_candidates_widths(ran):
+    folder, results = ran
+    name, text = scored_netlist(folder / "build" / CELL, results[0])
+    assert devices(text, name) == expected_devices(results[0]["vector"])
+
+
+def test_a_candidate_away_from_the_committed_widths_is_laid_out_and_scored_at_them(other):
+    build, result = other
+    assert result["status"] == "scored", result.get("reason")
+    name, text = scored_netlist(build, result)
+    found = devices(text, name)
+    assert found == expected_devices(OTHER)
+    assert found != expected_devices(loop.committed_vector(
+        loop.load_ranges(CELL), netlist.load_sizes(loop.ROOT / "cells" / CELL / "sizes.toml")))
+    assert {run["netlist"]["digest"] for run in result["runs"].values()} == \
+        {loop.netlist_record(text, name)["digest"]}
