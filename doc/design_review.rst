@@ -473,6 +473,109 @@ ngspice. Its findings and what became of them:
      - ``pareto.front`` returned an empty mask for rows without figures.
      - Such rows fail.
      - ``tests/test_pareto.py`` (``test_rows_without_figures_fail``)
+   * - 10
+     - Row 2 fell short. The digest read ``cornerMOSlv.lib`` only, while the
+       model cards sit in the files that it includes. In the review's run
+       in a copy of the project, with nmos ``vfbo`` changed from -0.94312 to
+       -0.99 in a copy of the kit, the digest stayed the same while c000 of
+       lsdrv_ssd_2 went from 383.1 to 445.7 fJ at tt.
+     - The digest follows every ``.include`` and ``.lib`` file from
+       ``cornerMOSlv.lib`` and also reads the kit's ``.spiceinit``, each
+       OSDI file it loads, the sg13g2_stdcell SPICE netlist and the
+       partner's CDL. A kit file that is named but missing stops the run.
+     - ``tests/test_loop.py``
+       (``test_the_digest_follows_every_kit_file_that_ngspice_reads``, with
+       the ``vfbo`` change in a kit copy;
+       ``test_the_digest_follows_the_partners_schematic``;
+       ``test_a_kit_without_a_file_that_ngspice_reads_stops_the_digest``)
+   * - 11
+     - A failure of the machine was cached as the candidate's. With
+       ``PYTHON_EXE`` unset a candidate failed, and the next run reused
+       that failure.
+     - Only a verdict on the candidate is reused: DRC violations, lclayout
+       at its iteration limit, "Timestep too small" on its netlist, figures
+       that are not finite. A missing tool or variable, a time-out, a killed
+       worker and any other crash run again.
+     - ``tests/test_loop.py``
+       (``test_a_candidate_failed_by_an_unset_variable_runs_again_once_it_is_set``,
+       ``test_a_failure_of_the_machine_runs_again``,
+       ``test_a_verdict_on_the_candidate_is_reused``,
+       ``test_a_killed_worker_leaves_no_result_so_the_candidate_runs_again``)
+   * - 12
+     - ``--report`` after a stopped run mixed two runs, since ``run.json``
+       is written at the end of a run and each ``result.json`` as its
+       candidate finishes.
+     - ``run.json`` keeps each candidate's digest. The report and the timing
+       table fail on a result whose digest differs.
+     - ``tests/test_loop.py``
+       (``test_a_report_after_a_stopped_run_fails_on_the_other_runs_result``,
+       ``test_the_timing_table_fails_on_the_other_runs_result``)
+   * - 13
+     - No test showed that a candidate is laid out at its own widths. Laying
+       out every candidate at the committed widths passed every test.
+     - A fast test hands two candidates to a stand-in ``build_cell`` and
+       compares the sizes it receives. The candidate test runs a second
+       candidate away from the committed widths and compares the widths
+       and gate nets of the extracted transistors with the candidate's
+       vector, for both candidates.
+     - ``tests/test_loop.py``
+       (``test_each_candidate_reaches_the_layout_at_its_own_widths``);
+       ``tests/test_loop_candidate.py``
+       (``test_a_candidate_away_from_the_committed_widths_is_laid_out_and_scored_at_them``)
+   * - 14
+     - The study's threshold test built both thresholds at 0.30 V, so
+       swapping the falling and rising thresholds passed.
+     - The ramps now give 0.48 V falling and 0.66 V rising.
+     - ``tests/test_study.py`` (``test_parse_reads_levels_and_thresholds``)
+
+The same review, run again after the pin-access change, found these smaller
+faults as well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - what we did
+     - covered by
+   * - ``study.run_corner`` looked for "timestep too small", and ngspice
+       prints "Timestep too small" (the options study in
+       ``benches/study/ssdlc_options.py`` had the same check).
+     - Both compare in lower case, and ``bench.stopped_early`` is shared.
+     - ``tests/test_study.py``
+       (``test_a_time_step_stop_fails_even_with_every_figure_printed``)
+   * - A time-out ended only the direct child, and klayout went on after a
+       ``run_drc.py`` time-out.
+     - ``nimbleswing.proc`` starts every tool in a process group of its own
+       and kills the group.
+     - ``tests/test_proc.py``;
+       ``tests/test_drc.py``
+       (``test_a_run_past_its_time_fails_and_ends_its_children``)
+   * - ``run_drc.py`` gave klayout a thread per core even with ``--mp=1``.
+     - ``--density_thr=1``, and the timing table says how each step's time
+       was taken.
+     - ``tests/test_drc.py``
+       (``test_run_drc_reads_the_report_and_asks_for_every_rule_but_density``)
+   * - A ``DrcError`` on one layout attempt failed the candidate.
+     - The loop goes on to the next attempt.
+     - ``tests/test_loop.py``
+       (``test_a_drc_run_that_fails_moves_on_to_the_next_layout``)
+   * - Changes to the run's wall time, the timing table's separator, the
+       placement time's sum and the failure reason in the progress line
+       passed the fast tests.
+     - Tests of each.
+     - ``tests/test_loop.py`` (``test_the_run_record_holds_its_wall_time_and_each_digest``,
+       ``test_every_row_of_the_timing_table_has_the_headers_columns``,
+       ``test_the_placement_time_sums_each_placement_of_the_groups``,
+       ``test_progress_names_each_failure_and_counts_in_order``)
+   * - ``tests/test_drc.py``'s success case checked only that the counts
+       were not empty, and its stand-in wrote two M1.b items in two
+       categories.
+     - The stand-in writes one category, and the test compares the counts.
+     - ``tests/test_drc.py``
+   * - A candidate whose figures were not finite kept the status "scored".
+     - It is marked failed.
+     - ``tests/test_loop.py``
+       (``test_a_verdict_on_the_candidate_is_reused``)
 
 Twenty-five single-line changes survived the fast tests at the time of the
 review, most of them in the figures, the screen, the digest and the
@@ -546,17 +649,17 @@ a row below says "not yet" until its issue is done.
    * - 6
      - The loop's resume digest reads ``cornerMOSlv.lib`` only, so a
        changed model card reuses old figures.
-     - The loop's repair.
-     - not yet (``nimble:loop:repair``)
+     - The digest reads every kit file that ngspice reads.
+     - Review of the sizing loop, row 10
    * - 7
      - No test shows that a candidate is laid out at its own widths.
-     - The loop's repair.
-     - not yet (``nimble:loop:repair``)
+     - Tests with a stand-in layout and with a second real candidate.
+     - Review of the sizing loop, row 13
    * - 8
      - A failure of the machine is cached as the candidate's verdict, and
        a report after a stopped run mixes two runs.
-     - The loop's repair.
-     - not yet (``nimble:loop:repair``)
+     - Only verdicts are reused, and ``run.json`` keeps each digest.
+     - Review of the sizing loop, rows 11 and 12
 
 The pin-access change itself was read once more by a helper with no part
 in it, who ran 38 single-line changes of ``pinaccess.py``, ``views.py`` and

@@ -88,7 +88,14 @@ the sha256 of the candidate's subcircuit as ngspice read it from
 A crash anywhere in these steps (lclayout, ``finish.py``, extraction, an
 ngspice run that stops with "timestep too small", a width vector of the
 wrong length or out of range, a figure that is not a finite number) marks
-the candidate failed with its reason, and the loop goes on.
+the candidate failed with its reason, and the loop goes on. A DRC run that
+cannot finish (``run_drc.py`` missing, ``PYTHON_EXE`` unset, a crash or a
+time-out) counts as a failed attempt, and the loop goes on to the next
+layout.
+
+Each tool runs in a process group of its own (``nimbleswing.proc``), and a
+time-out kills the whole group, because ``run_drc.py`` and ``signoff``
+start klayout and Magic as children that would otherwise go on running.
 
 Selection
 ---------
@@ -105,11 +112,47 @@ Resume
 A finished candidate's folder holds ``result.json`` with a digest of the
 loop's code (``nimbleswing/*.py`` and ``tech/``), ``ranges.toml``, the
 committed sizes that the candidate keeps, the committed placement, the
-limits and configuration files of ``signoff/lowswing``, the kit's
-``cornerMOSlv.lib``, the partner's extracted netlist and the candidate's
-own widths. The folder is
-reused only while that digest matches, so a changed loop reruns every
-candidate.
+limits and configuration files of ``signoff/lowswing``, the partner's
+schematic and extracted netlist, the candidate's own widths, and every kit
+file that ngspice reads. The kit files are found by following the
+``.include`` and ``.lib`` lines from ``cornerMOSlv.lib`` (which brings in
+``sg13g2_moslv_mod.lib``, ``sg13g2_moslv_parm.lib`` and the statistical
+and mismatch files), then the kit's ``.spiceinit`` with each OSDI file it
+loads, and the sg13g2_stdcell SPICE netlist of the bench inverters.
+
+A result is reused only while that digest matches, and only when it is a
+verdict on the candidate itself. These verdicts are reused:
+
+.. list-table::
+   :header-rows: 1
+
+   * - verdict
+     - status
+   * - DRC violations or an unreachable pin in every layout
+     - dropped
+   * - lclayout stopped at ``route_max_iter`` ("Failed to route: reached
+       maximum iterations") in every attempt
+     - failed
+   * - ngspice stopped with "Timestep too small" on the candidate's netlist
+     - failed
+   * - a figure at 1.0 pF and tt that is not finite
+     - failed
+   * - the candidate was scored
+     - scored
+
+Anything else runs again on the next run: a missing tool or variable, a
+time-out, a DRC, pin-access or extraction run that did not finish, any
+other crash, and a candidate that has such a failure in any of its layout
+attempts, even if a later attempt went through. A worker that was killed
+leaves no ``result.json``, so its candidate runs again too. ``finish.py``
+failures are not counted as verdicts, so a candidate with one is laid out
+again on the next run.
+
+``run.json``, written when a run ends, lists the run's candidates with the
+digest of each. ``--report`` and the timing table read a candidate's
+``result.json`` only when its digest is the one that ``run.json``
+records, so a run that was stopped after it rewrote some candidates cannot
+put its figures under the finished run's commit.
 
 Runs
 ----
@@ -279,7 +322,10 @@ Faults and tests
 Both are ``[[fault]]`` entries of ``signoff/lowswing.toml``. CI runs
 ``tests/test_loop_candidate.py``, one candidate of ``lsrx_slc_1`` (a count
 of one, so the committed widths) through every step from an empty loop
-folder. ``tests/test_loop.py`` covers the
+folder, then a second candidate at widths that are not the committed ones
+(0.92, 0.67, 0.63 and 1.04 um, r001 of the loop run at efc2898). For both,
+the widths and gate nets of the transistors in the extracted netlist must
+be those of the candidate's vector. ``tests/test_loop.py`` covers the
 ranges, the width vectors, the draws, the netlist record, the choice and
 each way a candidate can fail, with lclayout, DRC, extraction and ngspice
 replaced where a test only needs their outcome.

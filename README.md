@@ -17,7 +17,10 @@ loop, which lays out, checks, extracts and benchmarks every candidate
     make loop CELL=lsrx_slc_1 N=32 JOBS=8   # 32 candidates, 8 at once
 
 It writes the Pareto set, the dropped candidates and a plot into
-`runs/loop/`, and the chosen sizes into `cells/CELL/sizes.toml`.
+`runs/loop/`, and the chosen sizes into `cells/CELL/sizes.toml`. A run that
+is started again reuses a candidate only while the loop's code, its inputs
+and the kit's simulation files are unchanged, and only when the candidate's
+result was its own verdict and not a failure of the machine.
 
 ## Cells
 
@@ -89,7 +92,7 @@ energy budget there is not judged.
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, pin-access check, kit rule comparison, DRC runner, extraction, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, pin-access check, kit rule comparison, DRC runner, extraction, tool runs in process groups of their own, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | ranges.toml of the sizing loop, sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
