@@ -605,12 +605,13 @@ def run(cell, count, jobs=1, build=None, runs_dir=None, cells_dir=None, command=
     if count < 1:
         raise LoopError("the loop needs a count of at least one candidate")
     revision = tables.commit()
-    cells_dir = Path(cells_dir or ROOT / "cells")
+    cells_dir = Path(cells_dir or ROOT / "cells").resolve()
     ranges_path = ROOT / "cells" / cell / "ranges.toml"
     sizes_path = ROOT / "cells" / cell / "sizes.toml"
     ranges = load_ranges(cell, ranges_path)
     base = netlist.load_sizes(sizes_path)
-    build = Path(build or ROOT / "build" / "loop") / cell
+    # the tools run in folders of their own, so every path is made absolute
+    build = Path(build or ROOT / "build" / "loop").resolve() / cell
     build.mkdir(parents=True, exist_ok=True)
     family = FAMILIES[cell]
     print(f"{cell}: building {family.partner} at its committed sizes", file=out, flush=True)

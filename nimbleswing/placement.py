@@ -60,6 +60,8 @@ def join(groups, gap):
 
 
 def place_group(cell, name, text, settings, work):
+    # lclayout runs in WORK, so every path it is given must be absolute
+    work = Path(work).resolve()
     spice = work / f"{cell}_{name}.sp"
     spice.write_text(text)
     placement = work / f"placement_{name}.json"

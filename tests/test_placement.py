@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from nimbleswing import ROOT, netlist, placement
@@ -53,3 +55,17 @@ def test_a_group_lclayout_cannot_place_fails(tmp_path):
 def test_an_unknown_cell_is_refused():
     with pytest.raises(SystemExit):
         placement.main(["nokit_cell"])
+
+
+def test_a_group_in_a_relative_folder_hands_lclayout_paths_it_can_open(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "groups").mkdir()
+    monkeypatch.setattr(placement.proc, "run", lambda command, cwd=None, **_: seen.append((command, Path(cwd))))
+    settings = {"pythonhashseed": 0, "placer": "smt", "signal_router": "dijkstra"}
+    with pytest.raises(placement.PlacementError):
+        placement.place_group("lsrx_pdiff_1", "latch", "* x\n", settings, Path("groups"))
+    command, cwd = seen[0]
+    # lclayout runs in CWD, where each path must still name the group's files
+    assert (cwd / command[command.index("--netlist") + 1]).is_file()
+    assert (cwd / command[command.index("--output-dir") + 1]).resolve() == tmp_path / "groups"
