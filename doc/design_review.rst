@@ -138,11 +138,13 @@ First review
      - Six loads at two corners took 49 s to 128 s. A screen at 1.0 pF and tt
        first, one ngspice process per corner, and throughput restated from a
        timed candidate.
-     - ``runs/loop/timing.md`` from the four loop runs: a candidate that
-       passes every step takes 59 core-s (``lsrx_slc_1``), 140 core-s
-       (``lsdrv_ssd_2``), 603 core-s (``lsdrv_lv_2``) and 713 core-s
-       (``lsrx_pdiff_1``). With the dropped and failed ones counted, that
-       gives 476, 221, 90 and 33 candidates an hour on 8 cores;
+     - The four loop runs (at efc2898, 023b176, 192150e and 2addb21): a
+       candidate that passes every step took 59 core-s (``lsrx_slc_1``),
+       140 core-s (``lsdrv_ssd_2``), 603 core-s (``lsdrv_lv_2``) and 713
+       core-s (``lsrx_pdiff_1``). With the dropped and failed ones counted,
+       that gave 476, 221, 90 and 33 candidates an hour on 8 cores. The
+       eight-candidate runs after the loop's repair, in
+       ``runs/loop/timing.md``, give 535, 218, 111 and 43;
        ``tests/test_loop.py``
        (``test_the_screen_runs_one_load_at_tt_and_stops_a_candidate_that_fails``)
      - restated; over budget for three cells, open as

@@ -294,10 +294,11 @@ Known limits
 * The lv driver is judged at VDDL = 0.30 V only. Its 0.80 V configuration
   sees the adopted sizes only in signoff's drawn and logic checks.
 * A candidate costs more than the plan's 2 core-minutes for three of the
-  four cells (``runs/loop/timing.md``). The PDIFF deck bisects the clock in
-  seven extra transients at each of six loads, and a candidate of
-  ``lsrx_pdiff_1`` that does not route spends about 14 minutes in
-  lclayout. This stands in ``signoff/pending``.
+  four cells (``runs/loop/timing.md``, from runs of eight candidates each
+  with ``build/timing`` as the loop folder, which adopted nothing). The
+  PDIFF deck bisects the clock in seven extra transients at each of six
+  loads, and in that run each candidate of ``lsrx_pdiff_1`` that did not
+  route spent 650 to 703 s in lclayout. This stands in ``signoff/pending``.
 
 Faults and tests
 ----------------
