@@ -51,6 +51,31 @@ spec check fits its share of 10.
 (267 s at 2991592), most of it the three pdiff runs of 6 loads with 8
 transients each.
 
+## Run after the loop repair
+
+Commit 8be4961, with the loop's repair and a second real candidate in the
+loop test, was cloned afresh with a copy of shared/ beside it and run with
+an empty HOME and CI=true, pinned to two cores of the 8-core machine. A
+resumed loop run of lsrx_pdiff_1 went on at the same time on cores 2 to 7,
+and for most of the CI run it had one candidate running:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null
+
+| figure | value |
+|---|---|
+| wall time | 19.1 minutes, of which `make check` took 1148 s |
+| CPU time | user 1470 s, sys 91 s: 26.0 core-minutes |
+| pytest | 402 s, 426 tests passed |
+| cell rebuild, two at a time | lclayout 8 s (lsdrv_lv_2), 10 s (lsdrv_ssd_2), 53 s (lsrx_pdiff_1), 2 s (lsrx_slc_1) |
+| signoff's spec check | 243 s |
+| largest resident set | 0.42 GB |
+| exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
+
+pytest took 402 s against 178 s in the run of fc0aff1. The loop test now
+runs a second candidate of lsrx_slc_1 through every step. The tests were
+not timed one by one, so the share of each in the difference is not known.
+The job averaged 136% of one core.
+
 ## Run with the pin-access check
 
 Commit fc0aff1, with the cells laid out again for pin access, the check in
