@@ -334,29 +334,22 @@ def test_a_drc_run_that_fails_moves_on_to_the_next_layout(tmp_path, monkeypatch,
     loop.report(CELL, [result], loop.load_ranges(CELL), 1, tmp_path / "runs", "make loop", "abc1234")
 
 
-def route_limit(cell, sizes_path=None, build=None, **_):
-    raise layout.RouteLimit(f"{cell}: lclayout found no routing within 60 iterations, see lclayout.log")
-
-
-def not_converged(*_, **__):
-    raise loop.benchmark.NoConvergence("ngspice did not converge at tt (timestep too small): see run.log")
+route_limit = raising(layout.RouteLimit("lsrx_slc_1: lclayout found no routing within 60 iterations, "
+                                        "see lclayout.log"))
 
 
 @pytest.mark.parametrize("case", ["drc", "route_limit", "ngspice", "not_finite"])
 def test_a_verdict_on_the_candidate_is_reused(tmp_path, monkeypatch, laid_out, case):
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {} if case != "drc" else {"M1.b": 1})
     monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
-    monkeypatch.setattr(loop, "_score", lambda *_: {"tt": {"loads": [load_row(1.0, energy=(math.inf, 1.0))]},
-                                                    "ss": {"loads": [load_row(1.0)]}})
     if case == "route_limit":
         monkeypatch.setattr(loop.layout, "build_cell", route_limit)
     if case == "ngspice":
-        monkeypatch.undo()
-        monkeypatch.setattr(loop.layout, "build_cell", lambda cell, build=None, **_: stand_in(cell, build))
-        monkeypatch.setattr(loop.pinaccess, "check", lambda lef, work, jobs=1: reached())
-        monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
-        monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
-        monkeypatch.setattr(loop.bench, "run_corner", not_converged)
+        monkeypatch.setattr(loop.bench, "run_corner", raising(loop.benchmark.NoConvergence(
+            "ngspice did not converge at tt (timestep too small): see run.log")))
+    if case == "not_finite":
+        monkeypatch.setattr(loop, "_score", lambda *_: {"tt": {"loads": [load_row(1.0, energy=(math.inf, 1.0))]},
+                                                        "ss": {"loads": [load_row(1.0)]}})
     first = loop.run_candidate(job(tmp_path))
     assert first["reusable"], first
     assert first["status"] == ("dropped" if case == "drc" else "failed")
@@ -461,11 +454,7 @@ def test_a_drc_violation_drops_the_candidate_and_lists_its_rules(tmp_path, monke
 def test_a_layout_with_violations_goes_on_to_the_next_attempt(tmp_path, monkeypatch, laid_out):
     found = iter([{"Gat.b": 1}, {}])
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: next(found))
-
-    def fail(*_, **__):
-        raise extract.ExtractError("stop here")
-
-    monkeypatch.setattr(loop.extract, "extract", fail)
+    monkeypatch.setattr(loop.extract, "extract", raising(extract.ExtractError("stop here")))
     result = loop.run_candidate(job(tmp_path))
     assert [a["drc"] for a in result["attempts"]] == [{"Gat.b": 1}, {}]
     assert result["attempts"][1]["placement"] == "placer"
@@ -489,11 +478,7 @@ def test_a_layout_with_unreachable_pins_goes_on_to_the_next_attempt(tmp_path, mo
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
     found = iter([reached({("dut", "X"): [(0, "R0")]}), reached()])
     monkeypatch.setattr(loop.pinaccess, "check", lambda lef, work, jobs=1: next(found))
-
-    def fail(*_, **__):
-        raise extract.ExtractError("stop here")
-
-    monkeypatch.setattr(loop.extract, "extract", fail)
+    monkeypatch.setattr(loop.extract, "extract", raising(extract.ExtractError("stop here")))
     result = loop.run_candidate(job(tmp_path))
     assert [a["unreachable"] for a in result["attempts"]] == [{"X": 1}, {}]
     assert result["status"] == "failed" and result["reason"].startswith("extraction")
@@ -501,11 +486,7 @@ def test_a_layout_with_unreachable_pins_goes_on_to_the_next_attempt(tmp_path, mo
 
 def test_a_pin_access_run_that_cannot_run_fails_the_candidate(tmp_path, monkeypatch, laid_out):
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
-
-    def broken(*_, **__):
-        raise pinaccess.PinAccessError("openroad is not installed")
-
-    monkeypatch.setattr(loop.pinaccess, "check", broken)
+    monkeypatch.setattr(loop.pinaccess, "check", raising(pinaccess.PinAccessError("openroad is not installed")))
     result = loop.run_candidate(job(tmp_path))
     assert result["status"] == "failed"
     assert result["reason"] == "pin access: PinAccessError: openroad is not installed"
@@ -526,11 +507,8 @@ def test_pin_access_judges_the_candidates_own_lef(tmp_path, monkeypatch, laid_ou
         asked.append(Path(lef))
         return reached()
 
-    def fail(*_, **__):
-        raise extract.ExtractError("stop here")
-
     monkeypatch.setattr(loop.pinaccess, "check", check)
-    monkeypatch.setattr(loop.extract, "extract", fail)
+    monkeypatch.setattr(loop.extract, "extract", raising(extract.ExtractError("stop here")))
     result = loop.run_candidate(job(tmp_path))
     assert asked == [tmp_path / "s000" / "lef" / f"{CELL}.lef"]
     assert "pinaccess" in result["times"]
@@ -538,11 +516,8 @@ def test_pin_access_judges_the_candidates_own_lef(tmp_path, monkeypatch, laid_ou
 
 def test_a_failed_extraction_marks_the_candidate_failed(tmp_path, monkeypatch, laid_out):
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
-
-    def fail(*_, **__):
-        raise extract.ExtractError("signoff extract failed for ['lsrx_slc_1__s000']")
-
-    monkeypatch.setattr(loop.extract, "extract", fail)
+    monkeypatch.setattr(loop.extract, "extract",
+                        raising(extract.ExtractError("signoff extract failed for ['lsrx_slc_1__s000']")))
     result = loop.run_candidate(job(tmp_path))
     assert result["status"] == "failed" and result["reason"].startswith("extraction")
 
@@ -550,11 +525,8 @@ def test_a_failed_extraction_marks_the_candidate_failed(tmp_path, monkeypatch, l
 def test_ngspice_that_does_not_converge_marks_the_candidate_failed(tmp_path, monkeypatch, laid_out):
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
     monkeypatch.setattr(loop.extract, "extract", lambda cells, work, **_: {cells[0]: Path(work) / "x.spice"})
-
-    def stop(*_, **__):
-        raise bench.BenchError("ngspice did not converge at tt (timestep too small)")
-
-    monkeypatch.setattr(loop.bench, "run_corner", stop)
+    monkeypatch.setattr(loop.bench, "run_corner",
+                        raising(bench.BenchError("ngspice did not converge at tt (timestep too small)")))
     result = loop.run_candidate(job(tmp_path))
     assert result["status"] == "failed" and "timestep too small" in result["reason"]
 
