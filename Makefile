@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv loop cells decks views bench study test pinaccess signoff pending check clean
+.PHONY: all venv loop cells decks lib views bench study test pinaccess signoff pending check clean
 
 all: cells
 
@@ -27,6 +27,12 @@ JOBS ?= 2
 cells: venv decks
 	$(PYTHON) -m nimbleswing.layout --jobs $(JOBS) $(CELLS)
 
+# Liberty of every cell at tt and ss in both configurations from the extracted
+# cells, then the Verilog models with their specify blocks from those tables
+lib: cells
+	$(PYTHON) -m nimbleswing.characterise --jobs $(JOBS)
+	$(PYTHON) -m nimbleswing.verilog --out build/verilog build/lib/*.lib
+
 # the benchmark decks that signoff's [[bench]] entries run, from their generator
 decks: venv
 	$(PYTHON) -m nimbleswing.bench decks --out build/benches
@@ -40,11 +46,12 @@ study: cells
 	$(PYTHON) -m nimbleswing.study --jobs $(JOBS)
 
 # copy rebuilt views over the committed ones after a deliberate change
-views: cells
+views: lib
 	for cell in $(CELLS); do \
 	  cp build/lef/$$cell.lef lef/ && \
-	  cp build/cells/$$cell/$$cell.cdl build/cells/$$cell/$$cell.sp build/cells/$$cell/$$cell.v cells/$$cell/; \
+	  cp build/cells/$$cell/$$cell.cdl build/cells/$$cell/$$cell.sp build/verilog/$$cell/$$cell.v cells/$$cell/; \
 	done
+	mkdir -p lib && cp build/lib/*.lib lib/
 	cp build/benches/bench_*.sp benches/
 
 test: venv
@@ -70,7 +77,7 @@ pending:
 	@cat signoff/pending
 
 # the README's test command: signoff/pending is printed whatever the verdict
-check: test cells
+check: test cells lib
 	@status=0; $(MAKE) --no-print-directory pinaccess || status=$$?; \
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -84,9 +84,12 @@ First review
      - medium
      - At 0.80 V the far end is about twice as slow. There are two
        configurations and two Liberty sets.
-     - ``signoff/lowswing.toml`` and ``signoff/lowswing_clc.toml`` exist and
-       pass signoff's lock check; their lv cells are pending
-     - in part
+     - ``signoff/lowswing.toml`` and ``signoff/lowswing_clc.toml`` each read
+       their own Liberty (``lib/lowswing_*.lib`` and ``lib/lowswing_clc_*.lib``,
+       ``doc/characterise.rst``), and signoff's liberty and arcs checks pass
+       for lsdrv_lv_2 in both; ``tests/test_characterise.py``
+       (``test_the_clc_driver_swings_to_its_own_vddl``)
+     - in part: lsdrv_lv_4 and lsrx_clc_1 are not built
    * - 5
      - Vin of the clocked receiver cannot come from a DC sweep.
      - medium
@@ -113,16 +116,24 @@ First review
      - The receiver's input slew reaches 10.8 ns at 3 pF against the kit's
        2.5 ns index. Load index to 3.2 pF for drivers, transition index to
        12 ns for receivers, with bend points.
-     - \-
-     - not yet, step 5
+     - the index axes of ``nimbleswing/characterise.py``
+       (``doc/characterise.rst``, "Tables"); signoff's arcs check simulates
+       grid points of every table of lsdrv_lv_2, lsrx_slc_1 and lsrx_pdiff_1
+       in ``make check``
+     - done
    * - 8
      - Characterisation alone broke the CI budget.
      - high
      - 7 by 7 constraint tables with 10 steps came to 274 to 366 core-minutes.
        4 by 4 tables, 6 steps from the neighbouring point, one ngspice process
        per arc, and the budget counted in core-minutes.
-     - budget split in ``runs/ci_time.md``
-     - not yet, step 5
+     - ``nimbleswing/characterise.py`` runs each arc in one ngspice process
+       and bisects each 4 by 4 constraint in 6 steps from its neighbour
+       (``tests/test_characterise.py``,
+       ``test_a_bisection_that_never_bracketed_fails``,
+       ``test_the_snake_visits_neighbours``); ``make lib JOBS=6`` took 20.3
+       core-minutes, and ``runs/ci_time.md`` gives its share of a 2-core CI run
+     - done
    * - 9
      - Two energy targets could not be met.
      - high
@@ -204,8 +215,19 @@ These cases came from reading the plan, with no simulation behind them.
        Liberty, since the follower wire has no single swing.
      - Each follower family gets one delay threshold and two slew voltages
        per corner inside the rated eye, used for the driver's output and the
-       receiver's input alike. Row ``nimble:liberty:thresholds``.
-     - not built yet
+       receiver's input alike. The Liberty keeps the kit's percentages and
+       measures the SSDLC wire between the follower levels of
+       ``runs/ssdlc/levels.md``, and the PDIFF wire between 0 and VDDL, at
+       both cells of each pair (``doc/characterise.rst``).
+       ``tests/test_characterise.py``
+       (``test_pairs_share_their_wire_levels``,
+       ``test_signoff_drives_and_judges_the_follower_wire_at_our_levels``)
+       and ``tests/test_sta_bench.py``
+       (``test_sta_arrival_at_d_against_the_bench``) cover it. signoff reads
+       lsdrv_ssd_2's output against 0 V and VDD, so four of its arcs stand in
+       ``signoff/pending`` with a ``tool:`` reason, and
+       ``tests/test_follower_arcs.py`` checks those points instead.
+     - built
    * - 4
      - The plan's CI budget allows 120 minutes on 2 cores where the limit is
        60, and its two budget figures disagree.

@@ -14,25 +14,6 @@ TT = benchmark.corners()["tt"]
 
 
 @pytest.fixture(scope="module")
-def netlists(builds, tmp_path_factory):
-    first, _ = builds
-    return extract.extract(["lsdrv_lv_2", "lsrx_pdiff_1", benchmark.REFERENCE],
-                           tmp_path_factory.mktemp("extract"),
-                           layout=str(first / "gds" / "{cell}.gds"),
-                           schematic=str(first / "cells" / "{cell}" / "{cell}.cdl"))
-
-
-@pytest.fixture(scope="module")
-def pdiff(netlists, tmp_path_factory):
-    pair = benchmark.PAIRS["pdiff"]
-    folder = bench.run_corner(pair, TT, [netlists[cell] for cell in pair.cells],
-                              tmp_path_factory.mktemp("pdiff"), loads=(1.0,))
-    result = measure.measure_run(measure.read_wrdata(folder / "bench_1p0.txt"), pair, 1.0)
-    charges, hand = bench.hand_run(folder, pair, result, TT)
-    return result, charges, hand
-
-
-@pytest.fixture(scope="module")
 def buf4(netlists, tmp_path_factory):
     folder = bench.run_corner(benchmark.BUF4, TT, [netlists[benchmark.REFERENCE]], tmp_path_factory.mktemp("buf4"),
                               loads=(1.0,))

@@ -26,10 +26,10 @@ result was its own verdict and not a failure of the machine.
 
 | cell | circuit | ports | state |
 |---|---|---|---|
-| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks, pins reached, rated with lsrx_slc_1 (`doc/ssdlc.rst`) |
-| lsrx_slc_1 | level converter of the SSDLC pair without its feedback pair, X follows A | A, X | drawn, clean in the drawn checks, pins reached, rated with lsdrv_ssd_2 |
-| lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V, pins reached |
-| lsrx_pdiff_1 | pseudodifferential sense amplifier and SR latch, Q takes D on the rising edge of CLK | CLK, D, Q, REF (Metal2) | drawn, clean in the drawn checks, pins reached |
+| lsdrv_ssd_2 | symmetric source-follower driver, Y follows A | A, Y | drawn, clean in the drawn checks, pins reached, rated with lsrx_slc_1 (`doc/ssdlc.rst`), Liberty with four arcs open in signoff |
+| lsrx_slc_1 | level converter of the SSDLC pair without its feedback pair, X follows A | A, X | drawn, clean in the drawn checks, pins reached, rated with lsdrv_ssd_2, Liberty passed |
+| lsdrv_lv_2 | push-pull driver on VDDL, Y follows A | A, Y, VDDL (Metal2) | drawn, clean in the drawn checks at VDDL = 0.30 V and 0.80 V, pins reached, Liberty passed at both |
+| lsrx_pdiff_1 | pseudodifferential sense amplifier and SR latch, Q takes D on the rising edge of CLK | CLK, D, Q, REF (Metal2) | drawn, clean in the drawn checks, pins reached, Liberty with setup and hold passed |
 
 "Pins reached" means that OpenROAD's detailed router finds an access point
 on every signal pin with the cell between two kit cells, at each of the
@@ -47,8 +47,9 @@ sign-off command `signoff`. On a fresh machine:
 
     make loop CELL=... N=... JOBS=...   # the sizing loop for one cell (see above)
     make cells     # builds the Python environment in .venv and every cell into build/
+    make lib       # Liberty of every cell at tt and ss in both configurations, and the specify blocks
     make pinaccess # OpenROAD's pin access on every rebuilt cell (JOBS=2)
-    make check     # the test command: pytest, make cells, make pinaccess, make signoff, then signoff/pending
+    make check     # the test command: pytest, make cells, make lib, make pinaccess, make signoff, then signoff/pending
     make bench     # the review's benchmark at tt, ss and ss_cold into runs/bench/ (JOBS=8 on 8 cores)
     make study     # the SSDLC pair's DC levels, thresholds and slow-corner bit times into runs/ssdlc/
 
@@ -88,15 +89,30 @@ only for a hot die: at mos_ss and 25 C the pair needs 40 ns bits at
 1.0 pF. At the benchmark's own 5 ns bits it loses bits at 1.0 pF, so its
 energy budget there is not judged.
 
+## Timing views
+
+`make lib` characterises every cell on the netlist that `signoff extract`
+writes, at tt and ss, into `lib/lowswing_{tt,ss}.lib` (VDDL = REF = 0.30 V)
+and `lib/lowswing_clc_{tt,ss}.lib` (VDDL = 0.80 V), then writes the specify
+blocks of each `cells/CELL/CELL.v` from those tables. Each library states the
+kit's thresholds, and each pin's crossings are fractions of its own swing:
+0 to VDDL on the lv driver's output and the pdiff receiver's D, and the
+follower levels on the SSDLC wire. Every cell is `dont_use`, so a block
+instantiates it by name. Time a bus wire in OpenSTA with the arnoldi delay
+calculator (`set_delay_calculator arnoldi`): on the PDIFF line at 1.0 pF the
+default calculator puts D's rising arrival 13.5% early. `doc/characterise.rst`
+has the tables, the setup and hold criterion and what signoff passes.
+
 ## Layout
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, pin-access check, kit rule comparison, DRC runner, extraction, tool runs in process groups of their own, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, the characteriser and its Liberty writer, the OpenSTA comparison, pin-access check, kit rule comparison, DRC runner, extraction, tool runs in process groups of their own, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | ranges.toml of the sizing loop, sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
 | lef/ | committed LEF, equal to the rebuilt one |
+| lib/ | committed Liberty, one file per configuration and corner, equal to the rebuilt ones |
 | signoff/ | configurations, locked limits files, pending list |
-| doc/ | design review table, finishing fixes, layout notes, the benchmark, the SSDLC pair's study and rating |
+| doc/ | design review table, finishing fixes, layout notes, the benchmark, the SSDLC pair's study and rating, characterisation |
 | runs/ | short reports with the commands that made them |
