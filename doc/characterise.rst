@@ -197,4 +197,5 @@ Run time
 ``make lib JOBS=6`` took 3.8 minutes and 20.3 core-minutes of ngspice for
 both configurations at both corners, with the test suite running beside it.
 The eight constraint runs of lsrx_pdiff_1 take most of it.
-``runs/ci_time.md`` gives its share of a 2-core CI run.
+In the 2-core CI run of f4c2a0e it took 11.1 minutes and 21.4
+core-minutes (``runs/ci_time.md``).

@@ -131,8 +131,9 @@ First review
        and bisects each 4 by 4 constraint in 6 steps from its neighbour
        (``tests/test_characterise.py``,
        ``test_a_bisection_that_never_bracketed_fails``,
-       ``test_the_snake_visits_neighbours``); ``make lib JOBS=6`` took 20.3
-       core-minutes, and ``runs/ci_time.md`` gives its share of a 2-core CI run
+       ``test_the_snake_visits_neighbours``); ``make lib`` took 21.4
+       core-minutes and 11.1 minutes in the 2-core CI run of f4c2a0e
+       (``runs/ci_time.md``)
      - done
    * - 9
      - Two energy targets could not be met.

@@ -1,4 +1,3 @@
-
 import numpy as np
 import pytest
 
@@ -250,3 +249,187 @@ def test_the_follower_lines_meet_the_studys_levels():
     # runs/ssdlc/levels.md at tt and ss
     assert characterise.swing("lsdrv_ssd_2", "Y", TT) == pytest.approx((0.503, 0.715), abs=1e-4)
     assert characterise.swing("lsdrv_ssd_2", "Y", SS) == pytest.approx((0.492, 0.609), abs=1e-4)
+
+
+
+def test_energy_counts_the_charge_drawn_from_a_supply():
+    # 100 uA more from VDD for 1 ns is 120 fJ at 1.2 V
+    waves = ramp_waves(5e-9)
+    pulse = np.interp(waves.time, [0, 1e-9, 1.01e-9, 2e-9, 2.01e-9, 1], [0, 0, 1e-4, 1e-4, 0, 0])
+    waves.columns["i(vvdd)"] = waves.columns["i(vvdd)"] - pulse
+    assert edge_of(waves).energy * 1e15 == pytest.approx(120, rel=1e-3)
+
+
+def alter_values(deck, source):
+    rows = [line for line in deck.splitlines() if line.strip().startswith(f"alter @{source}[pwl]")]
+    return [[float(value) for value in row.split("[")[2].split()[:-1]] for row in rows]
+
+
+@pytest.mark.parametrize("rising, levels", [(True, (0, 1.2)), (False, (1.2, 0))])
+def test_the_input_edge_runs_in_the_sense_of_the_output(rising, levels):
+    point = characterise.Point("r_0_0", 0.0186, 0.001, rising)
+    deck, _ = characterise.combinational_runs("lsdrv_lv_2", TT, [point])
+    from_dc = alter_values(deck, "va")[0]
+    assert (from_dc[1], from_dc[-1]) == levels
+
+
+def test_the_flop_stores_the_other_level_before_a_rising_q():
+    data, _, _, _ = characterise.flop_edges(TT, 0.001, 0.1, True)
+    assert (data[0][1], data[-1][1]) == (0.0, 0.3)
+
+
+def test_the_flop_runs_step_at_most_20_ps():
+    point = characterise.Point("r_6_0", characterise.KIT_SLEWS[-1], 0.001, True)
+    deck, _ = characterise.clock_runs("lsrx_pdiff_1", TT, [point])
+    (tran,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert float(tran.split()[4]) * 1e12 <= 20.1
+
+
+def constraint_deck(name, data_rising):
+    order = characterise.snake(len(characterise.DATA_SLEWS), len(characterise.CLOCK_SLEWS))
+    return characterise.constraint_deck("lsrx_pdiff_1", TT, characterise.Constraint(name, data_rising), order)
+
+
+@pytest.mark.parametrize("name, sense", [("setup", "gt"), ("hold", "lt")])
+def test_setup_captures_the_new_level_and_hold_the_old(name, sense):
+    # D rises, so setup expects Q high and hold expects Q low
+    assert f"let ok = (q_check {sense} 0.6)" in constraint_deck(name, True)
+
+
+def test_the_reference_clock_to_q_starts_at_the_clocks_middle():
+    rows = constraint_deck("setup", True).splitlines()
+    starts = [float(row.split("from=")[1]) for row in rows if row.startswith("meas tran reference")]
+    clocks = [row for row in rows if row.startswith("alter @vclk[pwl]")][:len(starts)]
+    for start, clock in zip(starts, clocks):
+        times = [float(value) for value in clock.split("[")[2].split()[:-1]][::2]
+        assert start * 1e9 == pytest.approx((times[5] + times[6]) / 2 * 1e9, rel=1e-4)
+
+
+def test_the_clock_edge_comes_after_d_takes_its_first_level():
+    # the prefix of D ends at 3.03 ns
+    for clock in alter_values(constraint_deck("hold", True), "vclk"):
+        assert clock[10] > 3.03e-9
+
+
+def test_a_falling_d_ends_at_zero():
+    rows = [row.split() for row in constraint_deck("setup", False).splitlines() if "alter @vd[pwl]" in row]
+    assert {row[-2] for row in rows} == {"0"}
+
+
+def test_leakage_drives_the_input_and_leaves_the_output_free():
+    rows = characterise.leakage_deck("lsdrv_lv_2", TT).splitlines()
+    assert "va_0 a_0 0 0" in rows
+    assert not [row for row in rows if row.startswith("vy_")]
+
+
+def test_a_reference_with_no_value_fails(tmp_path):
+    log = constraint_log().replace("reference 2 3.1E-10", "reference 2 ")
+    with pytest.raises(CharacteriseError, match="reference"):
+        characterise.constraint_answers(constraint_arc(tmp_path), log)
+
+
+def test_only_a_rising_output_pays_for_its_load():
+    # 0.5 pF taken through 0.3 V is 0.045 pJ
+    found = {"r_0_0": Edge(1e-10, 1e-10, 1e-12, 0.0, 0.3), "f_0_0": Edge(1e-10, 1e-10, 1e-12, 0.0, -0.3)}
+    rise = characterise.Point("r_0_0", 0.1, 0.5, True)
+    fall = characterise.Point("f_0_0", 0.1, 0.5, False)
+    assert characterise.internal_energy(found, rise, 0.3) == pytest.approx(0.955, rel=1e-9)
+    assert characterise.internal_energy(found, fall, 0.3) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_pin_capacitance_is_charge_over_swing():
+    pin = liberty.Pin("A", "input", "VDD")
+    characterise._capacitance(pin, 3e-15, 6e-15, 0.3)
+    assert (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) == pytest.approx((0.01, 0.02, 0.015), rel=1e-9)
+
+
+def model(tmp_path, monkeypatch, cell):
+    # every stand-in edge draws 3 fC from the input
+    def edges(arc, cell, corner):
+        return {point.name: Edge(1e-10, 1e-10, 1e-15, 3e-15, 0.3) for point in arc.points}
+
+    passive = {"clock": ([0.0] * 7, [0.0] * 7), "data": ([0.0] * 7, [0.0] * 7),
+               "charges": {"CLK": [1e-15, 1e-15], "D": [1e-15, 1e-15]}}
+    monkeypatch.setattr(characterise, "edges_of", edges)
+    monkeypatch.setattr(characterise, "leakage_of", lambda arc, cell, log: [("A", 1.0)])
+    monkeypatch.setattr(characterise, "passive_of", lambda arc, cell, corner: passive)
+    monkeypatch.setattr(characterise, "constraint_answers",
+                        lambda arc, log: {(i, j): 10 * i + j for i in range(4) for j in range(4)})
+    arcs = characterise.plan("lowswing", TT, cell, tmp_path)
+    return characterise.cell_model(cell, TT, arcs, {arc.name: "" for arc in arcs})
+
+
+def test_constraint_rows_run_over_the_data_slews(tmp_path, monkeypatch):
+    data = model(tmp_path, monkeypatch, "lsrx_pdiff_1").pins[0]
+    table = data.timings[0].tables["rise_constraint"]
+    assert table.values[1] == [10, 11, 12, 13]
+
+
+def test_the_driver_tables_index_the_driver_loads(tmp_path, monkeypatch):
+    out = model(tmp_path, monkeypatch, "lsdrv_lv_2").pins[1]
+    assert out.timings[0].tables["cell_rise"].index == (characterise.KIT_SLEWS, characterise.DRIVER_LOADS)
+
+
+def test_the_follower_input_capacitance_uses_its_swing(tmp_path, monkeypatch):
+    # A swings from 0.503 V to 0.715 V at tt
+    pin = model(tmp_path, monkeypatch, "lsrx_slc_1").pins[0]
+    assert pin.capacitance * 0.212 == pytest.approx(0.003, rel=1e-3)
+
+
+def test_a_written_table_reads_back_with_its_index():
+    table = liberty.Table("delay_7x7", ((0.1, 0.2), (0.001, 0.01)), [[1.0, 2.0], [3.0, 4.0]])
+    pin = liberty.Pin("Y", "output", "VDD", timings=[liberty.Timing("A", "combinational", {"cell_rise": table})])
+    cell = liberty.Cell("c", 1.0, {}, [pin], [("A", 1.0)])
+    root = liberty.parse(liberty.write(liberty.Library("lib", 1.2, 25, {}, [cell])))
+    (library,) = liberty.children(root, "library")
+    (timing,) = liberty.children(liberty.children(liberty.children(library, "cell")[0], "pin")[0], "timing")
+    (group,) = liberty.children(timing, "cell_rise")
+    assert liberty.table_values(group) == ([[0.1, 0.2], [0.001, 0.01]], [[1.0, 2.0], [3.0, 4.0]])
+
+
+def test_a_stray_closing_brace_fails_to_parse():
+    with pytest.raises(liberty.LibertyError, match="closing brace"):
+        liberty.parse("library (x) {\n}\n}\nlibrary (y) {\n}\n")
+
+
+def test_the_grid_puts_the_first_index_on_rows():
+    points = [characterise.Point(f"r_{i}_{j}", 0.1, 0.1, True) for i in range(2) for j in range(2)]
+    values = {point.name: int(point.name[2]) * 10 + int(point.name[4]) for point in points}
+    assert characterise.grid(points, values) == [[0, 1], [10, 11]]
+
+
+def test_a_point_with_no_bracket_line_fails(tmp_path):
+    log = "\n".join(line for line in constraint_log().splitlines() if not line.startswith("bracket 3 "))
+    with pytest.raises(CharacteriseError, match="point 3 .*never bracketed"):
+        characterise.constraint_answers(constraint_arc(tmp_path), log + "\n")
+
+
+def test_the_clock_runs_time_from_the_rising_clock(tmp_path, monkeypatch):
+    seen = []
+
+    def measured(waves, source, sink, in_levels, out_levels, in_rising, out_rising, start, volts, what):
+        seen.append((source, in_rising, out_rising))
+        return Edge(1e-10, 1e-10, 0.0, 0.0)
+
+    monkeypatch.setattr(characterise, "edge", measured)
+    monkeypatch.setattr(characterise, "read_point", lambda job, name, window: (None, name))
+    arcs = {arc.name: arc for arc in characterise.plan("lowswing", TT, "lsrx_pdiff_1", tmp_path)}
+    characterise.edges_of(arcs["clock_fall"], "lsrx_pdiff_1", TT)
+    assert set(seen) == {("clk", True, False)}
+
+
+def test_the_writer_refuses_too_many_values():
+    table = liberty.Table("delay_7x7", ((0.1, 0.2), (0.001, 0.01)), [[1.0, 2.0, 3.0], [3.0, 4.0, 5.0]])
+    pin = liberty.Pin("Y", "output", "VDD", timings=[liberty.Timing("A", "combinational", {"cell_rise": table})])
+    cell = liberty.Cell("c", 1.0, {}, [pin], [("A", 1.0)])
+    with pytest.raises(liberty.LibertyError, match="do not fill"):
+        liberty.write(liberty.Library("lib", 1.2, 25, {}, [cell]))
+
+
+@pytest.mark.parametrize("values", [[[1.0, 2.0]], [[1.0, 2.0, 3.0, 4.0]], [[1.0, 2.0, 3.0], [1.0, 2.0, 3.0]]])
+def test_the_writer_refuses_a_one_variable_table_of_the_wrong_length(values):
+    table = liberty.Table("passive_power_7", ((0.1, 0.2, 0.3),), values)
+    pin = liberty.Pin("CLK", "input", "VDD", powers=[liberty.Power("", table, table)])
+    cell = liberty.Cell("c", 1.0, {}, [pin], [("A", 1.0)])
+    with pytest.raises(liberty.LibertyError, match="values for"):
+        liberty.write(liberty.Library("lib", 1.2, 25, {}, [cell]))

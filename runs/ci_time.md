@@ -13,7 +13,7 @@ timed run when its step lands.
 | pytest | 5 | 187 s, which is over its share: it builds each of the four cells twice, two at a time, then extracts lsdrv_lv_2, lsrx_pdiff_1 and sg13g2_buf_4 and runs them on the benchmark line at 1.0 pF |
 | cell rebuild (`make cells`, two cells at once) | 5 | about 64 s, the longer of its two threads: lclayout 31 s for lsdrv_lv_2, then 32 s for lsrx_slc_1, while the other thread took 10 s for lsdrv_ssd_2, then 49 s for lsrx_pdiff_1 |
 | benches on extracted netlists | 10 | 202 s for signoff's spec check, the ssdlc and pdiff decks at tt and ss, at most 6.7 core-minutes on the two cores |
-| characterisation, both configurations | 55 | not built |
+| characterisation, both configurations | 55 | 21.4 core-minutes of ngspice, 11.1 minutes on the two cores (`make lib JOBS=2` in the run of f4c2a0e below) |
 | routed bus block | 15 | not built |
 | `signoff run`, both configurations | 20 | not timed apart (see the Python environment); its logic check took 203 s beside the spec check on the same two cores, and its abutment checks 38 s and 22 s |
 | margin | 5 | |
@@ -50,6 +50,30 @@ spec check fits its share of 10.
 `make bench` itself is not part of CI. On 8 cores it takes about 4.5 minutes
 (267 s at 2991592), most of it the three pdiff runs of 6 loads with 8
 transients each.
+
+## Run with characterisation
+
+Commit f4c2a0e, the first with Liberty, was cloned afresh with a copy of
+shared/ beside it and run with an empty HOME and CI=true, pinned to two
+cores of the 8-core machine. A probe of the characteriser's tests ran on
+cores 2 to 7 for part of the time:
+
+    HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run < /dev/null
+
+| figure | value |
+|---|---|
+| wall time | 32.2 minutes, of which `make check` took 1934 s |
+| CPU time | user 2976 s, sys 125 s: 51.7 core-minutes |
+| pytest | 385 s, 495 tests passed and 1 listed miss |
+| cell rebuild, two at a time | lclayout 9 s (lsdrv_lv_2), 11 s (lsdrv_ssd_2), 75 s (lsrx_pdiff_1), 3 s (lsrx_slc_1) |
+| characterisation (`make lib`) | 11.1 minutes, 21.4 core-minutes of ngspice, as the characteriser prints them |
+| signoff's checks of lowswing | spec 275 s, arcs 277 s and faults 392 s, as signoff prints them; it runs its checks side by side |
+| largest resident set | 0.43 GB |
+| exit | 0, both configurations SIGNOFF OPEN with every failure in signoff/pending |
+
+That is 54% of the 60-minute limit and 43% of the 120 core-minutes.
+Characterisation took 21.4 core-minutes against its share of 55, and the
+faults check now rebuilds lsrx_pdiff_1 for the swap fault.
 
 ## Run after the loop repair
 
