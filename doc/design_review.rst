@@ -38,7 +38,12 @@ First review
        ``tests/test_measure.py`` (``test_a_bit_is_received_only_inside_its_bit_time``,
        ``test_swing_is_the_far_end_eye``); rows ``ssd_2_swing``,
        ``slc_1_function`` and ``ssdlc_first_bit`` in ``signoff/lowswing.toml``;
-       the SSDLC pair's rated region in ``cells/lsrx_slc_1/rating.md``
+       the SSDLC pair's rated region in ``cells/lsrx_slc_1/rating.md``;
+       the Liberty keeps the slower of a start from the DC point and one
+       after a settled opposite edge, and for lsdrv_ssd_2 the DC start was
+       the slower at every point (``doc/characterise.rst``,
+       ``tests/test_characterise.py``,
+       ``test_the_slowest_side_state_in_both_orders``)
      - in part: the SSDLC pair receives no bit at any load, and its rows
        stand in ``signoff/pending``
    * - 2
