@@ -140,7 +140,11 @@ from a narrow bracket too. A point that is never bracketed stops the run.
 Setup plus hold is about 0.14 ns for fast D edges at tt and grows to about
 19 ns at D's 12 ns slew. Under the 1% push-out criterion the amplifier needs
 nearly the whole of D's 0.30 V step before and after the edge, because a
-smaller input resolves more slowly. The benchmark's own capture asks only that
+smaller input resolves more slowly. At the slow D edges the answer is also
+sensitive: moving D's first step of the clock-to-Q runs from inside the
+storing pulse to just after it moved the reference clock-to-Q by a few
+picoseconds and the setup at D's 12 ns slew by up to 0.27 ns, because the
+push-out then grows only slowly with the offset. The benchmark's own capture asks only that
 every bit arrives by the next clock edge (``doc/bench.rst``).
 
 Sign-off

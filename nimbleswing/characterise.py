@@ -256,7 +256,7 @@ def flop_edges(corner, load_pf, clock_slew, rising, data_at=3e-9):
     edge_at = 6e-9
     ramp = clock_slew * 1e-9 / SLEW_SHARE
     data = [(0, old), (data_at, old), (data_at + 30e-12, new), (1, new)]
-    clk = [(0, 0), (1e-9, 0), (1.03e-9, vdd), (3e-9, vdd), (3.03e-9, 0), (edge_at, 0), (edge_at + ramp, vdd), (1, vdd)]
+    clk = [(0, 0), (1e-9, 0), (1.03e-9, vdd), (2.5e-9, vdd), (2.53e-9, 0), (edge_at, 0), (edge_at + ramp, vdd), (1, vdd)]
     return data, clk, edge_at, ramp
 
 

@@ -433,3 +433,11 @@ def test_the_writer_refuses_a_one_variable_table_of_the_wrong_length(values):
     cell = liberty.Cell("c", 1.0, {}, [pin], [("A", 1.0)])
     with pytest.raises(liberty.LibertyError, match="values for"):
         liberty.write(liberty.Library("lib", 1.2, 25, {}, [cell]))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_d_moves_only_once_the_storing_pulse_has_ended(rising):
+    data, clock, edge_at, _ = characterise.flop_edges(TT, 0.001, 0.1, rising)
+    pulse_end = clock[4][0]
+    assert clock[3][1] == TT["vdd"] and clock[4][1] == 0
+    assert pulse_end < data[1][0] < edge_at - 2e-9

@@ -7,10 +7,10 @@ module lsrx_pdiff_1 (Q, CLK, D);
   always @(posedge CLK) Q <= D;
   specify
     // CLK => Q from lowswing_tt at input_net_transition 0.3294, total_output_net_capacitance 0.0648
-    (posedge CLK => (Q : D)) = (0.5574, 0.6187);
+    (posedge CLK => (Q : D)) = (0.5575, 0.6190);
     // setup of D from lowswing_tt at constrained_pin_transition 4, related_pin_transition 1.263
     // hold of D from lowswing_tt at constrained_pin_transition 4, related_pin_transition 1.263
-    $setuphold (posedge CLK, posedge D, 2.715, 3.377, notifier);
-    $setuphold (posedge CLK, negedge D, 2.799, 3.315, notifier);
+    $setuphold (posedge CLK, posedge D, 2.687, 3.363, notifier);
+    $setuphold (posedge CLK, negedge D, 2.789, 3.269, notifier);
   endspecify
 endmodule
