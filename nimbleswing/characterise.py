@@ -204,7 +204,6 @@ class Point:
     slew: float         # ns, the swept input's 20% to 80% transition
     load: float         # pF
     rising: bool        # the output's edge
-    state: str = ""
 
 
 def settle(cell, load_pf):
@@ -248,15 +247,24 @@ def run_name(point, state):
     return point.name if state == "dc" else f"{point.name}_{state}"
 
 
-def flop_edges(corner, load_pf, clock_slew, rising, data_at=3e-9):
+# D takes its first level at 3 ns, once the storing pulse has ended
+DATA_AT = 3e-9
+
+
+def storing_pulse(vdd):
+    """CLK's first points: a short pulse that stores D's level before the measured edge."""
+    return [(0, 0), (1e-9, 0), (1.03e-9, vdd), (2.5e-9, vdd), (2.53e-9, 0)]
+
+
+def flop_edges(corner, clock_slew, rising):
     """D and CLK of the clock-to-Q runs: a short clock pulse stores the other level, D moves, then the measured edge."""
     vref = supply_volts("REF", corner)
     vdd = corner["vdd"]
     old, new = (0.0, vref) if rising else (vref, 0.0)
     edge_at = 6e-9
     ramp = clock_slew * 1e-9 / SLEW_SHARE
-    data = [(0, old), (data_at, old), (data_at + 30e-12, new), (1, new)]
-    clk = [(0, 0), (1e-9, 0), (1.03e-9, vdd), (2.5e-9, vdd), (2.53e-9, 0), (edge_at, 0), (edge_at + ramp, vdd), (1, vdd)]
+    data = [(0, old), (DATA_AT, old), (DATA_AT + 30e-12, new), (1, new)]
+    clk = storing_pulse(vdd) + [(edge_at, 0), (edge_at + ramp, vdd), (1, vdd)]
     return data, clk, edge_at, ramp
 
 
@@ -266,7 +274,7 @@ def clock_runs(cell, corner, points):
     body = []
     windows = {}
     for point in points:
-        data, clk, edge_at, ramp = flop_edges(corner, point.load, point.slew, point.rising)
+        data, clk, edge_at, ramp = flop_edges(corner, point.slew, point.rising)
         window = edge_at + ramp + settle(cell, point.load) * 1e-9
         windows[point.name] = (window, edge_at)
         body += [_alter("vd", data), _alter("vclk", clk), f"alter cload = {point.load * 1e-12:.6g}",
@@ -310,7 +318,7 @@ def constraint_deck(cell, corner, constraint, order):
 
     # reference clock-to-Q with D settled long before
     for index, clock_slew in enumerate(CLOCK_SLEWS):
-        data, clk, edge_at, ramp = flop_edges(corner, CONSTRAINT_LOAD, clock_slew, expected_high)
+        data, clk, edge_at, ramp = flop_edges(corner, clock_slew, expected_high)
         t50 = edge_at + ramp / 2
         window = edge_at + ramp + 4e-9
         body += [_alter("vd", data), _alter("vclk", clk), _tran(window, CONSTRAINT_STEP),
@@ -338,9 +346,8 @@ def constraint_deck(cell, corner, constraint, order):
         last_data = vref - first_data
         stored = vref if expected_high else 0.0
         # a short pulse stores the level opposite the expected Q
-        clk = [(0, 0), (1e-9, 0), (1.03e-9, vdd), (2.5e-9, vdd), (2.53e-9, 0), (edge_at, 0),
-               (edge_at + clock_ramp, vdd), (1, vdd)]
-        prefix = [(0, vref - stored), (3e-9, vref - stored), (3.03e-9, first_data)]
+        clk = storing_pulse(vdd) + [(edge_at, 0), (edge_at + clock_ramp, vdd), (1, vdd)]
+        prefix = [(0, vref - stored), (DATA_AT, vref - stored), (DATA_AT + 30e-12, first_data)]
         sign = -1 if constraint.name == "setup" else 1
 
         def run(offset_expr):
@@ -495,7 +502,7 @@ def ngspice_job(job, netlist, timeout):
     done = bench.ngspice(job.folder, "run", job.text, timeout=timeout)
     log = (job.folder / "run.log").read_text(errors="replace")
     what = f"{job.cell}, {job.arc} at {job.corner['name']} ({job.config})"
-    if "timestep too small" in log.lower():
+    if bench.stopped_early(job.folder / "run.log"):
         point = _point_of_failure(job.folder, job.text)
         raise CharacteriseError(f"{what}: ngspice did not converge{point}: see {job.folder / 'run.log'}")
     if done.returncode != 0:

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT, benchmark, measure, proc
+from . import ROOT, benchmark, characterise, measure, proc
 
 KIT_LIBERTY = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 LIMIT = 0.10
@@ -18,9 +18,8 @@ TIMEOUT = 120
 SUPPLIES = {"VDD", "VDDL", "REF", "VREFL", "VSS"}
 # The far end's two levels at tt, whose middle is the crossing. The lv driver
 # runs between ground and VDDL, read off the run's own supply. The follower's
-# are the tt levels of runs/ssdlc/levels.md, which the characteriser takes as
-# the swing of lsdrv_ssd_2's Y and lsrx_slc_1's A.
-FOLLOWER = (0.503, 0.715)
+# are the swing that the characteriser gives lsdrv_ssd_2's Y.
+FOLLOWER = characterise.swing("lsdrv_ssd_2", "Y", benchmark.corners()["tt"])
 FAR_LEVELS = {"pdiff": (0.0, "v(l_dvddl)"), "ssdlc": FOLLOWER, "ssdlc_rated": FOLLOWER}
 
 

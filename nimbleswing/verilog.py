@@ -6,7 +6,7 @@ import sys
 from decimal import ROUND_CEILING, ROUND_FLOOR, ROUND_HALF_EVEN, Decimal
 from pathlib import Path
 
-from . import liberty
+from . import liberty, views
 from .cells import TOPOLOGIES
 
 REFERENCE = "lowswing_tt"
@@ -152,13 +152,8 @@ def module_text(cell, libraries):
                                                    CONSTRAINT_TABLES, f"setup of {data}")
         (hold_rise, hold_fall), hold = _figures(cell, parsed, data, clock, "hold_rising",
                                                 CONSTRAINT_TABLES, f"hold of {data}")
-        lines += [
-            f"module {cell} ({sink}, {clock}, {data});",
-            f"  output reg {sink};",
-            f"  input {clock}, {data};",
-            "  reg notifier;",
-            f"  always @(posedge {clock}) {sink} <= {data};",
-            "  specify",
+        declarations = ["  reg notifier;"]
+        specify = [
             f"    {delay}",
             f"    (posedge {clock} => ({sink} : {data})) = ({rise}, {fall});",
             f"    {setup}",
@@ -176,16 +171,9 @@ def module_text(cell, libraries):
                                    "not positive_unate")
         (rise, fall), delay = _figures(cell, parsed, sink, source, "combinational", DELAY_TABLES,
                                        f"{source} => {sink}")
-        lines += [
-            f"module {cell} ({sink}, {source});",
-            f"  output {sink};",
-            f"  input {source};",
-            f"  buf ({sink}, {source});",
-            "  specify",
-            f"    {delay}",
-            f"    ({source} => {sink}) = ({rise}, {fall});",
-        ]
-    lines += ["  endspecify", "endmodule", ""]
+        declarations = []
+        specify = [f"    {delay}", f"    ({source} => {sink}) = ({rise}, {fall});"]
+    lines += views.module_lines(cell, declarations, specify)
     return "\n".join(lines)
 
 

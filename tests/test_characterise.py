@@ -274,7 +274,7 @@ def test_the_input_edge_runs_in_the_sense_of_the_output(rising, levels):
 
 
 def test_the_flop_stores_the_other_level_before_a_rising_q():
-    data, _, _, _ = characterise.flop_edges(TT, 0.001, 0.1, True)
+    data, _, _, _ = characterise.flop_edges(TT, 0.1, True)
     assert (data[0][1], data[-1][1]) == (0.0, 0.3)
 
 
@@ -437,7 +437,7 @@ def test_the_writer_refuses_a_one_variable_table_of_the_wrong_length(values):
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_d_moves_only_once_the_storing_pulse_has_ended(rising):
-    data, clock, edge_at, _ = characterise.flop_edges(TT, 0.001, 0.1, rising)
+    data, clock, edge_at, _ = characterise.flop_edges(TT, 0.1, rising)
     pulse_end = clock[4][0]
     assert clock[3][1] == TT["vdd"] and clock[4][1] == 0
     assert pulse_end < data[1][0] < edge_at - 2e-9
