@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv loop cells decks lib views bench study test pinaccess block signoff pending check clean
+.PHONY: all venv loop cells decks lib views bench study test pinaccess block timing signoff pending check clean
 
 all: cells
 
@@ -67,6 +67,12 @@ pinaccess: venv
 block: venv
 	$(PYTHON) -m nimbleswing.block --jobs $(JOBS)
 
+# OpenSTA at tt and ss on the routed block's own SPEF, then ngspice against it
+# at one bit of each pair (doc/block.rst); it reads what make block leaves
+timing: venv
+	@status=0; $(PYTHON) -m nimbleswing.blocktiming || status=$$?; \
+	$(PYTHON) -m nimbleswing.blockspice || status=$$?; exit $$status
+
 # both configurations run whole; the target fails if either ends in SIGNOFF FAIL
 signoff:
 	@mkdir -p build
@@ -83,10 +89,12 @@ pending:
 	@cat signoff/pending
 
 # the README's test command: signoff/pending is printed whatever the verdict;
-# the block comes after the cells and before signoff, whose routed check reads it
+# the block and its timing come after the cells and before signoff, whose
+# routed check reads the block
 check: test cells lib
 	@status=0; $(MAKE) --no-print-directory pinaccess || status=$$?; \
 	$(MAKE) --no-print-directory block || status=$$?; \
+	$(MAKE) --no-print-directory timing || status=$$?; \
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -115,8 +115,8 @@ The flow's timing repair after global routing stops with RSZ-3009 when it
 tries to buffer a net whose one load is a ``dont_touch`` cell (the hold
 repair at ``rcv_5/D``, where the pdiff receiver's hold time of about 3.3 ns
 from our Liberty exceeds the launch path), so the block sets
-``SKIP_INCREMENTAL_REPAIR = 1`` and repairs no hold. The block's timing on
-its own parasitics is a step of its own.
+``SKIP_INCREMENTAL_REPAIR = 1`` and repairs no hold. The hold slacks that
+this leaves are in "Timing" below.
 
 Reaching lsrx_pdiff_1's D
 -------------------------
@@ -217,3 +217,158 @@ the least bit, 15.0% under, and the table gives every bit's ratio.
 ``make block`` stops with the cell and the step named when one of our cells
 has no LEF, no Liberty at either corner or no GDS, when a step of the flow
 fails, and when the detailed router ends with a violation, with the count.
+
+Timing
+------
+
+``make timing`` times the block that ``make block`` leaves, at tt and ss
+(``nimbleswing/blocktiming.py`` running ``block/timing.tcl`` in OpenSTA).
+Each run reads the kit's Liberty for the corner
+(``sg13g2_stdcell_typ_1p20V_25C.lib`` or ``sg13g2_stdcell_slow_1p08V_125C.lib``)
+and ours (``lib/lowswing_tt.lib`` or ``lib/lowswing_ss.lib``), the routed
+netlist ``build/block/6_final.v``, ``block/nimble_bus.sdc`` with the clock
+propagated, and the SPEF that the block's own check writes with OpenRCX and
+the platform's ``rcx_patterns.rules``. The platform has one nominal rule
+file, so the ss timing runs on nominal wiring, and its report says so. The
+delay calculator is arnoldi, because the default one puts a PDIFF receiver's
+D 13.5% early (``nimble:sta:default_calculator`` in ``signoff/pending``).
+
+One OpenSTA run links a cell name to one Liberty cell, so each configuration
+is timed in a run of its own. Every bit of the block is a ``lowswing`` bit
+(VDDL and REF at 0.30 V), so there is one run per corner; ``lowswing_clc``
+has no bit until ``lsrx_clc_1`` exists.
+
+``runs/block/timing_tt.md`` and ``timing_ss.md`` give, for every bit and
+each edge at the driver's input, the path from the launch flop's clock to
+the capture point stage by stage (clock, clock to Q, the Q net, the driver,
+the bus wire, and for an SSDLC bit the receiver and the net to the kit
+capture flop), the capture clock, the setup or hold time, the required time
+and the slack, and the driver's load and the slews on the bus wire. In the
+run of those reports the worst setup slack is 14.08 ns at tt and 8.52 ns at
+ss, both on the SSDLC bits, whose driver takes 2.0 ns to 3.2 ns at tt and
+4.2 ns to 6.9 ns at ss into 0.54 pF to 0.81 pF.
+
+The PDIFF bits miss hold at both corners, by 0.10 ns to 0.31 ns at tt and
+0.02 ns to 0.28 ns at ss. ``lsrx_pdiff_1``'s hold time grows with the slew
+at D, from 0.94 ns to 1.61 ns at tt and from 1.12 ns to 2.02 ns at ss, and
+the launch flop's clock to Q plus the bus wire comes to less. A repair would
+delay the Q net ahead of the driver, which the flow's repair refuses while
+the driver is ``dont_touch`` (RSZ-3009), so no hold is repaired yet and each
+bit's miss is a row of ``signoff/pending`` with its slack.
+``nimbleswing.blocktiming`` fails when a bit's slack is negative and has no
+row, and when a row's bit no longer misses.
+
+The script stops with the name when OpenSTA warns or fails (a SPEF net that
+is not in the netlist, a cell in no Liberty), when ``check_setup`` reports
+anything (an output without a delay, an unclocked register, a loop), when a
+driver other than those below has no parasitics, when a report line cannot
+be read, and when ``report_checks -unconstrained`` lists an endpoint outside
+this table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins
+     - why they are unconstrained
+   * - ``launch_*/CLK``, ``capture_*/CLK``, ``rcv_*/CLK``
+     - clock pins, where the clock paths end; their arrival enters the checks
+       of their cell
+   * - ``launch_*/Q_N``, ``capture_*/Q_N``
+     - the kit flop's inverted output, which drives nothing and so has no
+       parasitics either
+   * - ``clkload*/X``
+     - a load cell that CTS hangs on a clock net; its output drives nothing
+       and has no parasitics
+
+Timing against ngspice
+----------------------
+
+OpenSTA's figure for a low-swing wire is only as good as our Liberty and its
+thresholds, so ``nimbleswing/blockspice.py`` runs ngspice on bit 1 (SSDLC) and
+bit 6 (PDIFF) at tt. Both are inner bits with a bus neighbour on each side
+and 0.80 pF, like six of the eight. Bit 1 has the SSDLC bits' least setup
+slack, and bit 6 ties for the PDIFF bits' least hold slack. The deck holds
+the kit's ``sg13g2_inv_1`` as input stage, the bit's Q net and bus net
+written from the SPEF as subcircuits (``nimbleswing/spef.py``) with every
+coupling capacitor grounded, as OpenSTA takes it, the driver and receiver
+from ``signoff extract``, and 10 fF on the receiver's output. The bit is in
+the deck twice, and each copy starts from its own DC point, as the Liberty's
+follower arcs do: in one the driver's input rises, in the other it falls,
+0.1 ns after the clock's second rise, so a PDIFF receiver's CLK is high, as
+in the block.
+
+Every crossing is taken at the Liberty's fractions of its own pin's levels,
+which the script reads from the Liberty: the driver's input at 50% of VDD,
+an SSDLC receiver's A at 50% of the follower levels (0.609 V at tt), a PDIFF
+receiver's D at 50% of 0 to VDDL (0.15 V), and the slews from 20% to 80%.
+OpenSTA's delay from the driver's input to the receiver's input and its slew
+there, both from the setup paths of ``make timing``, must lie within 10% of
+ngspice's, with the receiver's input moving the same way. A crossing at 50%
+of VDD on a 0.30 V wire never happens and fails the check, and a swapped edge
+fails it as well.
+
+In the run of ``runs/block/timing_spice_tt.md`` neither bit agrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - edge at the driver's input
+     - delay, OpenSTA / ngspice (ns)
+     - slew at the receiver, OpenSTA / ngspice (ns)
+   * - 1 (SSDLC)
+     - rise
+     - 3.853 / 6.270 (-38.5%)
+     - 6.366 / 7.455 (-14.6%)
+   * - 1 (SSDLC)
+     - fall
+     - 4.117 / 6.384 (-35.5%)
+     - 6.520 / 7.371 (-11.5%)
+   * - 6 (PDIFF)
+     - rise
+     - 1.138 / 1.285 (-11.5%)
+     - 1.936 / 2.278 (-15.0%)
+   * - 6 (PDIFF)
+     - fall
+     - 1.025 / 1.064 (-3.7%)
+     - 1.804 / 1.839 (-1.9%)
+
+The driver's input slew is 25 ps to 44 ps on both sides, so the difference
+lies in the driver and the wire. OpenRCX writes each bus wire as one
+1.49 kohm segment with about a sixth of its capacitance at the driver's end
+and the rest, the coupling to both neighbours included, at the receiver's
+end. A source follower's current falls as its output nears its level, so the
+resistance in front of most of the load slows the wire. OpenSTA instead
+drives an effective capacitance, smaller than the wire's, from the driver's
+NLDM table, which speeds it. Three probes were run once each on bit 1's deck
+with edited netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit 1's deck
+     - rise (ns)
+     - fall (ns)
+   * - as checked
+     - 6.27
+     - 6.38
+   * - receiver replaced by its Liberty pin capacitance
+     - 6.64
+     - 5.58
+   * - that, and the wire as one 0.795 pF capacitor at the driver
+     - 3.46
+     - 3.38
+   * - each coupling capacitor split between the segment's two ends
+     - 4.96
+     - 5.16
+
+With the wire as one capacitor, the driver lies within 10% of its Liberty
+table (3.40 ns and 3.73 ns at 0.8 pF), so the table holds for the load it
+was characterised with. The receiver sets the idle levels: with it, the wire
+idles at 0.12 V and 1.08 V, without it at 0.002 V and 0.93 V. Both bits are
+listed misses (``nimble:block:spice:tt/bit1`` and ``bit6``). The SSDLC setup
+slack of 14 ns at tt covers the 2.4 ns that OpenSTA leaves out, and the
+pair's rating rests on the ngspice benchmark, not on OpenSTA. The PDIFF rise
+at D comes 0.15 ns later in ngspice, which would narrow bit 6's hold miss
+from 0.31 ns to about 0.16 ns, not close it. ``nimbleswing.blockspice`` fails
+when a bit disagrees without a row, and when a row's bit agrees.

@@ -43,7 +43,7 @@ def _clock_pwl():
     return _pwl(points)
 
 
-def _cell_line(instance, cell, nets, pdk_root):
+def cell_line(instance, cell, nets, pdk_root):
     try:
         return f"x{instance} " + " ".join(nets[port.upper()] for port in ports(cell, pdk_root)) + f" {cell}"
     except KeyError as missing:
@@ -60,7 +60,7 @@ def line(prefix, idle, driver, receiver, pdk_root=None):
             + f", input idles {'high' if idle else 'low'}"]
     rows.append(f"v{prefix}_src {prefix}_in 0 {_data_pwl(idle)}")
     rows.append(_supply(prefix, "vin", "vdd"))
-    rows.append(_cell_line(f"{prefix}_in", INVERTER, {"Y": f"{prefix}_a", "A": f"{prefix}_in",
+    rows.append(cell_line(f"{prefix}_in", INVERTER, {"Y": f"{prefix}_a", "A": f"{prefix}_in",
                                                       "VDD": f"{prefix}_vin", "VSS": "0"}, pdk_root))
 
     nets = {"A": f"{prefix}_a", "Y": f"{prefix}_y", "X": f"{prefix}_y", "VSS": "0"}
@@ -69,7 +69,7 @@ def line(prefix, idle, driver, receiver, pdk_root=None):
             role = f"d{port.lower()}"
             rows.append(_supply(prefix, role, SUPPLY_PARAMS[port.upper()]))
             nets[port.upper()] = f"{prefix}_{role}"
-    rows.append(_cell_line(f"{prefix}_drv", driver, nets, pdk_root))
+    rows.append(cell_line(f"{prefix}_drv", driver, nets, pdk_root))
 
     rows += [f"c{prefix}_w0 {prefix}_y 0 {{cw/6}}",
              f"r{prefix}_w1 {prefix}_y {prefix}_w1 {{rw/3}}",
@@ -91,16 +91,16 @@ def line(prefix, idle, driver, receiver, pdk_root=None):
             if port.upper() == "CLK":
                 rows.append(f"v{prefix}_ck {prefix}_ckin 0 {_clock_pwl()}")
                 rows.append(_supply(prefix, "vck", "vdd"))
-                rows.append(_cell_line(f"{prefix}_ck", INVERTER,
+                rows.append(cell_line(f"{prefix}_ck", INVERTER,
                                        {"Y": f"{prefix}_clk", "A": f"{prefix}_ckin",
                                         "VDD": f"{prefix}_vck", "VSS": "0"}, pdk_root))
-        rows.append(_cell_line(f"{prefix}_rx", receiver, nets, pdk_root))
+        rows.append(cell_line(f"{prefix}_rx", receiver, nets, pdk_root))
         for net, level in HOLD.get(base(receiver), {}).items():
             rows.append(f".ic v(x{prefix}_rx.{net})={'{vdd}' if level == idle else '0'}")
         far = f"{prefix}_x"
 
     rows.append(_supply(prefix, "vout", "vdd"))
-    rows.append(_cell_line(f"{prefix}_out", INVERTER, {"Y": f"{prefix}_out", "A": far,
+    rows.append(cell_line(f"{prefix}_out", INVERTER, {"Y": f"{prefix}_out", "A": far,
                                                        "VDD": f"{prefix}_vout", "VSS": "0"}, pdk_root))
     rows.append(f"c{prefix}_load {prefix}_out 0 {LOAD_FF:g}")
     return rows

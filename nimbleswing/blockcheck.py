@@ -24,7 +24,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, proc, tables
+from . import ROOT, proc, spef, tables
 
 GEOMETRY = ROOT / "block" / "geometry.tcl"
 NETLIST = ROOT / "block" / "nimble_bus.v"
@@ -147,40 +147,14 @@ def read_spef(path, nets):
     path = Path(path)
     if not path.is_file():
         raise BlockCheckError(f"{path}: no such SPEF")
-    text = path.read_text()
-    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, re.M)
-    if not unit:
-        raise BlockCheckError(f"{path}: no *C_UNIT line")
-    scale = {"PF": 1.0, "FF": 1e-3}.get(unit.group(2).upper())
     try:
-        scale = scale * float(unit.group(1)) if scale is not None else None
-    except ValueError:
-        scale = None
-    if scale is None:
-        raise BlockCheckError(f"{path}: unknown capacitance unit {unit.group(1)} {unit.group(2)}")
-    names = {}
-    in_map = False
-    for line in text.splitlines():
-        if line.startswith("*NAME_MAP"):
-            in_map = True
-            continue
-        if in_map:
-            match = re.match(r"^(\*\d+)\s+(\S+)\s*$", line)
-            if match:
-                names[match.group(1)] = match.group(2).replace("\\", "")
-            elif line.strip() and line.startswith("*"):
-                in_map = False
-    caps = {}
-    for match in re.finditer(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.M):
-        name = names.get(match.group(1), match.group(1).replace("\\", ""))
-        try:
-            caps[name] = float(match.group(2)) * scale
-        except ValueError:
-            raise BlockCheckError(f"{path}: D_NET {name} has total {match.group(2)!r}") from None
-    missing = [net for net in nets if net not in caps]
+        found = spef.read(path)
+    except spef.SpefError as error:
+        raise BlockCheckError(str(error)) from None
+    missing = [net for net in nets if net not in found]
     if missing:
         raise BlockCheckError(f"{path}: no D_NET for {', '.join(missing)}")
-    return {net: caps[net] for net in nets}
+    return {net: found[net].total * 1e12 for net in nets}
 
 
 def bus_net(bit):

@@ -29,7 +29,7 @@ class StaCheckError(RuntimeError):
 
 # design files
 
-def _pins(cell, pdk_root=None):
+def receiver_pins(cell, pdk_root=None):
     """{role: pin} of a receiver: data, clock (if any) and output."""
     names = [port.upper() for port in benchmark.ports(cell, pdk_root) if port.upper() not in SUPPLIES]
     roles = {}
@@ -44,11 +44,11 @@ def _pins(cell, pdk_root=None):
 
 
 def sink(pair, pdk_root=None):
-    return f"rx/{_pins(pair.receiver, pdk_root)['data']}"
+    return f"rx/{receiver_pins(pair.receiver, pdk_root)['data']}"
 
 
 def verilog(pair, pdk_root=None):
-    pins = _pins(pair.receiver, pdk_root)
+    pins = receiver_pins(pair.receiver, pdk_root)
     ports = ["in", "out"] + (["clk"] if "clock" in pins else [])
     receiver = [f".{pins['data']}(y)", f".{pins['output']}(out)"]
     if "clock" in pins:

@@ -105,7 +105,7 @@ def test_one_bisection_judges_every_bit():
 
 def test_a_port_without_a_net_fails():
     with pytest.raises(benchmark.BenchError):
-        bench._cell_line("x", "lsdrv_lv_2", {"A": "a", "Y": "y"}, None)
+        bench.cell_line("x", "lsdrv_lv_2", {"A": "a", "Y": "y"}, None)
 
 
 def test_a_missing_kit_fails(tmp_path):

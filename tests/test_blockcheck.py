@@ -250,7 +250,9 @@ def write_spef(tmp_path, text):
 
 def test_spef_totals_through_the_name_map_in_pf_and_ff(tmp_path):
     path = write_spef(tmp_path, SPEF.format(unit="PF", first="0.61", second="0.52"))
-    assert blockcheck.read_spef(path, ["bus[0]", "bus[1]"]) == {"bus[0]": 0.61, "bus[1]": 0.52}
+    figures = blockcheck.read_spef(path, ["bus[0]", "bus[1]"])
+    assert figures["bus[0]"] * 1000 == pytest.approx(610, rel=1e-9, abs=0)
+    assert figures["bus[1]"] * 1000 == pytest.approx(520, rel=1e-9, abs=0)
     path = write_spef(tmp_path, SPEF.format(unit="FF", first="610", second="520"))
     figures = blockcheck.read_spef(path, ["bus[0]", "bus[1]"])
     assert figures["bus[0]"] * 1000 == pytest.approx(610, abs=0)
@@ -264,8 +266,8 @@ def test_a_spef_without_a_bus_net_is_an_error(tmp_path):
 
 @pytest.mark.parametrize("text,message", [
     (SPEF.format(unit="PF", first="0.61", second="0.52").replace("*C_UNIT 1 PF\n", ""), "no \\*C_UNIT"),
-    (SPEF.format(unit="KF", first="0.61", second="0.52"), "unknown capacitance unit"),
-    (SPEF.format(unit="PF", first="zero", second="0.52"), "has total 'zero'"),
+    (SPEF.format(unit="KF", first="0.61", second="0.52"), "unknown unit KF"),
+    (SPEF.format(unit="PF", first="zero", second="0.52"), "'zero' is not a number"),
 ])
 def test_a_garbled_spef_is_an_error(tmp_path, text, message):
     with pytest.raises(blockcheck.BlockCheckError, match=message):

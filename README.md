@@ -51,7 +51,8 @@ OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.12 and the sign-off command
     make lib       # Liberty of every cell at tt and ss in both configurations, and the specify blocks
     make pinaccess # OpenROAD's pin access on every rebuilt cell (JOBS=2)
     make block     # the bus block placed and routed by the flow in FLOW_HOME into build/block (JOBS=2)
-    make check     # the test command: pytest, make cells, make lib, make pinaccess, make block, make signoff, then signoff/pending
+    make timing    # OpenSTA at tt and ss on the routed block's SPEF, and ngspice against it at one bit of each pair
+    make check     # the test command: pytest, make cells, make lib, make pinaccess, make block, make timing, make signoff, then signoff/pending
     make bench     # the review's benchmark at tt, ss and ss_cold into runs/bench/ (JOBS=8 on 8 cores)
     make study     # the SSDLC pair's DC levels, thresholds and slow-corner bit times into runs/ssdlc/
 
@@ -112,9 +113,12 @@ bits 0 to 3 are SSDLC pairs into kit capture flops, bits 4 to 7 PDIFF pairs,
 each launched by `sg13g2_dfrbp_1`, with a grounded shield between bit 3 and
 bit 4. `make block` places and routes it with the flow in `FLOW_HOME` on the
 kit's own platform, and signoff's routed check passes it in DRC and LVS.
-`doc/block.rst` describes the floorplan, the supplies and the block's own
-checks; `runs/block/` holds the flow summary and every bit's length and
-capacitance. The design configuration `block/config.mk` adds our views
+`doc/block.rst` describes the floorplan, the supplies, the block's own
+checks and its timing; `runs/block/` holds the flow summary, every bit's
+length and capacitance, OpenSTA's tables at tt and ss, and the comparison
+with ngspice. `make timing` runs OpenSTA (`block/timing.tcl`) on the block
+that `make block` leaves, with the arnoldi delay calculator and the SPEF
+that OpenRCX extracts from it, then ngspice on one bit of each pair. The design configuration `block/config.mk` adds our views
 through the flow's own variables and copies no platform file:
 
 | variable | value | why |
@@ -137,11 +141,11 @@ through the flow's own variables and copies no platform file:
 
 | path | holds |
 |---|---|
-| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, the characteriser and its Liberty writer, the OpenSTA comparison, pin-access check, the bus block's flow driver and its own checks, kit rule comparison, DRC runner, extraction, tool runs in process groups of their own, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
+| nimbleswing/ | netlist writer, layout driver, finishing in the row template, placement in groups, LEF and Verilog writers, the characteriser and its Liberty writer, the OpenSTA comparison, pin-access check, the bus block's flow driver, its own checks and its timing, a SPEF reader, kit rule comparison, DRC runner, extraction, tool runs in process groups of their own, the benchmark's definition (line, loads, pattern, pairs, bit time, clock edges), its decks, measurements and tables, the SSDLC pair's DC study, the sizing loop and its Pareto filter |
 | tech/ | lclayout technology file, kit rule values, row template and its measuring script, gate pitch search |
 | cells/CELL/ | ranges.toml of the sizing loop, sizes.toml with the lclayout settings, placement.json, CDL, lclayout netlist, Verilog, the SSDLC pair's rated region |
 | benches/ | the benchmark decks that nimbleswing/bench.py generates, and study decks |
-| block/ | the bus block's netlist, SDC, flow configuration, geometry and hook scripts |
+| block/ | the bus block's netlist, SDC, flow configuration, geometry, hook scripts and OpenSTA script |
 | lef/ | committed LEF, equal to the rebuilt one |
 | lib/ | committed Liberty, one file per configuration and corner, equal to the rebuilt ones |
 | signoff/ | configurations, locked limits files, pending list |
