@@ -1,6 +1,6 @@
 # The bus block's run length, wire load and supplies
 
-Made by `python -m nimbleswing.block --jobs 6 --report runs/block` at bd4ac9e.
+Made by `python -m nimbleswing.block --jobs 6 --report runs/block` at ba0f56a.
 
 | bit | net | driver | receiver | routed length (um) | OpenRCX C (fF) | length x setRC Metal3 (fF) | ratio | Metal3 track from the shield | result |
 |---|---|---|---|---|---|---|---|---|---|
