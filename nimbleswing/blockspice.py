@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+import time as clock
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -360,6 +361,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = " ".join(["python -m nimbleswing.blockspice"] + list(argv if argv is not None else sys.argv[1:]))
     commit = tables.commit()
+    started = clock.monotonic()
     try:
         keys = blocktiming.pending_keys()
         results, text = check(command=command, commit=commit)
@@ -382,6 +384,7 @@ def main(argv=None):
             problems.append(f"{key}: listed in signoff/pending, but bit {bit.index} agrees")
     for problem in problems:
         print(f"blockspice: {problem}", file=sys.stderr)
+    print(f"blockspice: {clock.monotonic() - started:.0f} s")
     return 1 if problems else 0
 
 

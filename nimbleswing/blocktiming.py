@@ -4,13 +4,13 @@ import argparse
 import json
 import re
 import shutil
-import subprocess
 import sys
+import time
 import tomllib
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import ROOT, benchmark, blockcheck, proc, stacheck, tables
+from . import ROOT, benchmark, blockcheck, stacheck, tables
 
 SCRIPT = ROOT / "block" / "timing.tcl"
 SOURCE_NETLIST = ROOT / "block" / "nimble_bus.v"
@@ -32,11 +32,14 @@ KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{process}_{
 KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 SUPPLIES = {"VDD", "VDDL", "REF", "VREFL", "VSS"}
 
-# What `report_checks -unconstrained` may list, and why (doc/block.rst lists the same)
+# What `report_checks -unconstrained` may list: the pattern, the pins as
+# doc/block.rst names them, and why
 UNCONSTRAINED = (
-    (r"(launch|capture|rcv)_\d+/CLK", "a clock pin, where a clock path ends; its arrival enters the checks of its cell"),
-    (r"(launch|capture)_\d+/Q_N", "a kit flop's inverted output, which drives nothing"),
-    (r"clkload\d+/X", "a load cell that CTS hangs on a clock net; its output drives nothing"),
+    (r"(launch|capture|rcv)_\d+/CLK", ("launch_*/CLK", "capture_*/CLK", "rcv_*/CLK"),
+     "a clock pin, where a clock path ends; its arrival enters the checks of its cell"),
+    (r"(launch|capture)_\d+/Q_N", ("launch_*/Q_N", "capture_*/Q_N"),
+     "a kit flop's inverted output, which drives nothing"),
+    (r"clkload\d+/X", ("clkload*/X",), "a load cell that CTS hangs on a clock net; its output drives nothing"),
 )
 # drivers that may lack parasitics: the outputs that drive nothing
 UNANNOTATED = UNCONSTRAINED[1:]
@@ -144,15 +147,9 @@ def run_sta(libraries, bits, work, netlist=NETLIST, sdc=SDC, spef=SPEF, command=
     (work / "run.tcl").write_text(script([Path(lib).resolve() for lib in libraries], Path(netlist).resolve(),
                                          Path(sdc).resolve(), Path(spef).resolve(), bits))
     try:
-        done = proc.run([command, "-no_splash", "-no_init", "-exit", "run.tcl"], cwd=work,
-                        capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"{command} ran past {timeout} s in {work}") from None
-    output = done.stdout + done.stderr
-    (work / "sta.log").write_text(output)
-    if done.returncode != 0:
-        raise TimingError(f"{command} exited with {done.returncode}: {output.strip()[-1500:]}")
-    return output
+        return stacheck.run_script(work, "run.tcl", command, timeout)
+    except stacheck.StaCheckError as error:
+        raise TimingError(str(error)) from None
 
 
 # OpenSTA's report
@@ -248,7 +245,7 @@ def check_messages(text):
 
 
 def allowed(pin, table):
-    return next((reason for pattern, reason in table if re.fullmatch(pattern, pin)), None)
+    return next((reason for pattern, _, reason in table if re.fullmatch(pattern, pin)), None)
 
 
 def parse_annotation(lines):
@@ -500,9 +497,9 @@ def markdown(timing, bits, corner, libraries, period, command, commit):
     lines += ["", "## Unconstrained and unannotated pins", "",
               f"`report_checks -unconstrained` listed {len(timing.unconstrained)} endpoints and OpenSTA found "
               f"{len(timing.unannotated)} drivers without parasitics, each of a kind that doc/block.rst lists:", ""]
-    for pattern, reason in UNCONSTRAINED:
+    for pattern, shown, reason in UNCONSTRAINED:
         count = sum(1 for pin in timing.unconstrained if re.fullmatch(pattern, pin))
-        lines.append(f"- `{pattern}` ({count} unconstrained): {reason}")
+        lines.append(f"- {', '.join(f'`{pins}`' for pins in shown)} ({count} unconstrained): {reason}")
     lines += ["", f"Without parasitics: {' '.join(timing.unannotated) or 'none'}.", ""]
     found = misses(timing, bits)
     lines += ["## Misses", ""]
@@ -543,6 +540,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = " ".join(["python -m nimbleswing.blocktiming"] + list(argv if argv is not None else sys.argv[1:]))
     commit = tables.commit()
+    started = time.monotonic()
     problems = []
     try:
         keys = pending_keys()
@@ -559,6 +557,7 @@ def main(argv=None):
         return 2
     for problem in problems:
         print(f"blocktiming: {problem}", file=sys.stderr)
+    print(f"blocktiming: {time.monotonic() - started:.0f} s")
     return 1 if problems else 0
 
 

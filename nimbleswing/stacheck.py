@@ -125,18 +125,24 @@ def run_sta(pair, library, load_pf=1.0, pdk_root=None, timeout=TIMEOUT, work=Non
     (folder / "line.v").write_text(verilog(pair, pdk_root))
     (folder / "line.spef").write_text(spef(pair, load_pf, pdk_root))
     (folder / "line.tcl").write_text(script([kit, library], pair, pdk_root, calculator))
+    output = run_script(folder, "line.tcl", command, timeout)
+    return parse_report(output, sink(pair, pdk_root))
+
+
+def run_script(folder, name, command="sta", timeout=TIMEOUT):
+    """OpenSTA's output for the script NAME in FOLDER, also kept in FOLDER/sta.log."""
     try:
-        done = proc.run([command, "-no_splash", "-no_init", "-exit", "line.tcl"], cwd=folder,
+        done = proc.run([command, "-no_splash", "-no_init", "-exit", name], cwd=folder,
                         capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise StaCheckError(f"{command}: not found") from None
     except subprocess.TimeoutExpired:
         raise StaCheckError(f"{command} ran past {timeout} s in {folder}") from None
     output = done.stdout + done.stderr
-    (folder / "sta.log").write_text(output)
+    (Path(folder) / "sta.log").write_text(output)
     if done.returncode != 0:
         raise StaCheckError(f"{command} exited with {done.returncode}: {output[-2000:]}")
-    return parse_report(output, sink(pair, pdk_root))
+    return output
 
 
 # OpenSTA's report

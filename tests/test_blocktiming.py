@@ -379,3 +379,10 @@ def test_our_liberty_of_each_corner():
 def test_our_liberty_of_a_missing_corner_fails(configuration, corner, message):
     with pytest.raises(TimingError, match=message):
         blocktiming.our_liberty(configuration, corner)
+
+
+def test_doc_block_lists_every_allowed_unconstrained_pin():
+    text = (ROOT / "doc" / "block.rst").read_text()
+    for _, shown, _ in blocktiming.UNCONSTRAINED:
+        for pins in shown:
+            assert f"``{pins}``" in text
