@@ -1,6 +1,6 @@
 # The bus block's timing at tt
 
-Made by `python -m nimbleswing.blocktiming --report runs/block` at 92e4d5c.
+Made by `python -m nimbleswing.blocktiming --report runs/block` at 80279d8.
 
 OpenSTA with the arnoldi delay calculator read sg13g2_stdcell_typ_1p20V_25C.lib from the kit and lib/lowswing_tt.lib, the routed netlist, block/nimble_bus.sdc with the clock propagated, and the SPEF that OpenRCX writes from the routed block with the platform's rules.
 
@@ -81,9 +81,9 @@ Load and slews of each bit's driver and receiver on the setup path (pF and ns).
 
 `report_checks -unconstrained` listed 29 endpoints and OpenSTA found 13 drivers without parasitics, each of a kind that doc/block.rst lists:
 
-- `(launch|capture|rcv)_\d+/CLK` (16 unconstrained): a clock pin, where a clock path ends; its arrival enters the checks of its cell
-- `(launch|capture)_\d+/Q_N` (12 unconstrained): a kit flop's inverted output, which drives nothing
-- `clkload\d+/X` (1 unconstrained): a load cell that CTS hangs on a clock net; its output drives nothing
+- `launch_*/CLK`, `capture_*/CLK`, `rcv_*/CLK` (16 unconstrained): a clock pin, where a clock path ends; its arrival enters the checks of its cell
+- `launch_*/Q_N`, `capture_*/Q_N` (12 unconstrained): a kit flop's inverted output, which drives nothing
+- `clkload*/X` (1 unconstrained): a load cell that CTS hangs on a clock net; its output drives nothing
 
 Without parasitics: capture_0/Q_N capture_1/Q_N capture_2/Q_N capture_3/Q_N clkload0/X launch_0/Q_N launch_1/Q_N launch_2/Q_N launch_3/Q_N launch_4/Q_N launch_5/Q_N launch_6/Q_N launch_7/Q_N.
 
