@@ -234,3 +234,27 @@ def test_a_garbled_spef_stops_the_check(tmp_path):
     garbled.write_text((CASES / "bit1.spef").read_text().replace("3 *2:16 0.132611", "3 *2:16 0.13x2611"))
     with pytest.raises(SpiceCheckError, match="not a number"):
         blockspice.check(spef_path=garbled, out=tmp_path)
+
+
+# runs that end early
+
+def _fake_ngspice(log_text, stop):
+    def run(work, name, text, pdk_root=None, timeout=None):
+        (work / f"{name}.log").write_text(log_text)
+        rows = ["time v(l_a)"] + [f"{time:.6e} 0" for time in np.linspace(0, stop, 50)]
+        (work / "bit.txt").write_text("\n".join(rows) + "\n")
+        return subprocess.CompletedProcess([], 0)
+    return run
+
+
+@pytest.mark.parametrize("log_text, stop, message", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.6e-08\n", blockspice.STOP, "stopped early"),
+    ("", blockspice.STOP * 0.9, "stopped at"),
+])
+def test_a_run_that_ends_early_gives_no_figure(tmp_path, monkeypatch, log_text, stop, message):
+    monkeypatch.setattr(blockspice.bench, "ngspice", _fake_ngspice(log_text, stop))
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* no cells\n")
+    nets = spef.read(CASES / "bit1.spef")
+    with pytest.raises(SpiceCheckError, match=message):
+        blockspice.run_bit(BIT1, nets, benchmark.corners()["tt"], [netlist], tmp_path / "run")
