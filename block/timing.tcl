@@ -14,6 +14,8 @@ foreach library $libraries {
 }
 read_verilog $netlist
 link_design nimble_bus
+# the reader takes ns and pF whatever the first Liberty states
+set_cmd_units -time ns -capacitance pF
 
 # the default calculator puts a pdiff receiver's D early by 13.5% (signoff/pending)
 set_delay_calculator arnoldi

@@ -82,15 +82,24 @@ class Edge:
     input_slew: float
 
 
-def sta_edges(timing_json, bit):
-    """{edge at the driver's input: Edge} of BIT's setup paths, in s."""
+def sta_edges(timing_json, bit, spef_path=None):
+    """{edge at the driver's input: Edge} of BIT's setup paths, in s; with SPEF_PATH, only
+    from a run on that same SPEF."""
     path = Path(timing_json)
     if not path.is_file():
         raise SpiceCheckError(f"{path}: missing; run python -m nimbleswing.blocktiming first")
     try:
-        paths = json.loads(path.read_text())["paths"]
+        timing = json.loads(path.read_text())
+        paths = timing["paths"]
     except (json.JSONDecodeError, KeyError) as error:
         raise SpiceCheckError(f"{path}: cannot read ({error})") from None
+    if spef_path is not None:
+        try:
+            same = timing.get("spef_sha256") == blocktiming.digest(spef_path)
+        except blocktiming.TimingError as error:
+            raise SpiceCheckError(str(error)) from None
+        if not same:
+            raise SpiceCheckError(f"{path} was timed on another SPEF than {spef_path}")
     edges = {}
     for edge in EDGES:
         chosen = [entry for entry in paths
@@ -129,6 +138,11 @@ def deck(bit, nets, corner, netlists_file="cells.spice", pdk_root=None):
     launch_q = f"launch_{bit.index}:Q"
     tx = net_between(nets, launch_q, _pin(bit.driver_input))
     wire = net_between(nets, f"drv_{bit.index}:Y", _pin(bit.receiver_input))
+    for net, ends in ((tx, (launch_q, _pin(bit.driver_input))),
+                      (wire, (f"drv_{bit.index}:Y", _pin(bit.receiver_input)))):
+        others = sorted({pin for pin, _ in net.pins} - set(ends))
+        if others:
+            raise SpiceCheckError(f"net {net.name} has pins beyond {' and '.join(ends)}: {', '.join(others)}")
     try:
         tx_text = spef.subckt(tx, "tx_net", [launch_q, _pin(bit.driver_input)])
         bus_text = spef.subckt(wire, "bus_net", [f"drv_{bit.index}:Y", _pin(bit.receiver_input)])
@@ -188,6 +202,10 @@ def run_bit(bit, nets, corner, netlists, work, pdk_root=None, timeout=SPICE_SECO
     done = bench.ngspice(work, "bit", deck(bit, nets, corner, pdk_root=pdk_root), pdk_root, timeout)
     if bench.stopped_early(work / "bit.log"):
         raise SpiceCheckError(f"ngspice stopped early (timestep too small): see {work / 'bit.log'}")
+    # an .ic on a node that the extracted cell lacks is only a warning
+    for line in (work / "bit.log").read_text(errors="replace").splitlines():
+        if re.search(r"\b(warning|error)\b", line, re.IGNORECASE):
+            raise SpiceCheckError(f"ngspice: {line.strip()} (see {work / 'bit.log'})")
     if done.returncode != 0:
         raise SpiceCheckError(f"ngspice failed: see {work / 'bit.log'}")
     try:
@@ -289,6 +307,21 @@ def miss_key(corner, bit):
     return f"nimble:block:spice:{corner}/bit{bit}"
 
 
+def unlisted(results, keys, corner):
+    """Disagreeing bits with no pending row, and this corner's rows of bits that agree or were not run."""
+    problems, disagreeing = [], set()
+    for bit, _, rows in results:
+        key = miss_key(corner, bit.index)
+        if not worst(rows).agrees:
+            disagreeing.add(key)
+            if key not in keys:
+                problems.append(f"{key}: bit {bit.index} disagrees and is not listed in signoff/pending")
+    prefix = re.compile(rf"^nimble:block:spice:{re.escape(corner)}/bit\d+$")
+    problems += [f"{key}: listed in signoff/pending, but its bit agrees or is not checked"
+                 for key in sorted(keys) if prefix.match(key) and key not in disagreeing]
+    return problems
+
+
 def markdown(results, corner, shares, command, commit):
     delay_share, low_share, high_share = shares
     lines = [f"# The bus block's timing against ngspice at {corner}", "",
@@ -345,7 +378,7 @@ def check(corner_name=CORNER, bits=BITS, timing=TIMING, out=OUT, command="", com
         raise SpiceCheckError(str(error)) from None
     results = []
     for bit in chosen:
-        sta = sta_edges(Path(timing) / corner_name / "timing.json", bit)
+        sta = sta_edges(Path(timing) / corner_name / "timing.json", bit, spef_path)
         waves = run_bit(bit, nets, corner, [netlists[bit.driver], netlists[bit.receiver]],
                         Path(out) / f"bit{bit.index}", pdk_root)
         source_levels = characterise.swing(bit.driver, bit.driver_input.split("/")[1], corner)
@@ -374,14 +407,7 @@ def main(argv=None):
         Path(args.report).mkdir(parents=True, exist_ok=True)
         (Path(args.report) / f"timing_spice_{CORNER}.md").write_text(text)
     print(text, end="")
-    problems = []
-    for bit, _, rows in results:
-        key = miss_key(CORNER, bit.index)
-        decisive = worst(rows)
-        if not decisive.agrees and key not in keys:
-            problems.append(f"{key}: bit {bit.index} disagrees and is not listed in signoff/pending")
-        if decisive.agrees and key in keys:
-            problems.append(f"{key}: listed in signoff/pending, but bit {bit.index} agrees")
+    problems = unlisted(results, keys, CORNER)
     for problem in problems:
         print(f"blockspice: {problem}", file=sys.stderr)
     print(f"blockspice: {clock.monotonic() - started:.0f} s")

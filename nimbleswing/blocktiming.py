@@ -1,6 +1,7 @@
 """OpenSTA's timing of the routed bus block at tt and ss on its own parasitics (doc/block.rst, "Timing")."""
 
 import argparse
+import hashlib
 import json
 import re
 import shutil
@@ -266,17 +267,22 @@ def parse_annotation(lines):
 
 
 def parse_unconstrained(lines):
-    pins = []
+    """The endpoints of the unconstrained group, which always holds the clock pins."""
+    pins, headed = [], False
     for line in lines:
         stripped = line.strip()
-        if not stripped or stripped.startswith("-") or re.match(r"^max_delay/setup group unconstrained$", stripped) \
-                or re.match(r"^Required\s+Actual$", stripped) or re.match(r"^Endpoint\s+Delay\s+Delay\s+Slack$",
-                                                                           stripped):
+        if stripped == "max_delay/setup group unconstrained":
+            headed = True
+            continue
+        if not stripped or stripped.startswith("-") or re.match(r"^Required\s+Actual$", stripped) \
+                or re.match(r"^Endpoint\s+Delay\s+Delay\s+Slack$", stripped):
             continue
         match = END_LINE.match(stripped)
         if not match:
             raise TimingError(f"cannot read the unconstrained line {stripped!r}")
         pins.append(match["pin"])
+    if not headed or not pins:
+        raise TimingError("the unconstrained section lists no group of endpoints")
     stray = [pin for pin in pins if allowed(pin, UNCONSTRAINED) is None]
     if stray:
         raise TimingError(f"unconstrained: {', '.join(stray)}")
@@ -304,6 +310,8 @@ def parse_path(lines, check, bit, edge):
         if HEADER_LINE.match(line):
             heading = re.match(r"^(Startpoint|Endpoint): (\S+)", line)
             if heading:
+                if getattr(path, heading.group(1).lower()):
+                    raise TimingError(f"the {check} section of bit {bit} ({edge}) holds more than one path")
                 setattr(path, heading.group(1).lower(), heading.group(2))
             continue
         pin = PIN_LINE.match(line)
@@ -327,6 +335,8 @@ def parse_path(lines, check, bit, edge):
             if path.required is None:
                 path.required = value
         elif label in ("slack (MET)", "slack (VIOLATED)"):
+            if path.slack is not None:
+                raise TimingError(f"the {check} section of bit {bit} ({edge}) holds more than one slack")
             path.slack = value
         else:
             delay = float(text["numbers"].split()[0])
@@ -357,6 +367,8 @@ def parse(text, bits, corner=""):
                 if path.stage(bit.driver_input).edge != edge:
                     raise TimingError(f"the {name} path passes {bit.driver_input} on a "
                                       f"{path.stage(bit.driver_input).edge} edge")
+                stages(path, bit)
+                capture_terms(path)
                 paths[(check, bit.index, edge)] = path
     return Timing(corner, worst_setup, worst_hold, parse_annotation(found["annotation"]),
                   parse_unconstrained(found["unconstrained"]), paths)
@@ -376,6 +388,10 @@ def stages(path, bit):
     ending = 1 if bit.clocked else 3
     if index + 2 + ending != len(launch) or launch[index + 2].pin != bit.receiver_input:
         raise TimingError(f"bit {bit.index}: the path does not run driver, wire, receiver "
+                          f"({' '.join(stage.pin for stage in launch[index:])})")
+    if not launch[index + 1].pin.startswith(f"drv_{bit.index}/") or (
+            not bit.clocked and not launch[index + 3].pin.startswith(f"rcv_{bit.index}/")):
+        raise TimingError(f"bit {bit.index}: the path leaves its own driver or receiver "
                           f"({' '.join(stage.pin for stage in launch[index:])})")
     found = {"launch clock": launch[index - 2].time, "CLK to Q": launch[index - 1].delay,
              "to driver": launch[index].delay, "driver": launch[index + 1].delay,
@@ -508,8 +524,9 @@ def markdown(timing, bits, corner, libraries, period, command, commit):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def to_json(timing):
-    return {"corner": timing.corner, "worst_setup": timing.worst_setup, "worst_hold": timing.worst_hold,
+def to_json(timing, spef):
+    return {"corner": timing.corner, "spef": str(spef), "spef_sha256": digest(spef),
+            "worst_setup": timing.worst_setup, "worst_hold": timing.worst_hold,
             "paths": [asdict(path) for path in timing.paths.values()]}
 
 
@@ -520,17 +537,25 @@ def period(sdc=SDC):
     return float(match.group(1))
 
 
-def time_corner(name, out=OUT, command="", commit="", pdk_root=None):
+def digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"{path}: missing")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def time_corner(name, out=OUT, command="", commit="", pdk_root=None, spef=SPEF):
     corner = benchmark.corners(CONFIGURATION)[name]
     libraries = [kit_liberty(corner, pdk_root), *our_liberty(CONFIGURATION, name)]
     bits = block_bits(pdk_root=pdk_root)
     work = Path(out) / name
     # the ngspice check reads this file, so a failed run must not leave the last one's
     (work / "timing.json").unlink(missing_ok=True)
-    text = run_sta(libraries, bits, work)
+    text = run_sta(libraries, bits, work, spef=spef)
     timing = parse(text, bits, name)
-    (work / "timing.json").write_text(json.dumps(to_json(timing), indent=1))
-    return timing, bits, markdown(timing, bits, corner, libraries, period(), command, commit)
+    report = markdown(timing, bits, corner, libraries, period(), command, commit)
+    (work / "timing.json").write_text(json.dumps(to_json(timing, spef), indent=1))
+    return timing, bits, report
 
 
 def main(argv=None):
