@@ -1,6 +1,6 @@
 # The bus block's timing at tt
 
-Made by `python -m nimbleswing.blocktiming --report runs/block` at 80279d8.
+Made by `python -m nimbleswing.blocktiming --report runs/block` at 2f3b2d9.
 
 OpenSTA with the arnoldi delay calculator read sg13g2_stdcell_typ_1p20V_25C.lib from the kit and lib/lowswing_tt.lib, the routed netlist, block/nimble_bus.sdc with the clock propagated, and the SPEF that OpenRCX writes from the routed block with the platform's rules.
 
