@@ -1,6 +1,6 @@
 # The bus block's timing against ngspice at tt
 
-Made by `python -m nimbleswing.blockspice --report runs/block` at 41901c8.
+Made by `python -m nimbleswing.blockspice --report runs/block` at 17d811d.
 
 For one bit of each pair, ngspice runs the kit's input inverter, the extracted driver and receiver from `signoff extract`, and the bit's Q net and bus net written from the routed block's SPEF, with each coupling capacitor grounded as OpenSTA takes it. Two copies of the bit each start from their own DC point, as the Liberty's follower arcs do: in one the driver's input rises, in the other it falls, 0.1 ns after the clock's second rise. Every crossing is taken at the Liberty's fractions of its own pin's levels: the delay at 50%, the slew from 20% to 80%. OpenSTA's figures are those of the setup path of blocktiming at the same corner. A bit agrees when both edges keep their sense and delay and slew lie within 10%.
 
