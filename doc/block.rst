@@ -246,7 +246,7 @@ capture flop), the capture clock, the setup or hold time, the required time
 and the slack, and the driver's load and the slews on the bus wire. In the
 run of those reports the worst setup slack is 14.08 ns at tt and 8.52 ns at
 ss, both on the SSDLC bits, whose driver takes 2.0 ns to 3.2 ns at tt and
-4.2 ns to 6.9 ns at ss into 0.54 pF to 0.81 pF.
+4.2 ns to 6.9 ns at ss into 0.54 pF to 0.80 pF.
 
 The PDIFF bits miss hold at both corners, by 0.10 ns to 0.31 ns at tt and
 0.02 ns to 0.28 ns at ss. ``lsrx_pdiff_1``'s hold time grows with the slew
@@ -368,7 +368,7 @@ was characterised with. The receiver sets the idle levels: with it, the wire
 idles at 0.12 V and 1.08 V, without it at 0.002 V and 0.93 V. Both bits are
 listed misses (``nimble:block:spice:tt/bit1`` and ``bit6``). The SSDLC setup
 slack of 14 ns at tt covers the 2.4 ns that OpenSTA leaves out, and the
-pair's rating rests on the ngspice benchmark, not on OpenSTA. The PDIFF rise
-at D comes 0.15 ns later in ngspice, which would narrow bit 6's hold miss
-from 0.31 ns to about 0.16 ns, not close it. ``nimbleswing.blockspice`` fails
+pair's rating rests on the ngspice benchmark, not on OpenSTA. At bit 6, ngspice
+puts D's rise 0.15 ns and its fall 0.04 ns later than OpenSTA, so the hold
+miss, set by the fall, would narrow from 0.31 ns to about 0.27 ns and stay. ``nimbleswing.blockspice`` fails
 when a bit disagrees without a row, and when a row's bit agrees.

@@ -15,8 +15,9 @@ timed run when its step lands.
 | benches on extracted netlists | 10 | 202 s for signoff's spec check, the ssdlc and pdiff decks at tt and ss, at most 6.7 core-minutes on the two cores |
 | characterisation, both configurations | 55 | 21.4 core-minutes of ngspice, 11.1 minutes on the two cores (`make lib JOBS=2` in the run of f4c2a0e below) |
 | routed bus block | 15 | `make block` 138 s in the run of 5b01905 below, and signoff's routed check inside signoff's time |
+| the block's timing (`make timing`) | 1 | 17 s in the run of 7ced4a7 below: OpenSTA at tt and ss about 1 s, `signoff extract` of four cells 3 s, ngspice on two bits 13 s |
 | `signoff run`, both configurations | 20 | not timed apart (see the Python environment); its logic check took 203 s beside the spec check on the same two cores, and its abutment checks 38 s and 22 s |
-| margin | 5 | |
+| margin | 4 | |
 
 The plan's own estimate for characterisation is about 70 core-minutes, more
 than its 55 share, so that step must either come in faster or take the
@@ -218,6 +219,29 @@ lsrx_pdiff_1), took 50.3 minutes, 84% of the limit, and 86.2 of the 120
 core-minutes. The block's own share, `make block` with its checks, was
 about 2.5 minutes, and the routed and abutment checks run inside signoff's
 time. Characterisation is still the largest step at 19.7 minutes.
+
+## Run with the block's timing
+
+A clean clone of 7ced4a7, run as those above, with `make timing` between
+`make block` and `make signoff`:
+
+| figure | 7ced4a7 |
+|---|---|
+| wall time | 49.5 minutes |
+| `make check` | 2967 s |
+| CPU time | 84.3 core-minutes |
+| pytest | 695 s, 689 passed, 2 listed misses |
+| lclayout of lsrx_pdiff_1 in `make cells` | 111.9 s |
+| characterisation | 37.2 core-minutes, 19.0 minutes |
+| the block's flow (`make block`) | 136 s, 48 s of it detailed routing |
+| the block's timing (`make timing`) | 17 s, from the end of the block's check to the ngspice report, by the files' modification times |
+| `make signoff`, both configurations | 693 s by the same measure; signoff prints the routed check at 359 s and the abutment check at 375 s beside its other checks |
+| largest resident set | 0.60 GB |
+| exit | 0, both configurations SIGNOFF OPEN |
+
+The timing adds about a third of a minute, so the run stays at 82% of the
+60-minute limit. Characterisation, pytest and signoff are still the three
+largest steps.
 
 ## Build and DRC of lsdrv_lv_2 and lsrx_pdiff_1
 
