@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, bench, benchmark, blocktiming, characterise, extract, measure, spef, tables
-from .benchmark import EDGE, HOLD, KIT_SPICE, subckt_text
+from .benchmark import EDGE, HOLD
 
 # Inner bits, with a bus neighbour on each side and 0.8 pF like six of the
 # eight; bit 1 has the SSDLC bits' least setup slack at tt and bit 6 ties
@@ -187,18 +187,11 @@ def deck(bit, nets, corner, netlists_file="cells.spice", pdk_root=None):
     return "\n".join(rows)
 
 
-def cells_spice(netlists, pdk_root=None):
-    """The kit's input inverter, then the extracted driver and receiver."""
-    text = [subckt_text(benchmark.kit_file(KIT_SPICE, pdk_root).read_text(), INVERTER)]
-    text += [Path(path).read_text() for path in netlists]
-    return "\n".join(text)
-
-
 def run_bit(bit, nets, corner, netlists, work, pdk_root=None, timeout=SPICE_SECONDS):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "bit.txt").unlink(missing_ok=True)
-    (work / "cells.spice").write_text(cells_spice(netlists, pdk_root))
+    (work / "cells.spice").write_text(bench.cells_spice(netlists, pdk_root))
     done = bench.ngspice(work, "bit", deck(bit, nets, corner, pdk_root=pdk_root), pdk_root, timeout)
     if bench.stopped_early(work / "bit.log"):
         raise SpiceCheckError(f"ngspice stopped early (timestep too small): see {work / 'bit.log'}")
@@ -401,11 +394,7 @@ def main(argv=None):
     except (SpiceCheckError, blocktiming.TimingError) as error:
         print(f"blockspice: {error}", file=sys.stderr)
         return 2
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"timing_spice_{CORNER}.md").write_text(text)
-    if args.report:
-        Path(args.report).mkdir(parents=True, exist_ok=True)
-        (Path(args.report) / f"timing_spice_{CORNER}.md").write_text(text)
+    blocktiming.write_report(text, f"timing_spice_{CORNER}.md", OUT, args.report)
     print(text, end="")
     problems = unlisted(results, keys, CORNER)
     for problem in problems:

@@ -31,7 +31,6 @@ DIGITS = 4
 SECONDS = 300
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{process}_{volts}V_{temp}C.lib"
 KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
-SUPPLIES = {"VDD", "VDDL", "REF", "VREFL", "VSS"}
 
 # What `report_checks -unconstrained` may list: the pattern, the pins as
 # doc/block.rst names them, and why
@@ -68,7 +67,7 @@ class Bit:
 
 def driver_input(cell, pdk_root=None):
     inputs = [port.upper() for port in benchmark.ports(cell, pdk_root)
-              if port.upper() not in SUPPLIES and port.upper() not in ("X", "Y")]
+              if port.upper() not in stacheck.SUPPLIES and port.upper() not in ("X", "Y")]
     if len(inputs) != 1:
         raise TimingError(f"{cell}: expected one input pin, found {inputs}")
     return inputs[0]
@@ -558,6 +557,14 @@ def time_corner(name, out=OUT, command="", commit="", pdk_root=None, spef=SPEF):
     return timing, bits, report
 
 
+def write_report(text, name, out, report=None):
+    """NAME in the build folder OUT and, when given, in the short reports' folder REPORT."""
+    for folder in (out, report):
+        if folder:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / name).write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", default=",".join(CORNERS))
@@ -571,10 +578,7 @@ def main(argv=None):
         keys = pending_keys()
         for name in args.corners.split(","):
             timing, bits, text = time_corner(name, command=command, commit=commit)
-            (OUT / f"timing_{name}.md").write_text(text)
-            if args.report:
-                Path(args.report).mkdir(parents=True, exist_ok=True)
-                (Path(args.report) / f"timing_{name}.md").write_text(text)
+            write_report(text, f"timing_{name}.md", OUT, args.report)
             print(text)
             problems += unlisted(misses(timing, bits), keys, name)
     except TimingError as error:
