@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CELLS := $(sort $(patsubst cells/%/sizes.toml,%,$(wildcard cells/*/sizes.toml)))
 CONFIGS := signoff/lowswing.toml signoff/lowswing_clc.toml
 
-.PHONY: all venv loop cells decks lib views bench study test pinaccess block timing signoff pending check clean
+.PHONY: all venv loop yield cells decks lib views bench study test pinaccess block timing signoff pending check clean
 
 all: cells
 
@@ -21,6 +21,13 @@ $(VENV)/.installed: pyproject.toml constraints.txt
 loop: venv
 	@test -n "$(CELL)" -a -n "$(N)" || { echo "make loop needs CELL=... and N=..." >&2; exit 2; }
 	$(PYTHON) -m nimbleswing.loop $(CELL) --count $(N) --jobs $(JOBS)
+
+# layout yield: N points of CELL's ranges laid out once each, checked in DRC and
+# pin access, into build/yield and runs/loop/yield.md; LABEL is before or after
+LABEL ?= after
+yield: venv
+	@test -n "$(CELL)" -a -n "$(N)" || { echo "make yield needs CELL=... and N=..." >&2; exit 2; }
+	$(PYTHON) -m nimbleswing.layout_yield $(CELL) --count $(N) --jobs $(JOBS) --label $(LABEL)
 
 # every cell with a sizes.toml, rebuilt into build/
 JOBS ?= 2

@@ -28,13 +28,21 @@ def read_drc(lyrdb):
     return counts
 
 
+def kit_script():
+    """The kit's run_drc.py under PDK_ROOT, which may be missing."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DrcError("PDK_ROOT must be set")
+    return Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+
+
 def run_drc(gds, cell, folder, timeout=900):
     """Counts by rule for CELL in GDS; the run's files go to FOLDER, its log beside it."""
     root = os.environ.get("PDK_ROOT")
     python = os.environ.get("PYTHON_EXE")
     if not root or not python:
         raise DrcError("PDK_ROOT and PYTHON_EXE must be set")
-    script = Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    script = kit_script()
     if not script.is_file():
         raise DrcError(f"{script}: missing")
     folder = Path(folder)

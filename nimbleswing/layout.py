@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -21,12 +22,30 @@ class LayoutError(RuntimeError):
     pass
 
 
-class RouteLimit(LayoutError):
+class Verdict(LayoutError):
+    """lclayout gave up on the cell itself: the same netlist, seed and placement fail again."""
+
+
+class RouteLimit(Verdict):
     """lclayout stopped at its route_max_iter without a routing."""
 
 
 # lclayout's pathfinder logs this when it gives up
 ROUTE_LIMIT = "Failed to route: reached maximum iterations"
+# lclayout logs the message of every exception raised while it places, routes
+# and cleans the cell after this; its LVS of the result fails with the second
+GAVE_UP = re.compile(r"ERROR: (failed to create layout: .*|LVS check failed!)$", re.MULTILINE)
+
+
+def failure(cell, returncode, log, route_max_iter):
+    """The LayoutError for an lclayout run that wrote no GDS, from its exit and its log."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if ROUTE_LIMIT in text:
+        return RouteLimit(f"{cell}: lclayout found no routing within {route_max_iter} iterations, see {log}")
+    said = GAVE_UP.findall(text)
+    if returncode == 1 and said:
+        return Verdict(f"{cell}: lclayout exit 1, {said[-1].strip()}, see {log}")
+    return LayoutError(f"{cell}: lclayout failed (exit {returncode}), see {log}")
 
 
 def lclayout_command(cell, spice, out_dir, settings, placement=None, tech=TECH):
@@ -81,10 +100,7 @@ def build_cell(cell, sizes_path=None, build=None, name=None, record_placement=Fa
     times["lclayout"] = time.perf_counter() - start
     raw = work / f"{cell}.gds"
     if result.returncode != 0 or not raw.is_file():
-        if ROUTE_LIMIT in (work / "lclayout.log").read_text(errors="replace"):
-            raise RouteLimit(f"{cell}: lclayout found no routing within {settings.get('route_max_iter')} "
-                             f"iterations, see {work / 'lclayout.log'}")
-        raise LayoutError(f"{cell}: lclayout failed (exit {result.returncode}), see {work / 'lclayout.log'}")
+        raise failure(cell, result.returncode, work / "lclayout.log", settings.get("route_max_iter"))
 
     start = time.perf_counter()
     topology = TOPOLOGIES[cell]

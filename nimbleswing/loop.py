@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, bench, benchmark, drc, extract, layout, measure, netlist, pareto, pinaccess, placement, tables
+from . import ROOT, bench, benchmark, drc, extract, finish, layout, measure, netlist, pareto, pinaccess, placement, tables
 
 HEIGHT_UM = tables.HEIGHT_UM
 # the screen's corner and load, and the corners that a candidate must work at
@@ -325,19 +325,20 @@ def _attempts(cell, ranges, base, sizes, cell_folder):
     return attempts + [(None, seed, None) for seed in ranges.seeds]
 
 
-def _layout(job, ranges, base, sizes, folder, times, attempts):
+def _layout(job, ranges, base, sizes, folder, times, attempts, tries=None):
     """Lay out the candidate and run DRC, with each placement and lclayout seed in turn.
 
     Adds each attempt to ATTEMPTS, the last of them clean when one is, or
     raises CandidateError when no attempt was checked. A layout with
-    violations goes on to the next attempt, so the candidate is dropped only
-    when every layout had some. An attempt that the machine failed (a tool
-    or variable missing, a time-out) is marked so, and the result of such a
-    candidate is never reused.
+    violations or a pin-access run that failed goes on to the next attempt,
+    so the candidate is dropped only when every layout had one or the other.
+    An attempt that the machine failed (a tool or variable missing, a
+    time-out) is marked so, and the result of such a candidate is never
+    reused. TRIES, when given, stops after that many attempts.
     """
     cell = job.cell
     groups = None
-    for committed, seed, spare in _attempts(cell, ranges, base, sizes, Path(job.sizes_path).parent):
+    for committed, seed, spare in _attempts(cell, ranges, base, sizes, Path(job.sizes_path).parent)[:tries]:
         how = "committed placement" if committed else "placer" if spare is None else f"groups, spare set {spare}"
         sizes["layout"]["pythonhashseed"] = seed
         sizes["layout"]["placement"] = "placement.json"
@@ -361,7 +362,8 @@ def _layout(job, ranges, base, sizes, folder, times, attempts):
                                       record_placement="placement" not in sizes["layout"])
         except Exception as error:
             attempts.append({"placement": how, "seed": seed, "error": _first_line(error),
-                             "machine": not isinstance(error, layout.RouteLimit), "stage": "layout"})
+                             "machine": not isinstance(error, (layout.Verdict, finish.FinishError)),
+                             "stage": "layout"})
             times["layout_failed"] = times.get("layout_failed", 0.0) + time.perf_counter() - start
             continue
         for step, seconds in steps.items():
@@ -386,8 +388,11 @@ def _layout(job, ranges, base, sizes, folder, times, attempts):
         try:
             access = pinaccess.check(folder / "lef" / f"{cell}.lef", folder / "pinaccess")
         except pinaccess.PinAccessError as error:
-            raise CandidateError(f"pin access: {_first_line(error)}") from None
-        times["pinaccess"] = times.get("pinaccess", 0.0) + time.perf_counter() - start
+            # it may be the machine's (no OpenROAD, a time-out), so the candidate is not reused
+            attempts[-1].update(pinaccess_error=_first_line(error), machine=True)
+            continue
+        finally:
+            times["pinaccess"] = times.get("pinaccess", 0.0) + time.perf_counter() - start
         attempts[-1]["unreachable"] = unreachable(access)
         if not attempts[-1]["unreachable"]:
             return attempts
@@ -508,7 +513,7 @@ def run_candidate(job):
         sizes = candidate_sizes(ranges, base, job.vector)
         attempts = _layout(job, ranges, base, sizes, folder, times, result["attempts"])
         last = attempts[-1]
-        if last.get("drc") != {} or last.get("unreachable"):
+        if last.get("drc") != {} or last.get("unreachable") or last.get("pinaccess_error"):
             drawn = [a for a in attempts if "drc" in a]
             result.update(status="dropped", reason="DRC or pin access", drc=drawn[-1]["drc"])
             return _finish(done, result)
@@ -788,6 +793,9 @@ def report(cell, results, ranges, count, out, command, revision):
                         + _said(attempt["error"]) + (" (the machine's failure, run again)" if attempt.get("machine") else "")
                 elif attempt["drc"]:
                     found = ", ".join(f"{rule} ({n})" for rule, n in sorted(attempt["drc"].items()))
+                elif attempt.get("pinaccess_error"):
+                    found = "clean in DRC; the pin-access run failed: " + _said(attempt["pinaccess_error"]) + \
+                        " (run again)"
                 else:
                     found = "clean in DRC; unreachable: " + ", ".join(
                         f"{pin} (at {n} of {PLACEMENTS} placements)"

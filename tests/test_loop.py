@@ -8,7 +8,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from nimbleswing import ROOT, bench, extract, layout, loop, pinaccess
+from nimbleswing import ROOT, bench, extract, finish, layout, loop, pinaccess
 
 CELL = "lsrx_slc_1"
 RANGES = """seed = 5
@@ -301,7 +301,6 @@ def test_a_candidate_failed_by_an_unset_variable_runs_again_once_it_is_set(tmp_p
     ("extract", OSError("[Errno 28] No space left on device")),
     ("bench", loop.bench.BenchError("ngspice ran past 3600 s on run.sp")),
     ("bench", loop.bench.BenchError("ngspice failed at tt: see run.log")),
-    ("pinaccess", pinaccess.PinAccessError("openroad is not installed")),
 ])
 def test_a_failure_of_the_machine_runs_again(tmp_path, monkeypatch, laid_out, stage, error):
     monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
@@ -332,6 +331,33 @@ def test_a_drc_run_that_fails_moves_on_to_the_next_layout(tmp_path, monkeypatch,
     assert [("drc" in a, a.get("machine")) for a in result["attempts"]] == [(False, True), (True, None)]
     assert result["reason"].startswith("extraction") and not result["reusable"]
     loop.report(CELL, [result], loop.load_ranges(CELL), 1, tmp_path / "runs", "make loop", "abc1234")
+
+
+def test_a_pin_access_run_that_fails_moves_on_and_is_run_again(tmp_path, monkeypatch, laid_out):
+    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
+    calls = counting(monkeypatch, loop.pinaccess, "check", raising(pinaccess.PinAccessError("openroad is not installed")))
+    first = loop.run_candidate(job(tmp_path))
+    # every attempt is laid out, checked in DRC and tried in pin access
+    assert len(calls) == len(first["attempts"]) == 4
+    assert all(a["pinaccess_error"].startswith("PinAccessError") for a in first["attempts"])
+    assert first["status"] == "dropped" and first["reusable"] is False
+    again = loop.run_candidate(job(tmp_path))
+    assert not again.get("reused") and len(calls) == 8
+    loop.report(CELL, [first], loop.load_ranges(CELL), 1, tmp_path / "runs", "make loop", "abc1234")
+    assert "the pin-access run failed" in (tmp_path / "runs" / f"{CELL}.dropped.md").read_text()
+
+
+@pytest.mark.parametrize("error", [
+    finish.FinishError("a Gat.d cut at (885,980;2955,2560) leaves a contact without Cnt.c at (2415,1095;2445,1130)"),
+    layout.Verdict("lsrx_slc_1: lclayout exit 1, failed to create layout: Failed to create layout, see l.log"),
+])
+def test_a_finish_error_or_an_own_lclayout_exit_is_a_verdict(tmp_path, monkeypatch, error):
+    calls = counting(monkeypatch, loop.layout, "build_cell", raising(error))
+    first = loop.run_candidate(job(tmp_path))
+    assert first["status"] == "failed" and first["reusable"] and len(calls) == 4
+    assert not any(a["machine"] for a in first["attempts"])
+    again = loop.run_candidate(job(tmp_path))
+    assert again["reused"] and len(calls) == 4
 
 
 route_limit = raising(layout.RouteLimit("lsrx_slc_1: lclayout found no routing within 60 iterations, "
@@ -482,14 +508,6 @@ def test_a_layout_with_unreachable_pins_goes_on_to_the_next_attempt(tmp_path, mo
     result = loop.run_candidate(job(tmp_path))
     assert [a["unreachable"] for a in result["attempts"]] == [{"X": 1}, {}]
     assert result["status"] == "failed" and result["reason"].startswith("extraction")
-
-
-def test_a_pin_access_run_that_cannot_run_fails_the_candidate(tmp_path, monkeypatch, laid_out):
-    monkeypatch.setattr(loop.drc, "run_drc", lambda gds, cell, folder: {})
-    monkeypatch.setattr(loop.pinaccess, "check", raising(pinaccess.PinAccessError("openroad is not installed")))
-    result = loop.run_candidate(job(tmp_path))
-    assert result["status"] == "failed"
-    assert result["reason"] == "pin access: PinAccessError: openroad is not installed"
 
 
 def test_a_kit_neighbours_pin_and_a_pattern_are_named_as_such():
