@@ -7,9 +7,10 @@ import pytest
 
 from nimbleswing import ROOT, benchmark, characterise, liberty
 
-# The grid points at which signoff's arcs check reads lsdrv_ssd_2 against
-# 0 V to VDD, not against the follower levels (signoff/pending). Each is run
-# again here in a deck of its own, measured by ngspice's meas at the levels.
+# The grid points at which signoff's arcs check reads lsdrv_ssd_2's delay at
+# 50% of VDD and its slew between Y's own first and last values in its run,
+# not at the follower levels (signoff/pending). Each is run again here in a
+# deck of its own, measured by ngspice's meas at the levels.
 POINTS = [("tt", True, 1.263, 0.5), ("ss", False, 0.3294, 2.0), ("ss", True, 1.263, 0.2)]
 
 
