@@ -85,11 +85,20 @@ Repairs of lclayout's wiring
      - M1.d and Mn.d (lclayout's own SMT clean-up reports the constraints as
        unsatisfiable for these cells)
    * - Where two devices of unequal width share a diffusion, cut the step of
-       the wider diffusion back to 0.07 um from the narrower gate's poly. A
-       diffusion contact that the cut would leave without Cnt.c stops the
-       build, and the cell needs another placement or seed
+       the wider diffusion back to 0.07 um from the narrower gate's poly
      - Gat.d (lclayout draws each diffusion one pitch plus 0.30 um wide, so
        the step stands 0.04 um from the poly at a 0.51 um pitch)
+   * - A diffusion contact that the Gat.d cut leaves without its enclosure
+       slides away from the cut, by the least whole grid step up to
+       0.06 um, where it keeps Cnt.f from every gate and Cnt.b from every
+       other contact and stays under its own Metal1. Otherwise the build
+       stops, and the cell needs another placement or seed. In the layout
+       yield this came up at 2 of 32 points of lsdrv_lv_2 and 2 of
+       lsdrv_ssd_2, each a step of 0.025 to 0.03 um, and the contacts moved
+       by that much. ``tests/test_finish.py`` and
+       ``tests/test_layout_cases.py`` (``p001`` of lsdrv_lv_2) cover it
+     - Cnt.c (a 0.025 um step of two devices that differ by that much in
+       width takes the corner of the enclosure of a contact on the wider one)
    * - Keep one of two Via1 cuts closer than V1.b that join the same Metal1 and
        Metal2 shapes
      - V1.b (the router does not space the cuts of one net, and puts a second

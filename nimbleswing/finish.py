@@ -259,13 +259,37 @@ def drop_stray_contacts(metal1, cont, activ, gatpoly, keep):
     return metal1 - dropped, cont - dropped, moved
 
 
-def clear_poly_steps(activ, gatpoly, cont, space=GATE_SPACE, enclosure=DIFF_ENCLOSURE):
-    """Cut a diffusion step back to Gat.d from the poly beside it.
+def slide_contact(contact, cont, diffusion, gatpoly, metal1, enclosure=DIFF_ENCLOSURE, reach=60):
+    """The least shift of CONTACT, in grid steps up to REACH, that gives it back its Cnt.c enclosure.
+
+    The moved contact must keep Cnt.f from every gate, Cnt.b from every
+    other contact and stay under the Metal1 that covered it; the endcaps
+    are added later with the others. Returns the moved box or None.
+    """
+    box = contact.bbox()
+    pad = metal1.interacting(db.Region(box))
+    others = cont - db.Region(box)
+    for step in range(GRID, reach + 1, GRID):
+        for dx, dy in ((0, -step), (0, step), (-step, 0), (step, 0)):
+            moved = db.Region(box.moved(dx, dy))
+            if not (moved.sized(enclosure) - diffusion).is_empty() or not (moved - pad).is_empty():
+                continue
+            if not gatpoly.interacting(moved.sized(RULES["Cnt.f"] - 1)).is_empty():
+                continue
+            if not others.interacting(moved.sized(CONT_SPACE - 1)).is_empty():
+                continue
+            return box.moved(dx, dy)
+    return None
+
+
+def clear_poly_steps(activ, gatpoly, cont, metal1=None, space=GATE_SPACE, enclosure=DIFF_ENCLOSURE):
+    """Cut a diffusion step back to Gat.d from the poly beside it; returns the diffusion and the contacts.
 
     Where two devices of unequal width share a diffusion, lclayout leaves the
     step of the wider one less than Gat.d from the narrower gate's poly at
     pitches under 0.57 um. The step is moved away from the poly. A diffusion
-    contact that would lose its Cnt.c enclosure stops the build.
+    contact that loses its Cnt.c enclosure to the cut slides away from it
+    where its Metal1 allows (METAL1 given), and otherwise stops the build.
     """
     activ = activ.merged()
     gates = gatpoly & activ
@@ -277,18 +301,22 @@ def clear_poly_steps(activ, gatpoly, cont, space=GATE_SPACE, enclosure=DIFF_ENCL
         inner = edge.shifted(-(space - round(pair.distance())))
         cut.insert(db.Polygon([edge.p1, edge.p2, inner.p2, inner.p1]))
     if cut.is_empty():
-        return activ
+        return activ, cont
     if not (cut & gates).is_empty():
         raise FinishError(f"a Gat.d cut at {cut.bbox()} would narrow a gate")
     result = (activ - cut).merged()
-    contacts = cont.interacting(activ)
-    short = contacts.sized(enclosure) - result
-    if not short.is_empty():
-        raise FinishError(f"a Gat.d cut at {cut.bbox()} leaves a contact without Cnt.c at {short.bbox()}")
+    for contact in cont.interacting(activ).each():
+        short = db.Region(contact).sized(enclosure) - result
+        if short.is_empty():
+            continue
+        moved = None if metal1 is None else slide_contact(contact, cont, result, gatpoly, metal1, enclosure)
+        if moved is None:
+            raise FinishError(f"a Gat.d cut at {cut.bbox()} leaves a contact without Cnt.c at {short.bbox()}")
+        cont = (cont - db.Region(contact)) + db.Region(moved)
     left = result.separation_check(gatpoly, space, False, db.Metrics.Euclidian)
     if not left.is_empty():
         raise FinishError(f"Gat.d still fails at {left.bbox()} after the cut")
-    return result
+    return result, cont
 
 
 def add_endcaps(metal, cut_sets, space, keepout, width):
@@ -581,7 +609,7 @@ def finish(gds_in, cell_name, gds_out, ports, template=None, supply_pins=None):
     nwell = db.Region(db.Box(-overhang, template["nwell"][0], width + overhang, template["nwell"][1]))
     overhang = template["psd_overhang"]
     psd = db.Region(db.Box(-overhang, template["psd_tie"][0], width + overhang, template["psd_tie"][1]))
-    activ = clear_poly_steps(activ, _region(cell, layout, GATPOLY), cont)
+    activ, cont = clear_poly_steps(activ, _region(cell, layout, GATPOLY), cont, metal1)
     pmos = activ & db.Region(db.Box(0, template["psd_pmos"][0], width, template["psd_pmos"][1]))
     left, right = -overhang, width + overhang
     if not pmos.is_empty():

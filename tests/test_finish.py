@@ -210,12 +210,12 @@ def _shared_step(gap):
 
 def test_poly_step_at_the_rule_is_left_alone():
     activ, poly = _shared_step(70)
-    assert (finish.clear_poly_steps(activ, poly, db.Region()) ^ activ).is_empty()
+    assert (finish.clear_poly_steps(activ, poly, db.Region())[0] ^ activ).is_empty()
 
 
 def test_poly_step_just_inside_the_rule_is_cut_back():
     activ, poly = _shared_step(69)
-    result = finish.clear_poly_steps(activ, poly, db.Region())
+    result, _ = finish.clear_poly_steps(activ, poly, db.Region())
     assert result.separation_check(poly, 70, False, db.Metrics.Euclidian).is_empty()
     assert (activ - result).area() == 1 * (2560 - 2180)
     assert ((result & poly) ^ (activ & poly)).is_empty()
@@ -227,7 +227,38 @@ def test_poly_step_cut_that_reaches_a_contact_fails():
     with pytest.raises(finish.FinishError, match="Cnt.c"):
         finish.clear_poly_steps(activ, poly, contact)
     above = region((685, 2700, 845, 2860))
-    assert not finish.clear_poly_steps(activ, poly, above).is_empty()
+    assert not finish.clear_poly_steps(activ, poly, above)[0].is_empty()
+
+
+def _step_beside_a_contact():
+    """lsdrv_lv_2 at p001 of the layout yield: a 25 nm step 40 nm from a gate, with a contact's Cnt.c in its corner."""
+    wide = region((105, 480, 1425, 1200))
+    narrow = region((1425, 480, 2145, 1175))
+    poly = region((955, 300, 1085, 1830), (1465, 300, 1595, 2180))
+    contact = region((1195, 970, 1355, 1130))
+    return wide + narrow, poly, contact
+
+
+def test_a_contact_in_the_corner_of_a_gat_d_cut_slides_away_from_it():
+    activ, poly, contact = _step_beside_a_contact()
+    pad = region((1130, 905, 1420, 1195))
+    result, cont = finish.clear_poly_steps(activ, poly, contact, pad)
+    moved = cont.bbox()
+    assert (moved.left, moved.right) == (1195, 1355) and moved.top == 1105
+    assert (cont.sized(70) - result).is_empty()
+    assert result.separation_check(poly, 70, False, db.Metrics.Euclidian).is_empty()
+
+
+def test_a_contact_that_cannot_slide_stops_the_build():
+    activ, poly, contact = _step_beside_a_contact()
+    # a pad that ends at the contact's bottom edge, so a lower contact leaves it
+    with pytest.raises(finish.FinishError, match="Cnt.c"):
+        finish.clear_poly_steps(activ, poly, contact, region((1130, 970, 1420, 1195)))
+    # another contact one Cnt.b below
+    with pytest.raises(finish.FinishError, match="Cnt.c"):
+        finish.clear_poly_steps(activ, poly, contact + region((1195, 630, 1355, 790)), region((1130, 565, 1420, 1195)))
+    with pytest.raises(finish.FinishError, match="Cnt.c"):
+        finish.clear_poly_steps(activ, poly, contact)
 
 
 def _raw_cell(tmp_path, extra=None, label="A"):
