@@ -35,6 +35,7 @@ ROUTE_LIMIT = "Failed to route: reached maximum iterations"
 # lclayout logs the message of every exception raised while it places, routes
 # and cleans the cell after this; its LVS of the result fails with the second
 GAVE_UP = re.compile(r"ERROR: (failed to create layout: .*|LVS check failed!)$", re.MULTILINE)
+RAISED = re.compile(r"^(\w+(?:Error|Exception))$", re.MULTILINE)
 
 
 def failure(cell, returncode, log, route_max_iter):
@@ -44,7 +45,12 @@ def failure(cell, returncode, log, route_max_iter):
         return RouteLimit(f"{cell}: lclayout found no routing within {route_max_iter} iterations, see {log}")
     said = GAVE_UP.findall(text)
     if returncode == 1 and said:
-        return Verdict(f"{cell}: lclayout exit 1, {said[-1].strip()}, see {log}")
+        message = said[-1].strip()
+        # an exception without a message, such as a failed assert, is named by its type
+        raised = RAISED.findall(text)
+        if message.endswith(":") and raised:
+            message += f" {raised[-1]}"
+        return Verdict(f"{cell}: lclayout exit 1, {message}, see {log}")
     return LayoutError(f"{cell}: lclayout failed (exit {returncode}), see {log}")
 
 

@@ -105,6 +105,8 @@ def test_no_record_fails_the_report(tmp_path):
     (1, "pathfinder  WARNING: Failed to route: reached maximum iterations (40)\n", "RouteLimit"),
     (1, "standalone    ERROR: failed to create layout: Tried all placement candidates.\nTraceback\n", "Verdict"),
     (1, "standalone    ERROR: LVS check failed!\n", "Verdict"),
+    (1, "standalone    ERROR: failed to create layout: \nTraceback\n    assert len(closest_terminal) == 1\n"
+        "AssertionError\n", "Verdict"),
     (1, "Traceback\nModuleNotFoundError: No module named 'z3'\n", "LayoutError"),
     (-9, "standalone    ERROR: failed to create layout: x\n", "LayoutError"),
     (1, None, "LayoutError"),
@@ -116,3 +118,11 @@ def test_an_lclayout_failure_is_its_own_only_when_its_log_says_so(tmp_path, code
     if log is not None:
         path.write_text(log)
     assert type(layout.failure("c", code, path, 40)).__name__ == kind
+
+
+def test_an_lclayout_assert_without_a_message_is_named_by_its_type(tmp_path):
+    from nimbleswing import layout
+
+    path = tmp_path / "lclayout.log"
+    path.write_text("standalone    ERROR: failed to create layout: \nTraceback\nAssertionError\n")
+    assert "failed to create layout: AssertionError, see" in str(layout.failure("c", 1, path, 40))
