@@ -719,3 +719,83 @@ they are: DRT-0085 without DRT-0087 fails the check instead of naming a
 cell, and not every pairing of track offset and row height is tried (the
 helper ran the four cells and two fixtures at rows 1 to 8, every offset
 and both orientations of each row, and found them all reached).
+
+Layout yield repair
+-------------------
+
+The loop could size only lsrx_slc_1, because the layout step failed away
+from the widths that each cell was drawn at. The layout yield
+(``doc/loop.rst``) now measures that step on 32 points of each cell's
+ranges, and each kind of failure it found has a case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - case
+     - what we did
+     - covered by
+   * - 1
+     - The layout step had no measure of its own.
+     - ``make yield`` lays out each point once and gives its first failure.
+     - ``tests/test_layout_yield.py`` (``test_each_kind_of_first_failure``,
+       ``test_a_clean_point_and_a_failed_one_are_counted_in_both_orders``,
+       ``test_a_garbled_ranges_file_fails_the_run_with_its_name``,
+       ``test_a_missing_kit_file_fails_the_run_with_its_name``)
+   * - 2
+     - lsrx_pdiff_1 stops at lclayout's route limit at 31 of 32 points.
+     - The cause is stated in ``doc/loop.rst``. More iterations, more spare
+       columns and the Steiner router were tried, and none routed. Not
+       mended (``nimble:yield:lsrx_pdiff_1``).
+     - ``tests/test_layout_cases.py``
+       (``test_a_receiver_at_other_widths_lays_out_clean_and_carries_them``,
+       a listed miss)
+   * - 3
+     - lsdrv_lv_2 has Gat.b at 16 of 32 points, a poly contact 0.04 um from
+       the gate beside it.
+     - A technology file without such contacts was tried and not kept
+       (``doc/loop.rst``). Not mended (``nimble:layout:gat_b``).
+     - ``tests/test_layout_cases.py``
+       (``test_a_poly_contact_keeps_gat_b_from_the_gate_beside_it``, a
+       listed miss)
+   * - 4
+     - A Gat.d cut took a corner of a contact's Cnt.c enclosure (2 points
+       each of lsdrv_lv_2 and lsdrv_ssd_2).
+     - The contact slides away from the cut where its rules allow
+       (``doc/klayout_fixes.rst``).
+     - ``tests/test_finish.py``
+       (``test_a_contact_in_the_corner_of_a_gat_d_cut_slides_away_from_it``,
+       ``test_a_contact_that_cannot_slide_stops_the_build``),
+       ``tests/test_layout_cases.py``
+       (``test_a_gat_d_cut_beside_a_contact_finishes_clean``)
+   * - 5
+     - finish.py found no Metal2 track for VDDL (1 point of lsdrv_lv_2).
+     - Not mended (``nimble:layout:finish:supply_track``).
+     - ``tests/test_layout_cases.py`` (``test_vddl_finds_a_metal2_track``, a
+       listed miss)
+   * - 6
+     - A Gat.d cut would narrow a gate (1 point of lsrx_slc_1).
+     - Not mended (``nimble:layout:finish:gate_cut``).
+     - ``tests/test_layout_cases.py``
+       (``test_a_gat_d_cut_that_would_narrow_a_gate_finishes``, a listed
+       miss)
+   * - 7
+     - A is unreachable at 17 points of three cells, under lclayout's
+       Metal2.
+     - Pin access by construction is not possible with lclayout, for the
+       reasons in ``doc/layout.rst``. A Metal1 bar out to clear Metal2 was
+       tried and found no room. The loop still drops such a candidate
+       (``nimble:layout:pin_access``).
+     - ``tests/test_loop.py``
+       (``test_unreachable_pins_drop_the_candidate_and_are_listed``)
+   * - 8
+     - A failed pin-access run stopped the candidate, and a ``finish.py``
+       error or lclayout's own exit was laid out again on every run.
+     - A failed pin-access run moves on to the next attempt. ``finish.py``
+       errors and lclayout's own exits are verdicts, which a resumed loop
+       reuses.
+     - ``tests/test_loop.py``
+       (``test_a_pin_access_run_that_fails_moves_on_and_is_run_again``,
+       ``test_a_finish_error_or_an_own_lclayout_exit_is_a_verdict``),
+       ``tests/test_layout_yield.py``
+       (``test_an_lclayout_failure_is_its_own_only_when_its_log_says_so``)

@@ -223,3 +223,16 @@ search ran from scripts outside the project with ``layout.build_cell``,
 ``pinaccess.check`` and ``drc.run_drc``. Nothing in the technology file or
 in ``finish.py`` guarantees a landing, so a future cell or candidate can
 fail the check again, and the loop then drops it.
+
+Pin access is still not kept by construction. A landing needs a Via1 site
+on the pin's Metal1 whose Metal2 pad keeps M2.b from every other Metal2 of
+the cell, on a track that the row offers at each of the seven offsets.
+lclayout draws that other Metal2 itself. It knows nothing of the
+platform's tracks, whose position in the cell changes with the cell's site
+in the row, and it has no way to keep a window over a pin free of other
+nets. ``finish.py`` cannot take another net's Metal2 away without routing
+that net again, which lclayout alone does. Routing without Metal2 did not
+route three of the cells (above). So the loop runs the check on every clean
+layout and drops a candidate with an unreachable pin. In the layout yield
+before any mend (``doc/loop.rst``), A was unreachable at all 28 placements
+at 6 of 32 points of lsdrv_lv_2 and 4 of lsdrv_ssd_2.

@@ -63,7 +63,8 @@ the loop stops after the stated count, whatever the time. Step by step:
    ``nimbleswing.pinaccess`` (``doc/layout.rst``, "Pin access"), which
    places its LEF between kit cells at every Metal2 track offset and
    orientation and lets OpenROAD's detailed router look for an access point
-   on every signal pin. A layout with violations or an unreachable pin goes
+   on every signal pin. A layout with violations, an unreachable pin or a
+   pin-access run that failed goes
    on to the next attempt. A candidate whose every layout has one or the
    other is dropped, and ``CELL.dropped.md`` lists each attempt's rules and
    counts, or the pins with the number of placements at which they were
@@ -131,7 +132,9 @@ verdict on the candidate itself. These verdicts are reused:
    * - DRC violations or an unreachable pin in every layout
      - dropped
    * - lclayout stopped at ``route_max_iter`` ("Failed to route: reached
-       maximum iterations") in every attempt
+       maximum iterations"), gave up with its own error ("failed to create
+       layout: ..." or "LVS check failed!" in its log, exit 1), or
+       ``finish.py`` stopped, in every attempt
      - failed
    * - ngspice stopped with "Timestep too small" on the candidate's netlist
      - failed
@@ -140,13 +143,16 @@ verdict on the candidate itself. These verdicts are reused:
    * - the candidate was scored
      - scored
 
-Anything else runs again on the next run: a missing tool or variable, a
-time-out, a DRC, pin-access or extraction run that did not finish, any
-other crash, and a candidate that has such a failure in any of its layout
-attempts, even if a later attempt went through. A worker that was killed
-leaves no ``result.json``, so its candidate runs again too. ``finish.py``
-failures are not counted as verdicts, so a candidate with one is laid out
-again on the next run.
+lclayout, ``finish.py`` and the candidate's netlist are fixed by the
+digest and by ``PYTHONHASHSEED``, so such a failure comes back on every
+run. Anything else runs again on the next run: a missing tool or variable,
+a time-out, an lclayout exit without one of those log lines, a DRC,
+pin-access or extraction run that did not finish, any other crash, and a
+candidate that has such a failure in any of its layout attempts, even if a
+later attempt went through. A pin-access run that fails moves on to the
+next layout like a DRC violation, and marks the candidate to be run again,
+because it may be the machine's (no OpenROAD, a time-out). A worker that
+was killed leaves no ``result.json``, so its candidate runs again too.
 
 ``run.json``, written when a run ends, lists the run's candidates with the
 digest of each. ``--report`` and the timing table read a candidate's
@@ -264,6 +270,134 @@ than the loop's gear runs of the same netlists.
 Every candidate of a range has the committed number of fingers, so every
 candidate of a cell has the same width, and area did not separate any of
 them in these runs.
+
+Layout yield
+------------
+
+The loop can only size a cell whose layout step holds away from the widths
+it was drawn at, so the layout step is measured on its own::
+
+    make yield CELL=lsrx_pdiff_1 N=32 JOBS=5 LABEL=before
+
+``nimbleswing.layout_yield`` draws N points of the cell's ranges from the
+same fixed-seed Sobol sequence as the loop (``p000`` on) and lays out each
+point once, with the loop's first attempt: the committed placement and seed
+where the fingers match, as they do over every range. Each layout then goes
+through ``run_drc.py`` and the pin-access run. Nothing is simulated, so a
+point costs one layout step. A point counts when it is clean in DRC and
+every signal pin is reached at all 28 placements. For every other point
+``runs/loop/yield.md`` gives its first failure, as one of lclayout's route
+limit, another lclayout exit with its log line, each ``finish.py`` error
+with its coordinates taken out, the DRC rules with their counts, a failed
+pin-access run, or the unreachable pins. A failure of the machine (a missing
+tool, a DRC run that did not finish) stops the sweep, because it says
+nothing about the layout. The run keeps its record in
+``runs/loop/yield/LABEL/CELL.json`` and writes ``runs/loop/yield.md`` from
+all records.
+
+Before any mend, at 2aa384d with 5 jobs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - clean and reachable
+     - first failures of the other points
+   * - lsdrv_ssd_2
+     - 3 of 32
+     - 19 route limit (60 iterations), 4 lclayout exits in its last pass, 4
+       with A unreachable, 2 Gat.d cuts that take a contact's Cnt.c
+   * - lsrx_slc_1
+     - 22 of 32
+     - 7 with A unreachable, 1 Gat.d cut that would narrow a gate, 1 where
+       lclayout's own LVS failed, 1 lclayout exit in its last pass
+   * - lsdrv_lv_2
+     - 0 of 32
+     - 16 Gat.b, 5 route limit (150 iterations), 6 with A unreachable, 2 Gat.d
+       cuts that take a contact's Cnt.c, 1 with no Metal2 track for VDDL, 2
+       where lclayout's own LVS of its result failed
+   * - lsrx_pdiff_1
+     - 0 of 32
+     - 31 route limit (40 iterations), 1 lclayout exit in its last pass
+
+Why lclayout gives up on the receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+lclayout routes with PathFinder: every net is routed on its own, nodes that
+two nets share get a higher cost, and the nets are routed again until no
+node is shared. At the receiver's committed widths and seed this ends after
+8 iterations. At 31 of the 32 points it does not end within 40. The log of
+``p000`` (2.04, 0.68, 0.84, 0.73 um) shows nothing but the iterations::
+
+    pathfinder     INFO: Routing iteration 38
+    pathfinder     INFO: Routing iteration 39
+    pathfinder  WARNING: Failed to route: reached maximum iterations (40)
+    router      WARNING: Routing failed
+
+A copy of lclayout's pathfinder with one extra log line, run outside the
+project on the committed placement with MPT at 2.04 um and every other width
+as committed, counted the shared nodes in each iteration: 584, 207, 208,
+144, 55, 119, 106 and so on, between 31 and 230 up to iteration 47, with no
+downward trend. They lay all over the cell, between the amplifier's nets
+(OA, OB, SA, SB, TAIL, D, CLKB) and the latch's (LQ, LQB, Q), so no one
+spot is short of tracks. The committed widths are not a safe point either:
+doc/layout.rst records that 10 of 12 seeds did not route them in 40
+iterations. Each width adds lclayout's own grid lines at its diffusion
+edges, 0.15 um inside the far edge, so a width that differs by 0.02 um
+already gives a different routing graph, and each graph is a fresh draw on
+a negotiation that rarely settles. A change of one range at a time (MPT to
+2.04 um, the inputs to 0.68 um, MP6 and MP7 to 0.84 um, MN1 and MN2 to
+0.73 um) failed in every case.
+
+The one other point, ``p002``, routed in 25 iterations and then stopped in
+lclayout's own last pass, which routes each net again with the other nets'
+nodes taken away::
+
+    pathfinder     INFO: Global routing done in 25 iterations
+    pathfinder     INFO: Run single-net optimizations.
+    ...
+      File ".../lclayout/graphrouter/signal_router.py", line 430, in shortest_path
+        assert len(closest_terminal) == 1
+
+Four points of ``lsdrv_ssd_2`` stop in the same assertion.
+
+These mends were tried on the receiver and none is kept, because none
+routed:
+
+* 200 iterations in place of 40, on the point above: still 31 to 230
+  shared nodes at iteration 47, when it was stopped.
+* More spare columns, on MPT at 2.04 um with fresh group placements: the
+  recipe's widest set (24 columns) and three more spare columns in the latch
+  (25 columns) found no routing in 40 iterations, and a set of 26 columns,
+  the most within the width of sg13g2_dfrbp_1, was stopped unrouted at
+  iteration 33.
+* lclayout's Steiner tree signal router in place of Dijkstra's. On MP6 and
+  MP7 at 0.84 um it routed in 11 iterations and then stopped in the last
+  pass with the same kind of assertion. On MPT at 2.04 um it came down to
+  one shared node, D's gate terminal against TAIL, which stayed for every
+  later iteration. Two other points did not settle in 31 and 35 iterations.
+
+The mend therefore is not found yet, and lsrx_pdiff_1 stays a listed miss
+(``nimble:yield:lsrx_pdiff_1``). A mend needs lclayout's router to settle,
+which is inside lclayout itself, or a receiver placement with far fewer
+nets crossing each column.
+
+lsdrv_lv_2's Gat.b
+~~~~~~~~~~~~~~~~~~
+
+Where a narrower PMOS shares a diffusion with a wider one, lclayout can put
+a poly contact in the diffusion column below the narrower device. Its pad
+(0.30 um) then stands in the 0.38 um between two gates of the 0.51 um pitch,
+0.04 um from the gate beside it. lclayout spaces a via from the shapes of
+other layers only, so nothing stops it. At ``p000`` (1.58, 1.58, 1.48 um),
+``run_drc.py`` marks the pad's left edge at x = 1.125 um against the gate's
+right edge at 1.085 um. A technology file that takes such contacts out of
+lclayout's routing graph was tried. At ``p000``, ``p002``, ``p003`` and
+``p005`` lclayout then found no routing in 150 iterations, so each of these
+routings needed the crowded contact. It also changed the routing of all four
+committed cells, and lsrx_pdiff_1 no longer routed at its committed seed, so
+it is not kept. ``tests/test_layout_cases.py`` keeps this point and one
+point of each ``finish.py`` error as listed misses.
 
 Known limits
 ------------

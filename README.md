@@ -47,6 +47,7 @@ OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.12 and the sign-off command
 `signoff`. On a fresh machine:
 
     make loop CELL=... N=... JOBS=...   # the sizing loop for one cell (see above)
+    make yield CELL=... N=32 JOBS=... LABEL=after   # lay out N points of the cell's ranges once each, into runs/loop/yield.md
     make cells     # builds the Python environment in .venv and every cell into build/
     make lib       # Liberty of every cell at tt and ss in both configurations, and the specify blocks
     make pinaccess # OpenROAD's pin access on every rebuilt cell (JOBS=2)
