@@ -293,7 +293,9 @@ pin-access run, or the unreachable pins. A failure of the machine (a missing
 tool, a DRC run that did not finish) stops the sweep, because it says
 nothing about the layout. The run keeps its record in
 ``runs/loop/yield/LABEL/CELL.json`` and writes ``runs/loop/yield.md`` from
-all records.
+all records. Since the report is a committed file, a second run on the
+same tree records its commit "with uncommitted changes". Each cell's run
+therefore starts from a clean tree, as the runs below did.
 
 Before any mend, at 2aa384d with 5 jobs:
 
@@ -319,6 +321,15 @@ Before any mend, at 2aa384d with 5 jobs:
    * - lsrx_pdiff_1
      - 0 of 32
      - 31 route limit (40 iterations), 1 lclayout exit in its last pass
+
+After the mends, at c7a598f with 6 jobs, the counts are the same: 22, 3,
+0 and 0 of 32. The one mend that changes a layout, the contact that slides
+away from a Gat.d cut (``doc/klayout_fixes.rst``), finished the four points
+where ``finish.py`` had stopped on it. Each of them is then clean in DRC and
+leaves A unreachable, at all 28 placements or, at one point of
+lsdrv_ssd_2, at 18. lclayout's exits in its last pass now name the
+AssertionError. No cell reaches the 24 of 32 that the plan asks for, and
+each stands in ``signoff/pending`` with its count.
 
 Why lclayout gives up on the receiver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -376,6 +387,13 @@ routed:
   pass with the same kind of assertion. On MPT at 2.04 um it came down to
   one shared node, D's gate terminal against TAIL, which stayed for every
   later iteration. Two other points did not settle in 31 and 35 iterations.
+* A routing graph that does not change with the widths, from a technology
+  file that drops the lines lclayout adds 0.15 um inside each far
+  diffusion edge: no routing in 40 iterations at ``p000``, at MPT 2.04 um,
+  nor at the committed widths.
+* A y grid at half the pitch (0.21 um): lclayout stopped before routing,
+  with OA or OB cut off by the pins' reserved nodes, at the same three
+  points.
 
 The mend therefore is not found yet, and lsrx_pdiff_1 stays a listed miss
 (``nimble:yield:lsrx_pdiff_1``). A mend needs lclayout's router to settle,

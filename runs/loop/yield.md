@@ -142,3 +142,143 @@ Each point of a cell's fixed-seed Sobol draw over its ranges (ranges.toml) is la
 | p028 | 0.83, 0.52, 0.80, 1.04 | unreachable: A (28 of 28) |
 | p030 | 0.47, 0.40, 0.90, 1.21 | lclayout exit: Verdict: lsrx_slc_1: lclayout exit 1, failed to create layout: |
 | p031 | 0.77, 0.70, 0.55, 0.89 | unreachable: A (28 of 28) |
+
+## After the mends
+
+| cell | points | clean and reachable | route limit | lclayout exit | finish | DRC | pin-access run | unreachable |
+|---|---|---|---|---|---|---|---|---|
+| lsdrv_lv_2 | 32 | 0 | 5 | 2 | 1 | 16 | 0 | 8 |
+| lsdrv_ssd_2 | 32 | 3 | 19 | 4 | 0 | 0 | 0 | 6 |
+| lsrx_pdiff_1 | 32 | 0 | 31 | 1 | 0 | 0 | 0 | 0 |
+| lsrx_slc_1 | 32 | 22 | 0 | 2 | 1 | 0 | 0 | 7 |
+
+### lsdrv_lv_2
+
+`make yield CELL=lsdrv_lv_2 N=32 JOBS=6 LABEL=after` at c7a598f, 5.2 minutes. Widths in um: MNU, MPU, MND.
+
+| point | widths | first failure |
+|---|---|---|
+| p000 | 1.58, 1.58, 1.48 | DRC: Gat.b (1) |
+| p001 | 1.39, 2.20, 1.44 | unreachable: A (28 of 28), no clean access pattern (4 of 28) |
+| p002 | 1.11, 1.82, 1.82 | DRC: Gat.b (2) |
+| p003 | 1.76, 1.96, 1.09 | DRC: Gat.b (2) |
+| p004 | 1.85, 1.72, 1.33 | route limit: RouteLimit: lsdrv_lv_2: lclayout found no routing within 150 iterations |
+| p005 | 1.14, 2.06, 1.58 | DRC: Gat.b (2) |
+| p006 | 1.30, 1.41, 1.23 | DRC: Gat.b (1) |
+| p007 | 1.55, 2.37, 1.70 | unreachable: A (28 of 28), no clean access pattern (2 of 28) |
+| p008 | 1.47, 1.82, 1.16 | DRC: Gat.b (2) |
+| p009 | 1.26, 1.97, 1.75 | route limit: RouteLimit: lsdrv_lv_2: lclayout found no routing within 150 iterations |
+| p010 | 1.22, 1.46, 1.28 | finish: FinishError: no Metal2 track of the N nm cell reaches the supply's Metal1 at (box) |
+| p011 | 1.89, 2.32, 1.64 | unreachable: A (28 of 28), no clean access pattern (2 of 28) |
+| p012 | 1.75, 1.34, 1.89 | DRC: Gat.b (2) |
+| p013 | 1.02, 2.44, 1.04 | unreachable: A (28 of 28), no clean access pattern (1 of 28) |
+| p014 | 1.41, 1.62, 1.53 | DRC: Gat.b (1) |
+| p015 | 1.67, 2.17, 1.38 | unreachable: A (28 of 28) |
+| p016 | 1.65, 1.64, 1.79 | DRC: Gat.b (1) |
+| p017 | 1.44, 2.15, 1.14 | route limit: RouteLimit: lsdrv_lv_2: lclayout found no routing within 150 iterations |
+| p018 | 1.05, 1.33, 1.66 | lclayout exit: Verdict: lsdrv_lv_2: lclayout exit 1, LVS check failed! |
+| p019 | 1.71, 2.45, 1.25 | unreachable: A (28 of 28) |
+| p020 | 1.91, 1.52, 1.00 | DRC: Gat.b (1) |
+| p021 | 1.19, 2.27, 1.91 | route limit: RouteLimit: lsdrv_lv_2: lclayout found no routing within 150 iterations |
+| p022 | 1.24, 1.76, 1.36 | DRC: Gat.b (2) |
+| p023 | 1.50, 2.02, 1.57 | DRC: Gat.b (2) |
+| p024 | 1.52, 1.43, 1.40 | route limit: RouteLimit: lsdrv_lv_2: lclayout found no routing within 150 iterations |
+| p025 | 1.33, 2.35, 1.51 | unreachable: A (28 of 28) |
+| p026 | 1.17, 1.70, 1.07 | lclayout exit: Verdict: lsdrv_lv_2: lclayout exit 1, LVS check failed! |
+| p027 | 1.82, 2.08, 1.86 | DRC: Gat.b (2) |
+| p028 | 1.80, 1.88, 1.61 | DRC: Gat.b (2) |
+| p029 | 1.08, 1.90, 1.32 | DRC: Gat.b (2) |
+| p030 | 1.36, 1.53, 1.73 | DRC: Gat.b (1) |
+| p031 | 1.60, 2.26, 1.19 | unreachable: A (28 of 28) |
+
+### lsdrv_ssd_2
+
+`make yield CELL=lsdrv_ssd_2 N=32 JOBS=6 LABEL=after` at c7a598f, 3.7 minutes. Widths in um: MNF, MPF, MN2, MP2.
+
+| point | widths | first failure |
+|---|---|---|
+| p000 | 2.56, 2.79, 0.74, 1.07 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p001 | 2.18, 3.42, 0.73, 0.74 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p002 | 2.33, 2.99, 0.85, 1.15 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p003 | 2.70, 3.23, 0.60, 0.97 | lclayout exit: Verdict: lsdrv_ssd_2: lclayout exit 1, failed to create layout: AssertionError |
+| p004 | 2.87, 2.88, 0.65, 0.92 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p005 | 2.38, 3.33, 0.80, 1.24 | lclayout exit: Verdict: lsdrv_ssd_2: lclayout exit 1, failed to create layout: AssertionError |
+| p006 | 2.02, 2.55, 0.54, 0.83 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p007 | 2.50, 3.67, 0.93, 1.01 | unreachable: A (28 of 28), no clean access pattern (1 of 28) |
+| p008 | 2.47, 3.08, 0.50, 1.18 | unreachable: A (28 of 28) |
+| p009 | 2.06, 3.13, 0.95, 0.88 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p010 | 2.42, 2.65, 0.63, 1.03 | lclayout exit: Verdict: lsdrv_ssd_2: lclayout exit 1, failed to create layout: AssertionError |
+| p012 | 2.76, 2.61, 0.88, 0.80 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p013 | 2.25, 3.61, 0.59, 1.10 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p014 | 2.12, 2.87, 0.77, 0.95 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p015 | 2.63, 3.35, 0.69, 1.14 | unreachable: A (28 of 28) |
+| p016 | 2.65, 2.83, 0.94, 0.81 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p017 | 2.14, 3.39, 0.53, 1.00 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p018 | 2.23, 2.64, 0.82, 0.91 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p019 | 2.74, 3.57, 0.63, 1.21 | unreachable: A (28 of 28) |
+| p020 | 2.80, 2.69, 0.56, 1.17 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p021 | 2.39, 3.52, 0.89, 0.98 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p022 | 2.09, 3.05, 0.69, 1.07 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p023 | 2.48, 3.17, 0.78, 0.77 | unreachable: A (18 of 28) |
+| p025 | 2.05, 3.70, 0.75, 1.12 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p026 | 2.35, 2.92, 0.60, 0.78 | unreachable: A (28 of 28) |
+| p028 | 2.67, 3.03, 0.80, 1.04 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p029 | 2.29, 3.19, 0.67, 0.86 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p030 | 2.22, 2.75, 0.90, 1.21 | route limit: RouteLimit: lsdrv_ssd_2: lclayout found no routing within 60 iterations |
+| p031 | 2.59, 3.47, 0.55, 0.89 | lclayout exit: Verdict: lsdrv_ssd_2: lclayout exit 1, failed to create layout: AssertionError |
+
+### lsrx_pdiff_1
+
+`make yield CELL=lsrx_pdiff_1 N=32 JOBS=6 LABEL=after` at c7a598f, 13.4 minutes. Widths in um: MPT, MP1+MP2+MP3+MP4, MP6+MP7, MN1+MN2.
+
+| point | widths | first failure |
+|---|---|---|
+| p000 | 2.04, 0.68, 0.84, 0.73 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p001 | 1.54, 1.06, 0.81, 0.31 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p002 | 1.74, 0.80, 1.04, 0.84 | lclayout exit: Verdict: lsrx_pdiff_1: lclayout exit 1, failed to create layout: AssertionError |
+| p003 | 2.23, 0.94, 0.59, 0.61 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p004 | 2.46, 0.73, 0.67, 0.54 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p005 | 1.81, 1.01, 0.96, 0.96 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p006 | 1.32, 0.53, 0.47, 0.42 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p007 | 1.97, 1.21, 1.18, 0.66 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p008 | 1.93, 0.85, 0.40, 0.89 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p009 | 1.38, 0.88, 1.23, 0.48 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p010 | 1.86, 0.59, 0.64, 0.69 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p011 | 2.39, 1.14, 1.02, 0.43 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p012 | 2.32, 0.57, 1.10, 0.38 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p013 | 1.63, 1.17, 0.56, 0.78 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p014 | 1.46, 0.72, 0.89, 0.57 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p015 | 2.14, 1.02, 0.74, 0.83 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p016 | 2.18, 0.70, 1.20, 0.39 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p017 | 1.49, 1.04, 0.45, 0.65 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p018 | 1.61, 0.59, 0.99, 0.53 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p019 | 2.29, 1.15, 0.64, 0.93 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p020 | 2.37, 0.62, 0.51, 0.87 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p021 | 1.83, 1.12, 1.12, 0.62 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p022 | 1.42, 0.83, 0.74, 0.74 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p023 | 1.95, 0.90, 0.91, 0.34 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p024 | 2.02, 0.51, 0.78, 0.56 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p025 | 1.36, 1.23, 0.85, 0.80 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p026 | 1.77, 0.76, 0.58, 0.35 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p027 | 2.41, 0.98, 1.08, 0.77 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p028 | 2.19, 0.82, 0.95, 0.70 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p029 | 1.69, 0.92, 0.71, 0.46 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p030 | 1.59, 0.65, 1.14, 0.92 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+| p031 | 2.09, 1.09, 0.49, 0.49 | route limit: RouteLimit: lsrx_pdiff_1: lclayout found no routing within 40 iterations |
+
+### lsrx_slc_1
+
+`make yield CELL=lsrx_slc_1 N=32 JOBS=6 LABEL=after` at c7a598f, 3.8 minutes. Widths in um: MP2, MN2, MNX, MPX.
+
+| point | widths | first failure |
+|---|---|---|
+| p007 | 0.70, 0.78, 0.93, 1.01 | unreachable: A (28 of 28) |
+| p008 | 0.67, 0.54, 0.50, 1.18 | finish: FinishError: a Gat.d cut at (box) would narrow a gate |
+| p011 | 0.95, 0.73, 0.84, 0.84 | unreachable: A (28 of 28) |
+| p017 | 0.41, 0.66, 0.53, 1.00 | unreachable: A (28 of 28), no clean access pattern (2 of 28) |
+| p019 | 0.89, 0.74, 0.63, 1.21 | lclayout exit: Verdict: lsrx_slc_1: lclayout exit 1, LVS check failed! |
+| p026 | 0.58, 0.47, 0.60, 0.78 | unreachable: A (28 of 28) |
+| p027 | 0.96, 0.62, 0.87, 1.10 | unreachable: A (28 of 28) |
+| p028 | 0.83, 0.52, 0.80, 1.04 | unreachable: A (28 of 28) |
+| p030 | 0.47, 0.40, 0.90, 1.21 | lclayout exit: Verdict: lsrx_slc_1: lclayout exit 1, failed to create layout: AssertionError |
+| p031 | 0.77, 0.70, 0.55, 0.89 | unreachable: A (28 of 28) |
