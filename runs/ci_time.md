@@ -243,6 +243,31 @@ The timing adds about a third of a minute, so the run stays at 82% of the
 60-minute limit. Characterisation, pytest and signoff are still the three
 largest steps.
 
+## Run with the layout yield's cases
+
+A clean clone of c1d40c7, run as those above. Its pytest adds
+`tests/test_layout_cases.py`, which lays out five points of the layout
+yield two at a time, the receiver among them at its route limit of 40
+iterations. That file took 135 s of setup in a local pytest run on two
+cores of a busy machine.
+
+| figure | c1d40c7 |
+|---|---|
+| wall time | 45.0 minutes |
+| `make check` | 2702 s |
+| CPU time | 77.3 core-minutes |
+| pytest | 728 s, 732 passed, 6 listed misses |
+| lclayout of lsrx_pdiff_1 in `make cells` | 73.6 s |
+| characterisation | 31.2 core-minutes, 15.9 minutes |
+| the block's timing | 1 s of OpenSTA and 16 s of ngspice, as the scripts print them |
+| largest resident set | 0.60 GB |
+| exit | 0, both configurations SIGNOFF OPEN |
+
+pytest took 33 s more than in the run of 7ced4a7, while characterisation
+took 3 minutes less there, so the machine was faster this time and the
+new cases cost more than the difference. The run stays at 75% of the
+60-minute limit.
+
 ## Build and DRC of lsdrv_lv_2 and lsrx_pdiff_1
 
 Commit acb31d1, each cell alone on one core, from the project's root:
