@@ -5,9 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as db
 import pytest
 
-from nimbleswing import ROOT, extract, finish, layout_yield, loop, netlist
+from nimbleswing import ROOT, extract, finish, layout_yield, loop
 
-from test_loop_candidate import devices
+from test_loop_candidate import devices, expected_devices
 
 # (cell, widths as in runs/loop/yield.md, point); each is laid out with the
 # loop's first attempt: the committed placement and seed of each cell
@@ -89,8 +89,4 @@ def test_a_receiver_at_other_widths_lays_out_clean_and_carries_them(laid_out, tm
     name = "lsrx_pdiff_1__p000"
     extracted = extract.extract([name], tmp_path, layout=str(folder / "gds" / "{cell}.gds"),
                                 schematic=str(folder / "{cell}.cdl"))[name]
-    sizes = loop.candidate_sizes(loop.load_ranges("lsrx_pdiff_1"),
-                                 netlist.load_sizes(ROOT / "cells" / "lsrx_pdiff_1" / "sizes.toml"), CASES["receiver"][1])
-    wanted = sorted((netlist.MODELS[f.kind], f.gate, round(f.w, 3), round(f.l, 3))
-                    for f in netlist.fold("lsrx_pdiff_1", sizes))
-    assert devices(extracted.read_text(), name) == wanted
+    assert devices(extracted.read_text(), name) == expected_devices(CASES["receiver"][1], "lsrx_pdiff_1")

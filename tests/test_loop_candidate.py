@@ -98,10 +98,10 @@ def devices(text, name):
     return sorted(found)
 
 
-def expected_devices(vector):
-    sizes = loop.candidate_sizes(loop.load_ranges(CELL),
-                                 netlist.load_sizes(loop.ROOT / "cells" / CELL / "sizes.toml"), vector)
-    return sorted((netlist.MODELS[f.kind], f.gate, round(f.w, 3), round(f.l, 3)) for f in netlist.fold(CELL, sizes))
+def expected_devices(vector, cell=CELL):
+    sizes = loop.candidate_sizes(loop.load_ranges(cell),
+                                 netlist.load_sizes(loop.ROOT / "cells" / cell / "sizes.toml"), vector)
+    return sorted((netlist.MODELS[f.kind], f.gate, round(f.w, 3), round(f.l, 3)) for f in netlist.fold(cell, sizes))
 
 
 def scored_netlist(build, result):
