@@ -375,7 +375,8 @@ to break the design with schematic runs on the benchmark line (typical
 wire at every corner, a 32-bit pattern of runs and lone bits, both DC
 starts). It confirmed every rated point at tt and ss, the thresholds, the
 levels after 20 ns and 40 ns, and the receiver's current at the wire's
-levels and after idle. The five findings and what became of them:
+levels and after idle. The five findings, a sixth found later, and what
+became of them:
 
 .. list-table::
    :header-rows: 1
@@ -429,6 +430,12 @@ levels and after idle. The five findings and what became of them:
      - The page's sentence was corrected, and the study has sf and fs rows
        (margins down to 40 mV and 44 mV).
      - ``runs/ssdlc/levels.md``
+   * - 6
+     - The pair also fails at 1.08 V.
+     - mos_tt at -40 C loses the lone bit after idle. mos_sf and mos_fs at
+       25 C and -40 C lose every bit of one polarity.
+     - The rating states it.
+     - ``doc/ssdlc.rst``
 
 The reviewer also found the study's first thresholds split by the ramp's
 lag rather than by hysteresis. The ramps are now 20 us long, and the two

@@ -90,7 +90,8 @@ benches on the netlists that ``signoff extract`` writes. The table is
 sf and fs are mos_sf and mos_fs at 1.20 V and 25 C. At those skew corners
 the receiver's threshold and the middle of the driver's levels move apart,
 because one threshold of the pair rises while the other falls, and the
-margin on one side drops to about 40 mV.
+margin on one side drops to about 40 mV. At 1.08 V that margin is gone,
+and the pair fails at both skew corners (see Limits of the rating).
 
 The first pair, run through the same benches with 2 us ramps
 (``runs/ssdlc/levels_first_pair.md``), failed at the rising threshold.
@@ -335,12 +336,15 @@ rise as the die cools, and the pair needs longer bits
    * - -40 C (ss_cold)
      - 100
 
-So the rating holds at ss only for a hot die. The rows
-``ssdlc_function_cold`` and ``ssdlc_first_bit_cold`` run the rated deck at
-25 C and -40 C, and they stay in ``signoff/pending`` while it fails there.
-At tt the rated deck passed at -40 C and 25 C as well, in signoff's spec
-check of the CI run in ``runs/ci_time.md``. At ss_cold the
-followers' levels cross after 20 ns, and no rated point works.
+So the rating holds at ss only for a hot die. At 1.08 V the pair also
+fails at mos_tt at -40 C, where the lone bit after idle is lost, and at
+mos_sf and mos_fs at 25 C and -40 C, where the far-end levels lie on one
+side of the receiver's threshold and every bit of one polarity is lost.
+The rows ``ssdlc_function_cold`` and ``ssdlc_first_bit_cold`` run the
+rated deck at 25 C and -40 C, and they stay in ``signoff/pending`` while
+it fails there. At tt and 1.20 V the rated deck passed at -40 C and 25 C
+as well, in signoff's spec check of the CI run in ``runs/ci_time.md``. At
+ss_cold the followers' levels cross after 20 ns, and no rated point works.
 
 The rating also assumes that the driver and the receiver share one VDD
 and that the wire is quiet. The receiver has no hysteresis, and the far

@@ -90,8 +90,9 @@ is rated at 0.5, 1.0 and 3.0 pF with 10, 20 and 60 ns bits, where it
 receives every bit at tt and ss (`cells/lsrx_slc_1/rating.md`), drawing
 383 fJ for one rise and one fall at 1.0 pF and tt. The rating holds at ss
 only for a hot die: at mos_ss and 25 C the pair needs 40 ns bits at
-1.0 pF. At the benchmark's own 5 ns bits it loses bits at 1.0 pF, so its
-energy budget there is not judged.
+1.0 pF. At 1.08 V it also fails at mos_tt and -40 C, and at mos_sf and
+mos_fs at 25 C and -40 C. At the benchmark's own 5 ns bits it loses bits
+at 1.0 pF, so its energy budget there is not judged.
 
 ## Timing views
 
